@@ -1,0 +1,42 @@
+# DAYSA build
+
+TARGET ?= targets/reference.tcl
+NAME := $(basename $(notdir $(TARGET)))
+BUILD := build/$(NAME)
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DAYSA := $(wildcard daysa/*.tcl) daysa/daysa
+
+.PHONY: all size layout cells test signoff clean
+
+all: layout
+
+size: $(BUILD)/cells/lpngd_net.spice
+
+layout: $(BUILD)/gds/lpngd_net.gds
+
+# Size the target
+$(BUILD)/cells/lpngd_net.spice $(BUILD)/layout/lpngd_net.params &: $(TARGET) $(DAYSA)
+	tclsh daysa/daysa size $(TARGET) -o $(BUILD)
+
+# Draw the network cell and add the layers Magic leaves out
+$(BUILD)/gds/lpngd_net.gds: $(BUILD)/layout/lpngd_net.params layout/lpngd_net.tcl layout/gds_layers.py
+	mkdir -p $(BUILD)/magic $(BUILD)/gds
+	LAYOUT_PARAMS=$(BUILD)/layout/lpngd_net.params LAYOUT_OUT=$(BUILD)/magic \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lpngd_net.tcl < /dev/null
+	cp $(BUILD)/magic/lpngd_net.gds $@
+	$(PYTHON_EXE) layout/gds_layers.py $@
+
+# Refresh the committed netlists of the reference target
+cells:
+	$(MAKE) size TARGET=targets/reference.tcl
+	cp build/reference/cells/lpngd_net.spice cells/lpngd_net.spice
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/lpngd.toml
+
+clean:
+	rm -rf build

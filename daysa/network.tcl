@@ -1,0 +1,487 @@
+# Network synthesis and delay trim
+
+namespace eval daysa::network {
+    variable pi [expr {acos(-1.0)}]
+
+    # Amplifier plan until the OTA is sized
+    variable plan {
+        gbw 3.5e6
+        ota_input_cap 0.1e-12
+        route_cap 0.02e-12
+        gain_min 1.25
+        gain_max 5.0
+        c_min 2e-12
+        c_max 16e-12
+        mim_max 30e-12
+        r_min 50e3
+        r_max 500e3
+        r_unit 25e3
+        r_width 1.0
+        r_length_max 30.0
+        units_min 2
+        units_max 16
+        switch_length 0.45
+        trim_switch_width 1.0
+        tie_width 1.0
+        tie_length 0.45
+        return_share 400.0
+        tau_spread 0.2
+        cap_spread 0.5
+        guard 0.1
+        bits 4
+        miss_limit 0.15
+    }
+}
+
+# Read one figure of the plan
+proc daysa::network::planned {key} {
+    variable plan
+    return [dict get $plan $key]
+}
+
+# Group delay of the network R, C across R, R1 to ground
+proc daysa::network::gd_network {omega tz tp} {
+    set wz [expr {$omega * $tz}]
+    set wp [expr {$omega * $tp}]
+    return [expr {$tp / (1.0 + $wp * $wp) - $tz / (1.0 + $wz * $wz)}]
+}
+
+# Group delay of the stage, amplifier as one closed-loop pole
+proc daysa::network::gd_stage {omega tz tp ta} {
+    set wa [expr {$omega * $ta}]
+    return [expr {[gd_network $omega $tz $tp] + $ta / (1.0 + $wa * $wa)}]
+}
+
+# Crossing of the network alone, in Hz
+proc daysa::network::cross_network {tz tp} {
+    variable pi
+    return [expr {1.0 / (2.0 * $pi * sqrt($tz * $tp))}]
+}
+
+# Crossing of the stage, where the network's group delay equals -tau_amp, in Hz
+proc daysa::network::cross_stage {tz tp ta} {
+    variable pi
+    set a [expr {$ta * $tz * $tz * $tp * $tp}]
+    set b [expr {$ta * ($tz * $tz + $tp * $tp) + $tp * $tz * ($tz - $tp)}]
+    set c [expr {$ta + $tp - $tz}]
+    if {$c >= 0} {
+        error "the stage has no negative group delay at DC"
+    }
+    if {$a == 0} {
+        set x [expr {-$c / $b}]
+    } else {
+        set x [expr {(-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a)}]
+    }
+    return [expr {sqrt($x) / (2.0 * $pi)}]
+}
+
+# Delay of the amplifier at closed-loop gain 1/alpha
+proc daysa::network::tau_amp {alpha {gbw {}}} {
+    variable pi
+    if {$gbw eq {}} {
+        set gbw [planned gbw]
+    }
+    return [expr {1.0 / (2.0 * $pi * $alpha * $gbw)}]
+}
+
+# Capacitor for a DC delay at a given alpha, with NGD parasitics
+proc daysa::network::cap_for {delay alpha r cp ta} {
+    return [expr {($ta - $delay + $alpha * $r * $cp) / ($r * (1.0 - $alpha))}]
+}
+
+# Time constants of a drawn network
+proc daysa::network::taus {r r1 c cp} {
+    set alpha [expr {$r1 / ($r + $r1)}]
+    return [list [expr {$r * $c}] [expr {$alpha * $r * ($c + $cp)}] $alpha]
+}
+
+# Whether a network at alpha is buildable: C within its limits
+proc daysa::network::buildable {delay alpha r cp} {
+    set c [cap_for $delay $alpha $r $cp [tau_amp $alpha]]
+    return [expr {$c >= [planned c_min] && $c <= [planned c_max]}]
+}
+
+# Lowest and highest alpha that the gain and C limits allow
+proc daysa::network::alpha_bounds {delay r cp} {
+    set first [expr {1.0 / [planned gain_max]}]
+    set last [expr {1.0 / [planned gain_min]}]
+    set steps 400
+    set low {}
+    set high {}
+    set previous {}
+    set previous_ok 0
+
+    # Scan alpha, and bisect each edge where buildability flips
+    for {set step 0} {$step <= $steps} {incr step} {
+        set alpha [expr {$first + ($last - $first) * $step / $steps}]
+        set ok [buildable $delay $alpha $r $cp]
+        if {$step > 0 && $ok != $previous_ok} {
+            set edge [edge $delay $r $cp $previous $alpha $previous_ok]
+            if {$ok && $low eq {}} {
+                set low $edge
+            } elseif {!$ok} {
+                set high $edge
+                break
+            }
+        } elseif {$ok && $low eq {}} {
+            set low $alpha
+        }
+        if {$ok} {
+            set high $alpha
+        }
+        set previous $alpha
+        set previous_ok $ok
+    }
+    if {$low eq {}} {
+        error [format "no network with a gain from %.2f to %.2f and C from %.1f to %.1f pF gives a delay of %.3f us" \
+            [planned gain_min] [planned gain_max] [expr {[planned c_min] * 1e12}] [expr {[planned c_max] * 1e12}] \
+            [expr {$delay * 1e6}]]
+    }
+    return [list $low $high]
+}
+
+# Alpha where buildability flips between two points
+proc daysa::network::edge {delay r cp from to from_ok} {
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {0.5 * ($from + $to)}]
+        if {[buildable $delay $middle $r $cp] == $from_ok} {
+            set from $middle
+        } else {
+            set to $middle
+        }
+    }
+    return [expr {$from_ok ? $from : $to}]
+}
+
+# Solve alpha and C for a stage delay and crossing
+proc daysa::network::solve {delay cross r cp} {
+    lassign [alpha_bounds $delay $r $cp] low high
+    lassign [reach $delay $r $cp] reach_low reach_high
+    if {$cross > $reach_high} {
+        error [format "a crossing of %.1f kHz is out of reach: with a gain up to %.2f and C from %.1f to %.1f pF this delay reaches %.1f to %.1f kHz" \
+            [expr {$cross / 1e3}] [planned gain_max] [expr {[planned c_min] * 1e12}] [expr {[planned c_max] * 1e12}] \
+            [expr {$reach_low / 1e3}] [expr {$reach_high / 1e3}]]
+    }
+    if {$cross < $reach_low} {
+        error [format "a crossing of %.1f kHz is out of reach: with a gain down to %.2f and C from %.1f to %.1f pF this delay reaches %.1f to %.1f kHz" \
+            [expr {$cross / 1e3}] [planned gain_min] [expr {[planned c_min] * 1e12}] [expr {[planned c_max] * 1e12}] \
+            [expr {$reach_low / 1e3}] [expr {$reach_high / 1e3}]]
+    }
+
+    # Bisect alpha, since the crossing falls as alpha rises
+    for {set step 0} {$step < 60} {incr step} {
+        set alpha [expr {0.5 * ($low + $high)}]
+        if {[cross_at $delay $alpha $r $cp] > $cross} {
+            set low $alpha
+        } else {
+            set high $alpha
+        }
+    }
+    set alpha [expr {0.5 * ($low + $high)}]
+    set ta [tau_amp $alpha]
+    set c [cap_for $delay $alpha $r $cp $ta]
+    return [dict create alpha $alpha c $c ta $ta r1 [expr {$alpha * $r / (1.0 - $alpha)}]]
+}
+
+# Stage crossing for a delay at a given alpha
+proc daysa::network::cross_at {delay alpha r cp} {
+    set ta [tau_amp $alpha]
+    set c [cap_for $delay $alpha $r $cp $ta]
+    lassign [taus $r [expr {$alpha * $r / (1.0 - $alpha)}] $c $cp] tz tp
+    return [cross_stage $tz $tp $ta]
+}
+
+# Crossing reach of a delay, lowest and highest, in Hz
+proc daysa::network::reach {delay r cp} {
+    lassign [alpha_bounds $delay $r $cp] low high
+    return [list [cross_at $delay $high $r $cp] [cross_at $delay $low $r $cp]]
+}
+
+# Order R and R1 units so that a gradient hits both alike
+proc daysa::network::interleave {count_r count_r1} {
+    set half_r [expr {$count_r / 2}]
+    set half_r1 [expr {$count_r1 / 2}]
+    set half {}
+    set placed_r 0
+    set placed_r1 0
+
+    # Spread the half evenly
+    for {set index 0} {$index < $half_r + $half_r1} {incr index} {
+        set share_r [expr {$half_r ? double($placed_r) / $half_r : 1.0}]
+        set share_r1 [expr {$half_r1 ? double($placed_r1) / $half_r1 : 1.0}]
+        if {$share_r <= $share_r1 && $placed_r < $half_r} {
+            lappend half R
+            incr placed_r
+        } else {
+            lappend half R1
+            incr placed_r1
+        }
+    }
+
+    # Mirror it about the middle
+    set middle {}
+    if {$count_r % 2} {
+        lappend middle R
+    }
+    if {$count_r1 % 2} {
+        lappend middle R1
+    }
+    return [concat $half $middle [lreverse $half]]
+}
+
+# Units of a resistor chain, each short enough to keep its middle within
+# reach of the tie rows of the layout (LU.b)
+proc daysa::network::unit_count {ohm} {
+    set total [daysa::kit::rhigh_length [planned r_width] $ohm]
+    set count [expr {max(min(round($ohm / [planned r_unit]), [planned units_max]), \
+        int(ceil($total / [planned r_length_max])))}]
+    if {$count > [planned units_max]} {
+        error [format "%.0f kOhm needs %d rhigh units, above %d" [expr {$ohm / 1e3}] $count [planned units_max]]
+    }
+    return [expr {max([planned units_min], $count)}]
+}
+
+# Draw the resistors and the return switch
+proc daysa::network::draw_resistors {r r1_total} {
+    set width [planned r_width]
+    set length [planned switch_length]
+
+    # Size the return switch for the worst corner
+    set worst 0.0
+    foreach corner {tt slow_cold fast_hot ss_hot} {
+        set worst [expr {max($worst, [daysa::kit::nmos_on_ohm 1.0 $length $corner])}]
+    }
+    set return_width [expr {ceil($worst * [planned return_share] / $r1_total / 0.5) * 0.5}]
+    set return_width [expr {max(1.0, $return_width)}]
+    set return_on [daysa::kit::nmos_on_ohm $return_width $length tt]
+
+    # Split R and R1 into units
+    set r_units [unit_count $r]
+    set r1_units [unit_count $r1_total]
+    set r_length [daysa::kit::snap [daysa::kit::rhigh_length $width [expr {$r / $r_units}]]]
+    set r1_length [daysa::kit::snap [daysa::kit::rhigh_length $width \
+        [expr {($r1_total - $return_on) / $r1_units}]]]
+
+    return [dict create r_w $width r_units $r_units r_l $r_length \
+        r1_units $r1_units r1_l $r1_length \
+        r_order [interleave $r_units $r1_units] \
+        ret_w $return_width ret_l $length return_on $return_on]
+}
+
+# Resistances of the drawn network at a resistor corner, 27 C
+proc daysa::network::drawn_ohms {drawing {corner typ}} {
+    set width [dict get $drawing r_w]
+    set r [expr {[dict get $drawing r_units] * \
+        [daysa::kit::rhigh_ohm $width [dict get $drawing r_l] $corner]}]
+    set r1 [expr {[dict get $drawing r1_units] * \
+        [daysa::kit::rhigh_ohm $width [dict get $drawing r1_l] $corner] + [dict get $drawing return_on]}]
+    return [list $r $r1]
+}
+
+# NGD parasitics of the network cell alone
+proc daysa::network::network_cap {drawing} {
+    set width [dict get $drawing r_w]
+    set resistors [expr {[dict get $drawing r_units] * [daysa::kit::rhigh_cap $width [dict get $drawing r_l]] + \
+        [dict get $drawing r1_units] * [daysa::kit::rhigh_cap $width [dict get $drawing r1_l]]}]
+    set switches 0.0
+    if {[dict exists $drawing sw_w]} {
+        foreach switch_width [dict get $drawing sw_w] {
+            set switches [expr {$switches + $switch_width * $daysa::kit::switch_cap * 1e-15}]
+        }
+    }
+
+    # Count a third of the distributed capacitance of the chains at NGD
+    return [expr {$resistors / 3.0 + $switches + [planned route_cap]}]
+}
+
+# Capacitance needed at a corner pairing, as drawn typical capacitance
+proc daysa::network::cap_needed {design res cap ta cp} {
+    lassign [drawn_ohms [dict get $design drawing] $res] r r1
+    set alpha [expr {$r1 / ($r + $r1)}]
+    set actual [cap_for [dict get $design delay] $alpha $r $cp $ta]
+    set scale [expr {[daysa::kit::cmim_farad 10.0 $cap] / [daysa::kit::cmim_farad 10.0 typ]}]
+    return [expr {$actual / $scale}]
+}
+
+# Plan the capacitor array and its trim groups
+proc daysa::network::plan_trim {design} {
+    set ta [dict get $design ta]
+    set cp [dict get $design cp]
+    set spread [planned tau_spread]
+    set cap_spread [planned cap_spread]
+    set guard [planned guard]
+
+    # Find the least and most capacitance over every corner pairing, with tau_amp
+    # and the parasitics at the end that widens the range
+    set least {}
+    set most {}
+    foreach res {typ bcs wcs} {
+        foreach cap {typ bcs wcs} {
+            set low_need [cap_needed $design $res $cap [expr {$ta * (1.0 - $spread)}] [expr {$cp * (1.0 - $cap_spread)}]]
+            set high_need [cap_needed $design $res $cap [expr {$ta * (1.0 + $spread)}] [expr {$cp * (1.0 + $cap_spread)}]]
+            if {$least eq {} || $low_need < $least} {
+                set least $low_need
+            }
+            if {$most eq {} || $high_need > $most} {
+                set most $high_need
+            }
+        }
+    }
+    set low [expr {$least / (1.0 + $guard)}]
+    set high [expr {$most * (1.0 + $guard)}]
+
+    # Size one unit as the least significant step, with C0 a whole number of units
+    # at or below the low end and the top of the range at or above the high end
+    set steps [expr {(1 << [planned bits]) - 1}]
+    set fixed [expr {int(floor($steps * $low / ($high - $low)))}]
+    set side [expr {[daysa::kit::snap [daysa::kit::cmim_side [expr {$high / ($fixed + $steps)}]]] + $daysa::kit::grid}]
+    set cmim $daysa::kit::cmim
+    if {$side < [dict get $cmim side_min] || $side > [dict get $cmim side_max]} {
+        error [format "a trim step of %.3f pF needs a cap_cmim side of %.2f um, outside %.1f to %.1f um" \
+            [expr {$high / ($fixed + $steps) * 1e12}] $side [dict get $cmim side_min] [dict get $cmim side_max]]
+    }
+
+    set groups {}
+    set switch_widths {}
+    for {set bit 0} {$bit < [planned bits]} {incr bit} {
+        lappend groups [expr {1 << $bit}]
+        lappend switch_widths [expr {(1 << $bit) * [planned trim_switch_width]}]
+    }
+    return [dict create cap_side $side c0_units $fixed groups $groups sw_w $switch_widths \
+        sw_l [planned switch_length] tie_w [planned tie_width] tie_l [planned tie_length] \
+        need_low $least need_high $most range_low $low range_high $high]
+}
+
+# Stage figures at a code, a resistor and capacitor corner, and a temperature
+proc daysa::network::figures {design code {res typ} {cap typ} {temp 27.0} {ta {}}} {
+    variable pi
+    set drawing [dict get $design drawing]
+    if {$ta eq {}} {
+        set ta [dict get $design ta]
+    }
+    lassign [drawn_ohms $drawing $res] r r1
+    set scale [daysa::kit::rhigh_temp_scale $temp]
+    set r [expr {$r * $scale}]
+    set r1 [expr {$r1 * $scale}]
+    set units [expr {[dict get $drawing c0_units] + $code}]
+    set c [expr {$units * [daysa::kit::cmim_farad [dict get $drawing cap_side] $cap]}]
+    lassign [taus $r $r1 $c [dict get $design cp]] tz tp alpha
+    return [dict create \
+        gd_1k [gd_stage [expr {2.0 * $pi * 1e3}] $tz $tp $ta] \
+        gd_10k [gd_stage [expr {2.0 * $pi * 1e4}] $tz $tp $ta] \
+        gd_dc [expr {$tp - $tz + $ta}] \
+        cross [cross_stage $tz $tp $ta] \
+        alpha $alpha c $c tz $tz tp $tp]
+}
+
+# Index of the value nearest a target, the lower index on a tie
+proc daysa::network::nearest {values target} {
+    set best {}
+    set best_error {}
+    set index 0
+    foreach value $values {
+        set error [expr {abs($value - $target)}]
+        if {$best eq {} || $error < $best_error} {
+            set best $index
+            set best_error $error
+        }
+        incr index
+    }
+    return $best
+}
+
+# Code that the trim search finds at 27 C: nearest the target at 1 kHz, lower on a tie
+proc daysa::network::trim_code {design {res typ} {cap typ} {ta {}}} {
+    set delays {}
+    for {set code 0} {$code < (1 << [planned bits])} {incr code} {
+        lappend delays [dict get [figures $design $code $res $cap 27.0 $ta] gd_1k]
+    }
+    return [nearest $delays [dict get $design delay]]
+}
+
+# Network of the network cell alone at a code, for the phase-derivative check
+proc daysa::network::alone {design code {omega {}}} {
+    variable pi
+    set drawing [dict get $design drawing]
+    lassign [drawn_ohms $drawing typ] r r1
+    set c [expr {([dict get $drawing c0_units] + $code) * [daysa::kit::cmim_farad [dict get $drawing cap_side]]}]
+    lassign [taus $r $r1 $c [network_cap $drawing]] tz tp
+    if {$omega eq {}} {
+        set omega [expr {2.0 * $pi * 1e3}]
+    }
+    return [gd_network $omega $tz $tp]
+}
+
+# Size the whole network for a target
+proc daysa::network::size {target} {
+    set delay [expr {[dict get $target delay_us] * 1e-6}]
+    set cross [expr {[dict get $target cross_khz] * 1e3}]
+    set r [expr {[dict get $target r_kohm] * 1e3}]
+    if {$delay >= 0} {
+        error "the delay must be negative"
+    }
+
+    # Solve with a first estimate of the parasitics, then with those of the drawing
+    set cp [expr {[planned ota_input_cap] + [planned route_cap]}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set solution [solve $delay $cross $r $cp]
+        set drawing [draw_resistors $r [dict get $solution r1]]
+        set trial [dict merge $drawing [dict create sw_w [lrepeat [planned bits] 0.0]]]
+        set cp [expr {[network_cap $trial] + [planned ota_input_cap]}]
+    }
+    set design [dict merge $solution [dict create delay $delay cross $cross r $r cp $cp drawing $drawing]]
+
+    # Plan the trim and complete the drawing
+    set trim [plan_trim $design]
+    dict set design trim $trim
+    foreach key {cap_side c0_units groups sw_w sw_l tie_w tie_l} {
+        dict set design drawing $key [dict get $trim $key]
+    }
+    dict set design cp [expr {[network_cap [dict get $design drawing]] + [planned ota_input_cap]}]
+    set total [expr {([dict get $trim c0_units] + (1 << [planned bits]) - 1) * \
+        [daysa::kit::cmim_farad [dict get $trim cap_side]]}]
+    if {$total > [planned mim_max]} {
+        error [format "the capacitor array needs %.1f pF, above the %.1f pF that the area allows" \
+            [expr {$total * 1e12}] [expr {[planned mim_max] * 1e12}]]
+    }
+    if {[dict get $solution c] < [planned c_min]} {
+        error [format "C of %.2f pF is below %.1f pF, where NGD parasitics would set the delay" \
+            [expr {[dict get $solution c] * 1e12}] [expr {[planned c_min] * 1e12}]]
+    }
+
+    # Predict the codes of every corner pairing, and the stage at the typical code
+    set codes {}
+    foreach res {typ bcs wcs} {
+        foreach cap {typ bcs wcs} {
+            dict set codes $res,$cap [trim_code $design $res $cap]
+        }
+    }
+    dict set design codes $codes
+    set code [dict get $codes typ,typ]
+    dict set design code $code
+    dict set design predicted [figures $design $code]
+    return $design
+}
+
+# Check a sized design against its target
+proc daysa::network::accept {design} {
+    set predicted [dict get $design predicted]
+    set limit [planned miss_limit]
+    set top [expr {(1 << [planned bits]) - 1}]
+    dict for {pairing code} [dict get $design codes] {
+        if {$code < 1 || $code >= $top} {
+            error "the trim code at the pairing $pairing is $code, on an end of the range"
+        }
+    }
+    set delay_miss [expr {[dict get $predicted gd_1k] / [dict get $design delay] - 1.0}]
+    if {abs($delay_miss) > $limit} {
+        error [format "the predicted delay %.3f us misses the target by %.0f%%" \
+            [expr {[dict get $predicted gd_1k] * 1e6}] [expr {$delay_miss * 100}]]
+    }
+    set cross_miss [expr {[dict get $predicted cross] / [dict get $design cross] - 1.0}]
+    if {abs($cross_miss) > $limit} {
+        error [format "the predicted crossing %.1f kHz misses the target by %.0f%%" \
+            [expr {[dict get $predicted cross] / 1e3}] [expr {$cross_miss * 100}]]
+    }
+    return $design
+}

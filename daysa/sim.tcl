@@ -1,0 +1,85 @@
+# ngspice runs
+
+namespace eval daysa::sim {
+    variable libraries {
+        res {typ res_typ bcs res_bcs wcs res_wcs}
+        cap {typ cap_typ bcs cap_bcs wcs cap_wcs}
+        mos {tt mos_tt ss mos_ss ff mos_ff}
+    }
+}
+
+# Model libraries of a corner, as deck lines
+proc daysa::sim::models {{process tt} {res typ} {cap typ}} {
+    variable libraries
+    return [join [list \
+        ".lib cornerMOShv.lib [dict get $libraries mos $process]" \
+        ".lib cornerRES.lib [dict get $libraries res $res]" \
+        ".lib cornerCAP.lib [dict get $libraries cap $cap]"] \n]
+}
+
+# Run one deck in its own folder on one thread and return what ngspice printed
+proc daysa::sim::run {folder deck} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        error "the kit's .spiceinit is missing under PDK_ROOT"
+    }
+    file mkdir $folder
+
+    # Copy the kit's init with one thread
+    set source [open $init r]
+    set text [read $source]
+    close $source
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel $text
+    puts $channel "set num_threads=1"
+    close $channel
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $deck
+    close $channel
+
+    # Point ngspice at SG13G2, whatever the machine's default kit
+    set env(PDK) ihp-sg13g2
+    set env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
+
+    set channel [open [file join $folder run.log] w]
+    puts $channel $output
+    close $channel
+    if {$failed} {
+        error "ngspice failed in $folder: [lindex [split $output \n] end]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error|could not find|no such} $line]} {
+            error "ngspice reported '$line' in $folder"
+        }
+    }
+    return $output
+}
+
+# Figures printed as name = number
+proc daysa::sim::figures {output} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# One figure, which must have been printed
+proc daysa::sim::figure {output name} {
+    set figures [figures $output]
+    if {![dict exists $figures $name]} {
+        error "ngspice printed no figure '$name'"
+    }
+    return [dict get $figures $name]
+}

@@ -1,0 +1,70 @@
+# Sizing targets
+
+namespace eval daysa::target {
+    variable keys {
+        name      {required 0}
+        delay_us  {required 1}
+        cross_khz {required 1}
+        r_kohm    {required 0 default 200.0}
+    }
+}
+
+# Read and check a target file
+proc daysa::target::load {path} {
+    variable keys
+    if {![file isfile $path]} {
+        error "target file '$path' not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Drop comment lines
+    set body {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*#} $line]} {
+            append body $line \n
+        }
+    }
+    if {[catch {llength $body} count] || $count % 2} {
+        error "target file '$path' is not a dict of keys and values"
+    }
+
+    # Check every key and number
+    set target [dict create name [file rootname [file tail $path]]]
+    dict for {key value} $body {
+        if {![dict exists $keys $key]} {
+            error "target file '$path' has an unknown key '$key'"
+        }
+        if {$key ne "name" && ![string is double -strict $value]} {
+            error "target file '$path': $key is '$value', not a number"
+        }
+        dict set target $key $value
+    }
+    dict for {key rule} $keys {
+        if {[dict get $rule required] && ![dict exists $target $key]} {
+            error "target file '$path' has no $key"
+        }
+        if {[dict exists $rule default] && ![dict exists $target $key]} {
+            dict set target $key [dict get $rule default]
+        }
+    }
+    if {![regexp {^[A-Za-z0-9_]+$} [dict get $target name]]} {
+        error "target file '$path': the name '[dict get $target name]' may hold only letters, digits and _"
+    }
+
+    # Check ranges
+    if {[dict get $target delay_us] >= 0} {
+        error "target file '$path': delay_us must be negative"
+    }
+    if {[dict get $target cross_khz] <= 0} {
+        error "target file '$path': cross_khz must be positive"
+    }
+    set r [expr {[dict get $target r_kohm] * 1e3}]
+    set low [daysa::network::planned r_min]
+    set high [daysa::network::planned r_max]
+    if {$r < $low || $r > $high} {
+        error [format "target file '%s': r_kohm must lie from %g to %g" $path [expr {$low / 1e3}] [expr {$high / 1e3}]]
+    }
+    return $target
+}

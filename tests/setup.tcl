@@ -1,0 +1,41 @@
+# Common test setup
+
+package require tcltest
+namespace import ::tcltest::*
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {kit target network write sim} {
+    source [file join $root daysa $part.tcl]
+}
+set scratch [file join $root build tests]
+file mkdir $scratch
+
+# Run the command line and return its exit code and output
+proc daysa_run {args} {
+    global root
+    set failed [catch {exec [info nameofexecutable] [file join $root daysa daysa] {*}$args 2>@1} output options]
+    if {$failed} {
+        set code [lindex [dict get $options -errorcode] 2]
+        if {$code eq {}} {
+            set code 1
+        }
+        return [list $code $output]
+    }
+    return [list 0 $output]
+}
+
+# Write a target file into a case folder
+proc write_target {folder name text} {
+    file mkdir $folder
+    set path [file join $folder $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Relative difference
+proc relative {value reference} {
+    return [expr {abs($value / $reference - 1.0)}]
+}

@@ -1,0 +1,98 @@
+# DAYSA
+
+DAYSA (Delay-Advance Yield Sizer for Analog) turns a group-delay target into a low-pass negative-group-delay (NGD) stage on the IHP SG13G2 3.3 V devices. The stage advances a sensor signal in front of its converter, so that part of the lag of the sensor channel is won back. A passive RC network gives the negative group delay, and an amplifier with a gain of 1/α restores the loss of the network.
+
+You give DAYSA a target delay and the frequency where the delay of the stage crosses zero. It solves the network for the whole stage, with the delay of the amplifier included, plans a four-bit trim of C that removes the process spread of rhigh and cap_cmim, and writes the netlist, the layout parameters and a sizing report. Magic then draws the cells from those parameters.
+
+The network cell `lpngd_net` is built today. The amplifier, the gain resistors and the assembled stage follow. The list of open items is signoff/pending.
+
+## Getting started
+
+You need the tools below on your PATH and the IHP SG13G2 kit under `$PDK_ROOT`. Then two commands build and test the reference target:
+
+```
+make        # sizes targets/reference.tcl and draws its layout into build/reference/
+make test   # runs the tcltest suite and ends with a line "N passed, N failed"
+```
+
+`signoff run signoff/lpngd.toml` then judges the reference target. Only a last line of SIGNOFF PASS means the stage is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, so the stage is not signed off yet. .ci/run runs all three steps and prints the open items.
+
+| Tool | Used for |
+|---|---|
+| Tcl 8.6 with tcltest | DAYSA and its tests |
+| GNU Make 4.3 or later, patch | the build and the deliberate-bug tests |
+| ngspice 45 with the kit's OSDI models | tests and testbenches |
+| Magic 8.3 | layout from the kit's device generators, extraction |
+| KLayout with its Python module (`$PYTHON_EXE`, or python3) | GDS layers that Magic leaves out, the kit's DRC and LVS |
+| Netgen | LVS, run by signoff |
+| signoff | the project's sign-off; required |
+
+## Sizing your own target
+
+A target is a Tcl dict in a file of its own under targets/:
+
+```
+name      sensor7
+delay_us  -1.5
+cross_khz 60.0
+r_kohm    200.0
+```
+
+| Key | Meaning | Required |
+|---|---|---|
+| name | name of the build folder; letters, digits and _ | no, the file's name by default |
+| delay_us | group delay of the stage at low frequency, negative | yes |
+| cross_khz | frequency where the group delay of the stage crosses zero | yes |
+| r_kohm | series resistor R of the network, from 50 to 500 kOhm | no, 200 by default |
+
+Run `make TARGET=targets/sensor7.tcl` to size the target and draw it into build/sensor7/, or `tclsh daysa/daysa size targets/sensor7.tcl` to size it alone. You will find the netlist in build/sensor7/cells/, the layout parameters in build/sensor7/layout/, the GDS in build/sensor7/gds/ and the sizing report in build/sensor7/sizing.md.
+
+DAYSA refuses a target that it cannot build, with a message that says why, a non-zero exit and no file written. The amplifier gain must lie from 1.25 to 5 and the solved C from 2 to 16 pF, which bounds the crossing that a given delay can reach. The message gives that range. DAYSA also refuses a target whose predicted delay or crossing misses it by more than 15%, or where a corner would need a trim code at an end of the range.
+
+## How the network is sized
+
+The network follows the inductorless LP-NGD topology (Design and Experimentation of Inductorless Low-Pass NGD Integrated Circuit in 180-nm CMOS Technology, Section II). R runs from IN to NGD, C lies across R, and R1 returns NGD to VSS through an NMOS switch that EN turns on. The network has a zero at τz = RC and a pole at τp = α·R·(C + Cp), where α = R1/(R + R1) and Cp is the parasitic capacitance at NGD.
+
+The amplifier adds a delay τamp = 1/(2π·α·GBW), so the network's own DC delay is the target minus τamp, and the stage crosses zero where the network's group delay equals −τamp. DAYSA finds α for the crossing by bisection and takes C from the delay. Until the amplifier is sized, GBW is the planned 3.5 MHz and the input of the amplifier is counted as 0.1 pF at NGD.
+
+Resistor units are sized from the kit model, not from the sheet value: the model takes 0.08 um off the drawn width of rhigh and adds 80 Ohm·um at each head. The on-resistance of the return switch is counted in R1.
+
+## Delay trim
+
+C is a fixed part C0 plus four binary groups of equal cap_cmim units, so the trim code sets C = (C0 units + code) × one unit. The trim is searched once at 27 °C, and the code nearest the target delay at 1 kHz is kept, the lower code on a tie. The range is planned from the capacitance needed at every pairing of the resistor and capacitor corners (typ, bcs, wcs), with τamp ±20% and Cp ±50%, and 10% of guard beyond each end. The sizing report lists the code that DAYSA predicts for each pairing.
+
+| Port | Function |
+|---|---|
+| TRIM0 | switches 1 unit |
+| TRIM1 | switches 2 units |
+| TRIM2 | switches 4 units |
+| TRIM3 | switches 8 units, the largest group |
+
+A high bit connects its group to NGD through an NMOS switch. While a bit is low, a PMOS switch driven by the same bit ties the group's switched plate to IN. The plate of an off group is therefore never left floating, and a falling input cannot pull it below VSS, where the switch would conduct and draw charge from NGD. The bottom plate of every group faces IN, which is driven from a low impedance.
+
+## The network cell
+
+| Port | Direction | Function |
+|---|---|---|
+| IN | input | signal input, common mode VDD/2, from a source below 1 kOhm |
+| NGD | output | network output, to the non-inverting input of the amplifier |
+| EN | input | high connects R1 to VSS; low opens the only DC path from IN |
+| TRIM0 to TRIM3 | input | delay trim code, static |
+| VDD | supply | n-wells of the plate ties |
+| VSS | supply | ground and substrate |
+
+## Tests
+
+`make test` runs every tests/*.test file in its own tclsh and prints each case as it runs. Test inputs written by the project are in tests/cases/, files from elsewhere in tests/fixtures/ and the deliberate-bug patches in tests/faults/. A failing case that signoff/pending lists as `daysa:miss:CASE` is still run and printed, and does not fail the suite. A listed case that passes fails the suite until its row is removed. The ngspice runs of the tests are kept in build/tests/.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| daysa/ | the Tcl tool and its command `daysa` |
+| targets/ | sizing targets; reference.tcl is the block that CI signs off |
+| cells/ | schematic netlists written by DAYSA for the reference target (`make cells` refreshes them) |
+| layout/ | Magic Tcl generators and the KLayout GDS step |
+| signoff/ | lpngd.toml, the locked lpngd.limits.toml and the open items in pending |
+| tests/ | tcltest files, cases, fixtures and faults |
+| doc/ | design review and user documents |
