@@ -1,15 +1,6 @@
 # Kit figures for SG13G2
 
 namespace eval daysa::kit {
-    namespace export *
-
-    # Corners of the specification
-    variable corners {
-        tt        {process tt vdd 3.3  temp 27  res typ cap typ}
-        slow_cold {process ss vdd 2.97 temp -40 res wcs cap wcs}
-        fast_hot  {process ff vdd 3.63 temp 125 res bcs cap bcs}
-    }
-
     # rhigh from the kit model: the subcircuit and the model each take 0.04 um off the
     # drawn width, and each head adds 80 ohm um over the width.
     variable rhigh {
@@ -47,15 +38,6 @@ namespace eval daysa::kit {
 
     # Drawing grid
     variable grid 0.01
-}
-
-# Return the settings of a corner
-proc daysa::kit::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} {
-        error "unknown corner '$name'"
-    }
-    return [dict get $corners $name]
 }
 
 # Snap a length to the drawing grid

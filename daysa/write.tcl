@@ -98,9 +98,10 @@ proc daysa::write::report {design source} {
     append text [format "| C0 | %d units, %.3f pF |\n" [dict get $drawing c0_units] \
         [expr {[dict get $drawing c0_units] * $unit * 1e12}]]
     append text "| Groups | [dict get $drawing groups] units, TRIM0 to TRIM3 |\n"
+    set switched [tcl::mathop::+ {*}[dict get $drawing groups]]
     append text [format "| Range | %.3f to %.3f of the solved C |\n" \
         [expr {[dict get $drawing c0_units] * $unit / $nominal}] \
-        [expr {([dict get $drawing c0_units] + 15) * $unit / $nominal}]]
+        [expr {([dict get $drawing c0_units] + $switched) * $unit / $nominal}]]
     append text [format "| Needed at 27 C over the corner pairings | %.3f to %.3f of the solved C |\n" \
         [expr {[dict get $trim need_low] / $nominal}] [expr {[dict get $trim need_high] / $nominal}]]
 
