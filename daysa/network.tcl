@@ -156,16 +156,12 @@ proc daysa::network::edge {delay r cp from to from_ok} {
 # Solve alpha and C for a stage delay and crossing
 proc daysa::network::solve {delay cross r cp} {
     lassign [alpha_bounds $delay $r $cp] low high
-    lassign [reach $delay $r $cp] reach_low reach_high
-    if {$cross > $reach_high} {
-        error [format "a crossing of %.1f kHz is out of reach: with a gain up to %.2f and C from %.1f to %.1f pF this delay reaches %.1f to %.1f kHz" \
-            [expr {$cross / 1e3}] [planned gain_max] [expr {[planned c_min] * 1e12}] [expr {[planned c_max] * 1e12}] \
-            [expr {$reach_low / 1e3}] [expr {$reach_high / 1e3}]]
-    }
-    if {$cross < $reach_low} {
-        error [format "a crossing of %.1f kHz is out of reach: with a gain down to %.2f and C from %.1f to %.1f pF this delay reaches %.1f to %.1f kHz" \
-            [expr {$cross / 1e3}] [planned gain_min] [expr {[planned c_min] * 1e12}] [expr {[planned c_max] * 1e12}] \
-            [expr {$reach_low / 1e3}] [expr {$reach_high / 1e3}]]
+    set reach_low [cross_at $delay $high $r $cp]
+    set reach_high [cross_at $delay $low $r $cp]
+    if {$cross < $reach_low || $cross > $reach_high} {
+        error [format "a crossing of %.1f kHz is out of reach: with a gain from %.2f to %.2f and C from %.1f to %.1f pF this delay reaches %.1f to %.1f kHz" \
+            [expr {$cross / 1e3}] [planned gain_min] [planned gain_max] [expr {[planned c_min] * 1e12}] \
+            [expr {[planned c_max] * 1e12}] [expr {$reach_low / 1e3}] [expr {$reach_high / 1e3}]]
     }
 
     # Bisect alpha, since the crossing falls as alpha rises
@@ -426,8 +422,7 @@ proc daysa::network::size {target} {
     for {set pass 0} {$pass < 3} {incr pass} {
         set solution [solve $delay $cross $r $cp]
         set drawing [draw_resistors $r [dict get $solution r1]]
-        set trial [dict merge $drawing [dict create sw_w [lrepeat [planned bits] 0.0]]]
-        set cp [expr {[network_cap $trial] + [planned ota_input_cap]}]
+        set cp [expr {[network_cap $drawing] + [planned ota_input_cap]}]
     }
     set design [dict merge $solution [dict create delay $delay cross $cross r $r cp $cp drawing $drawing]]
 
