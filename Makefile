@@ -1,7 +1,10 @@
 # DAYSA build
 
 TARGET ?= targets/reference.tcl
-NAME := $(basename $(notdir $(TARGET)))
+NAME := $(shell tclsh daysa/daysa name $(TARGET))
+ifeq ($(NAME),)
+$(error no build folder for $(TARGET), because DAYSA cannot read its name)
+endif
 BUILD := build/$(NAME)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

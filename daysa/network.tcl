@@ -15,6 +15,9 @@ namespace eval daysa::network {
         mim_max 30e-12
         r_min 50e3
         r_max 500e3
+        r_ref 200e3
+        r_step 10e3
+        alpha_steps 400
         r_unit 25e3
         r_width 1.0
         r_length_max 30.0
@@ -58,19 +61,30 @@ proc daysa::network::cross_network {tz tp} {
     return [expr {1.0 / (2.0 * $pi * sqrt($tz * $tp))}]
 }
 
-# Crossing of the stage, where the network's group delay equals -tau_amp, in Hz
+# Crossing of the stage, where its full group delay is zero, in Hz.
+# With x = omega^2 the three terms share one quadratic in x, whose positive root is single.
 proc daysa::network::cross_stage {tz tp ta} {
     variable pi
-    set a [expr {$ta * $tz * $tz * $tp * $tp}]
-    set b [expr {$ta * ($tz * $tz + $tp * $tp) + $tp * $tz * ($tz - $tp)}]
-    set c [expr {$ta + $tp - $tz}]
+    set c [expr {$tp - $tz + $ta}]
     if {$c >= 0} {
         error "the stage has no negative group delay at DC"
     }
+    set b [expr {$tp * ($tz * $tz + $ta * $ta) - $tz * ($tp * $tp + $ta * $ta) + $ta * ($tp * $tp + $tz * $tz)}]
+    set a [expr {$tp * $tz * $ta * ($ta * ($tz - $tp) + $tp * $tz)}]
+
+    # Take the root in the form that does not cancel
     if {$a == 0} {
+        if {$b <= 0} {
+            error "the stage never crosses zero"
+        }
         set x [expr {-$c / $b}]
     } else {
-        set x [expr {(-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a)}]
+        set root [expr {sqrt($b * $b - 4.0 * $a * $c)}]
+        if {$b >= 0} {
+            set x [expr {2.0 * $c / (-$b - $root)}]
+        } else {
+            set x [expr {(-$b + $root) / (2.0 * $a)}]
+        }
     }
     return [expr {sqrt($x) / (2.0 * $pi)}]
 }
@@ -95,49 +109,20 @@ proc daysa::network::taus {r r1 c cp} {
     return [list [expr {$r * $c}] [expr {$alpha * $r * ($c + $cp)}] $alpha]
 }
 
+# Largest R1 that the layout draws, return switch included: every unit at its longest
+proc daysa::network::r1_max {} {
+    return [daysa::kit::rhigh_ohm [planned r_width] [expr {[planned units_max] * [planned r_length_max]}]]
+}
+
+# Lowest and highest gain at a given R; the largest R1 sets a floor of 1 + R/R1max
+proc daysa::network::gain_range {r} {
+    return [list [expr {max([planned gain_min], 1.0 + $r / [r1_max])}] [planned gain_max]]
+}
+
 # Whether a network at alpha is buildable: C within its limits
 proc daysa::network::buildable {delay alpha r cp} {
     set c [cap_for $delay $alpha $r $cp [tau_amp $alpha]]
     return [expr {$c >= [planned c_min] && $c <= [planned c_max]}]
-}
-
-# Lowest and highest alpha that the gain and C limits allow
-proc daysa::network::alpha_bounds {delay r cp} {
-    set first [expr {1.0 / [planned gain_max]}]
-    set last [expr {1.0 / [planned gain_min]}]
-    set steps 400
-    set low {}
-    set high {}
-    set previous {}
-    set previous_ok 0
-
-    # Scan alpha, and bisect each edge where buildability flips
-    for {set step 0} {$step <= $steps} {incr step} {
-        set alpha [expr {$first + ($last - $first) * $step / $steps}]
-        set ok [buildable $delay $alpha $r $cp]
-        if {$step > 0 && $ok != $previous_ok} {
-            set edge [edge $delay $r $cp $previous $alpha $previous_ok]
-            if {$ok && $low eq {}} {
-                set low $edge
-            } elseif {!$ok} {
-                set high $edge
-                break
-            }
-        } elseif {$ok && $low eq {}} {
-            set low $alpha
-        }
-        if {$ok} {
-            set high $alpha
-        }
-        set previous $alpha
-        set previous_ok $ok
-    }
-    if {$low eq {}} {
-        error [format "no network with a gain from %.2f to %.2f and C from %.1f to %.1f pF gives a delay of %.3f us" \
-            [planned gain_min] [planned gain_max] [expr {[planned c_min] * 1e12}] [expr {[planned c_max] * 1e12}] \
-            [expr {$delay * 1e6}]]
-    }
-    return [list $low $high]
 }
 
 # Alpha where buildability flips between two points
@@ -153,32 +138,6 @@ proc daysa::network::edge {delay r cp from to from_ok} {
     return [expr {$from_ok ? $from : $to}]
 }
 
-# Solve alpha and C for a stage delay and crossing
-proc daysa::network::solve {delay cross r cp} {
-    lassign [alpha_bounds $delay $r $cp] low high
-    set reach_low [cross_at $delay $high $r $cp]
-    set reach_high [cross_at $delay $low $r $cp]
-    if {$cross < $reach_low || $cross > $reach_high} {
-        error [format "a crossing of %.1f kHz is out of reach: with a gain from %.2f to %.2f and C from %.1f to %.1f pF this delay reaches %.1f to %.1f kHz" \
-            [expr {$cross / 1e3}] [planned gain_min] [planned gain_max] [expr {[planned c_min] * 1e12}] \
-            [expr {[planned c_max] * 1e12}] [expr {$reach_low / 1e3}] [expr {$reach_high / 1e3}]]
-    }
-
-    # Bisect alpha, since the crossing falls as alpha rises
-    for {set step 0} {$step < 60} {incr step} {
-        set alpha [expr {0.5 * ($low + $high)}]
-        if {[cross_at $delay $alpha $r $cp] > $cross} {
-            set low $alpha
-        } else {
-            set high $alpha
-        }
-    }
-    set alpha [expr {0.5 * ($low + $high)}]
-    set ta [tau_amp $alpha]
-    set c [cap_for $delay $alpha $r $cp $ta]
-    return [dict create alpha $alpha c $c ta $ta r1 [expr {$alpha * $r / (1.0 - $alpha)}]]
-}
-
 # Stage crossing for a delay at a given alpha
 proc daysa::network::cross_at {delay alpha r cp} {
     set ta [tau_amp $alpha]
@@ -187,10 +146,186 @@ proc daysa::network::cross_at {delay alpha r cp} {
     return [cross_stage $tz $tp $ta]
 }
 
-# Crossing reach of a delay, lowest and highest, in Hz
+# Words for the limit that ends a buildable interval
+proc daysa::network::limit_words {kind r} {
+    switch -- $kind {
+        gain_max {
+            return [format "the highest gain, %.2f" [planned gain_max]]
+        }
+        gain_min {
+            return [format "the lowest gain, %.2f" [planned gain_min]]
+        }
+        r1 {
+            return [format "the largest R1 that %d rhigh units draw, %.0f kOhm, at gain %.2f" \
+                [planned units_max] [expr {[r1_max] / 1e3}] [lindex [gain_range $r] 0]]
+        }
+        c_min {
+            return [format "the smallest C, %.1f pF" [expr {[planned c_min] * 1e12}]]
+        }
+        c_max {
+            return [format "the largest C, %.1f pF" [expr {[planned c_max] * 1e12}]]
+        }
+    }
+    return {}
+}
+
+# Scan the whole alpha range on a fixed count of points, and bisect every edge
+# between buildable and not. Returns the buildable intervals, each a list of
+# points {alpha crossing limit}, where limit names what ends the interval there.
+proc daysa::network::survey {delay r cp} {
+    lassign [gain_range $r] gain_low gain_high
+    set first [expr {1.0 / $gain_high}]
+    set last [expr {1.0 / $gain_low}]
+    set steps [planned alpha_steps]
+    set middle_c [expr {0.5 * ([planned c_min] + [planned c_max])}]
+    set intervals {}
+    set points {}
+    set previous {}
+    set previous_ok 0
+    for {set step 0} {$step <= $steps} {incr step} {
+        set alpha [expr {$first + ($last - $first) * $step / $steps}]
+        set ok [buildable $delay $alpha $r $cp]
+
+        # Close or open an interval at a bisected edge
+        if {$step > 0 && $ok != $previous_ok} {
+            set edge [edge $delay $r $cp $previous $alpha $previous_ok]
+            set c [cap_for $delay $edge $r $cp [tau_amp $edge]]
+            set limit [expr {$c < $middle_c ? "c_min" : "c_max"}]
+            lappend points [list $edge [cross_at $delay $edge $r $cp] $limit]
+            if {!$ok} {
+                lappend intervals $points
+                set points {}
+            }
+        }
+
+        # Keep a buildable point, naming the gain limits at the ends of the range
+        if {$ok} {
+            set limit {}
+            if {$step == 0} {
+                set limit gain_max
+            } elseif {$step == $steps} {
+                set limit [expr {$gain_low > [planned gain_min] ? "r1" : "gain_min"}]
+            }
+            lappend points [list $alpha [cross_at $delay $alpha $r $cp] $limit]
+        }
+        set previous $alpha
+        set previous_ok $ok
+    }
+    if {[llength $points]} {
+        lappend intervals $points
+    }
+    return $intervals
+}
+
+# Every alpha at which the stage crosses at a frequency, over the surveyed intervals
+proc daysa::network::roots {delay cross r cp intervals} {
+    set found {}
+    foreach points $intervals {
+        set previous {}
+        foreach point $points {
+            lassign $point alpha frequency
+            set above [expr {$frequency > $cross}]
+            if {$frequency == $cross} {
+                lappend found $alpha
+            } elseif {$previous ne {} && $above != $previous_above && $previous_frequency != $cross} {
+                lappend found [bisect_cross $delay $cross $r $cp $previous $alpha $previous_above]
+            }
+            set previous $alpha
+            set previous_above $above
+            set previous_frequency $frequency
+        }
+    }
+    return $found
+}
+
+# Alpha where the stage crossing passes a frequency between two points
+proc daysa::network::bisect_cross {delay cross r cp from to from_above} {
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($from + $to)}]
+        if {([cross_at $delay $middle $r $cp] > $cross) == $from_above} {
+            set from $middle
+        } else {
+            set to $middle
+        }
+    }
+    return [expr {0.5 * ($from + $to)}]
+}
+
+# Least and greatest crossing found, each as a point {alpha crossing limit}
+proc daysa::network::reach_points {intervals} {
+    set least {}
+    set greatest {}
+    foreach points $intervals {
+        foreach point $points {
+            if {$least eq {} || [lindex $point 1] < [lindex $least 1]} {
+                set least $point
+            }
+            if {$greatest eq {} || [lindex $point 1] > [lindex $greatest 1]} {
+                set greatest $point
+            }
+        }
+    }
+    return [list $least $greatest]
+}
+
+# Words for one end of the reach
+proc daysa::network::reach_words {point r} {
+    lassign $point alpha frequency limit
+    set words [limit_words $limit $r]
+    if {$words eq {}} {
+        set words [format "where the crossing turns, at gain %.2f" [expr {1.0 / $alpha}]]
+    }
+    return [format "%.1f kHz (%s)" [expr {$frequency / 1e3}] $words]
+}
+
+# Refusal of a delay that no buildable C gives at this R, naming the C limit
+proc daysa::network::unbuildable {delay r cp} {
+    lassign [gain_range $r] gain_low gain_high
+    set least {}
+    set most {}
+    set steps [planned alpha_steps]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set alpha [expr {1.0 / $gain_high + (1.0 / $gain_low - 1.0 / $gain_high) * $step / $steps}]
+        set c [cap_for $delay $alpha $r $cp [tau_amp $alpha]]
+        set least [expr {$least eq {} ? $c : min($least, $c)}]
+        set most [expr {$most eq {} ? $c : max($most, $c)}]
+    }
+    set limit [expr {$least > [planned c_max] ? "c_max" : "c_min"}]
+    return -code error -errorcode [list DAYSA CAP $least $most] [format \
+        "at R = %.0f kOhm a delay of %.3f us needs C from %.2f to %.2f pF at a gain from %.2f to %.2f, beyond %s" \
+        [expr {$r / 1e3}] [expr {$delay * 1e6}] [expr {$least * 1e12}] [expr {$most * 1e12}] \
+        $gain_low $gain_high [limit_words $limit $r]]
+}
+
+# Crossing reach of a delay at R, lowest and highest, in Hz
 proc daysa::network::reach {delay r cp} {
-    lassign [alpha_bounds $delay $r $cp] low high
-    return [list [cross_at $delay $high $r $cp] [cross_at $delay $low $r $cp]]
+    set intervals [survey $delay $r $cp]
+    if {![llength $intervals]} {
+        unbuildable $delay $r $cp
+    }
+    lassign [reach_points $intervals] least greatest
+    return [list [lindex $least 1] [lindex $greatest 1]]
+}
+
+# Solve alpha and C for a stage delay and crossing at R. Where several networks
+# cross at the target, the one with the lowest gain has the least amplifier delay.
+proc daysa::network::solve {delay cross r cp} {
+    set intervals [survey $delay $r $cp]
+    if {![llength $intervals]} {
+        unbuildable $delay $r $cp
+    }
+    set found [roots $delay $cross $r $cp $intervals]
+    if {![llength $found]} {
+        lassign [reach_points $intervals] least greatest
+        return -code error -errorcode [list DAYSA REACH [lindex $least 1] [lindex $greatest 1]] [format \
+            "at R = %.0f kOhm a crossing of %.1f kHz is out of reach: a delay of %.3f us reaches from %s to %s" \
+            [expr {$r / 1e3}] [expr {$cross / 1e3}] [expr {$delay * 1e6}] \
+            [reach_words $least $r] [reach_words $greatest $r]]
+    }
+    set alpha [tcl::mathfunc::max {*}$found]
+    set ta [tau_amp $alpha]
+    set c [cap_for $delay $alpha $r $cp $ta]
+    return [dict create alpha $alpha c $c ta $ta r1 [expr {$alpha * $r / (1.0 - $alpha)}] roots $found]
 }
 
 # Order R and R1 units so that a gradient hits both alike
@@ -230,7 +365,7 @@ proc daysa::network::interleave {count_r count_r1} {
 proc daysa::network::unit_count {ohm} {
     set total [daysa::kit::rhigh_length [planned r_width] $ohm]
     set count [expr {max(min(round($ohm / [planned r_unit]), [planned units_max]), \
-        int(ceil($total / [planned r_length_max])))}]
+        int(ceil($total / [planned r_length_max] - 1e-9)))}]
     if {$count > [planned units_max]} {
         error [format "%.0f kOhm needs %d rhigh units, above %d" [expr {$ohm / 1e3}] $count [planned units_max]]
     }
@@ -348,26 +483,31 @@ proc daysa::network::plan_trim {design} {
         need_low $least need_high $most range_low $low range_high $high]
 }
 
-# Stage figures at a code, a resistor and capacitor corner, and a temperature
+# Time constants of the drawn stage at a code, a resistor and capacitor corner, and a temperature
+proc daysa::network::stage_taus {design code res cap temp} {
+    set drawing [dict get $design drawing]
+    lassign [drawn_ohms $drawing $res] r r1
+    set scale [daysa::kit::rhigh_temp_scale $temp]
+    set units [expr {[dict get $drawing c0_units] + $code}]
+    set c [expr {$units * [daysa::kit::cmim_farad [dict get $drawing cap_side] $cap]}]
+    return [concat [taus [expr {$r * $scale}] [expr {$r1 * $scale}] $c [dict get $design cp]] $c]
+}
+
+# Stage figures at a code; the crossing is empty where the stage has no negative delay at DC
 proc daysa::network::figures {design code {res typ} {cap typ} {temp 27.0} {ta {}}} {
     variable pi
-    set drawing [dict get $design drawing]
     if {$ta eq {}} {
         set ta [dict get $design ta]
     }
-    lassign [drawn_ohms $drawing $res] r r1
-    set scale [daysa::kit::rhigh_temp_scale $temp]
-    set r [expr {$r * $scale}]
-    set r1 [expr {$r1 * $scale}]
-    set units [expr {[dict get $drawing c0_units] + $code}]
-    set c [expr {$units * [daysa::kit::cmim_farad [dict get $drawing cap_side] $cap]}]
-    lassign [taus $r $r1 $c [dict get $design cp]] tz tp alpha
+    lassign [stage_taus $design $code $res $cap $temp] tz tp alpha c
+    if {[catch {cross_stage $tz $tp $ta} cross]} {
+        set cross {}
+    }
     return [dict create \
         gd_1k [gd_stage [expr {2.0 * $pi * 1e3}] $tz $tp $ta] \
         gd_10k [gd_stage [expr {2.0 * $pi * 1e4}] $tz $tp $ta] \
         gd_dc [expr {$tp - $tz + $ta}] \
-        cross [cross_stage $tz $tp $ta] \
-        alpha $alpha c $c tz $tz tp $tp]
+        cross $cross alpha $alpha c $c tz $tz tp $tp]
 }
 
 # Index of the value nearest a target, the lower index on a tie
@@ -386,11 +526,17 @@ proc daysa::network::nearest {values target} {
     return $best
 }
 
-# Code that the trim search finds at 27 C: nearest the target at 1 kHz, lower on a tie
+# Code that the trim search finds at 27 C: nearest the target at 1 kHz, lower on a tie.
+# The search reads the delay at 1 kHz alone, so a code it passes over needs no crossing.
 proc daysa::network::trim_code {design {res typ} {cap typ} {ta {}}} {
+    variable pi
+    if {$ta eq {}} {
+        set ta [dict get $design ta]
+    }
     set delays {}
     for {set code 0} {$code < (1 << [planned bits])} {incr code} {
-        lappend delays [dict get [figures $design $code $res $cap 27.0 $ta] gd_1k]
+        lassign [stage_taus $design $code $res $cap 27.0] tz tp
+        lappend delays [gd_stage [expr {2.0 * $pi * 1e3}] $tz $tp $ta]
     }
     return [nearest $delays [dict get $design delay]]
 }
@@ -408,11 +554,10 @@ proc daysa::network::alone {design code {omega {}}} {
     return [gd_network $omega $tz $tp]
 }
 
-# Size the whole network for a target
-proc daysa::network::size {target} {
+# Size the network for a target at a given R
+proc daysa::network::size_at {target r} {
     set delay [expr {[dict get $target delay_us] * 1e-6}]
     set cross [expr {[dict get $target cross_khz] * 1e3}]
-    set r [expr {[dict get $target r_kohm] * 1e3}]
     if {$delay >= 0} {
         error "the delay must be negative"
     }
@@ -436,22 +581,22 @@ proc daysa::network::size {target} {
     set total [expr {([dict get $trim c0_units] + (1 << [planned bits]) - 1) * \
         [daysa::kit::cmim_farad [dict get $trim cap_side]]}]
     if {$total > [planned mim_max]} {
-        error [format "the capacitor array needs %.1f pF, above the %.1f pF that the area allows" \
-            [expr {$total * 1e12}] [expr {[planned mim_max] * 1e12}]]
-    }
-    if {[dict get $solution c] < [planned c_min]} {
-        error [format "C of %.2f pF is below %.1f pF, where NGD parasitics would set the delay" \
-            [expr {[dict get $solution c] * 1e12}] [expr {[planned c_min] * 1e12}]]
+        error [format "at R = %.0f kOhm the capacitor array needs %.1f pF, above the %.1f pF that the area allows" \
+            [expr {$r / 1e3}] [expr {$total * 1e12}] [expr {[planned mim_max] * 1e12}]]
     }
 
-    # Predict the codes of every corner pairing, and the stage at the typical code
+    # Predict the code of every corner pairing, the crossing at that code, and the stage at the typical code
     set codes {}
+    set crossings {}
     foreach res {typ bcs wcs} {
         foreach cap {typ bcs wcs} {
-            dict set codes $res,$cap [trim_code $design $res $cap]
+            set code [trim_code $design $res $cap]
+            dict set codes $res,$cap $code
+            dict set crossings $res,$cap [dict get [figures $design $code $res $cap] cross]
         }
     }
     dict set design codes $codes
+    dict set design crossings $crossings
     set code [dict get $codes typ,typ]
     dict set design code $code
     dict set design predicted [figures $design $code]
@@ -463,20 +608,133 @@ proc daysa::network::accept {design} {
     set predicted [dict get $design predicted]
     set limit [planned miss_limit]
     set top [expr {(1 << [planned bits]) - 1}]
+    set where [format "at R = %.0f kOhm" [expr {[dict get $design r] / 1e3}]]
     dict for {pairing code} [dict get $design codes] {
         if {$code < 1 || $code >= $top} {
-            error "the trim code at the pairing $pairing is $code, on an end of the range"
+            error "$where the trim code at the pairing $pairing is $code, on an end of the range"
+        }
+        if {[dict get $design crossings $pairing] eq {}} {
+            error "$where the stage has no negative group delay at DC at the pairing $pairing and its code $code"
         }
     }
     set delay_miss [expr {[dict get $predicted gd_1k] / [dict get $design delay] - 1.0}]
     if {abs($delay_miss) > $limit} {
-        error [format "the predicted delay %.3f us misses the target by %.0f%%" \
-            [expr {[dict get $predicted gd_1k] * 1e6}] [expr {$delay_miss * 100}]]
+        error [format "%s the predicted delay %.3f us misses the target by %.0f%%" \
+            $where [expr {[dict get $predicted gd_1k] * 1e6}] [expr {$delay_miss * 100}]]
     }
     set cross_miss [expr {[dict get $predicted cross] / [dict get $design cross] - 1.0}]
     if {abs($cross_miss) > $limit} {
-        error [format "the predicted crossing %.1f kHz misses the target by %.0f%%" \
-            [expr {[dict get $predicted cross] / 1e3}] [expr {$cross_miss * 100}]]
+        error [format "%s the predicted crossing %.1f kHz misses the target by %.0f%%" \
+            $where [expr {[dict get $predicted cross] / 1e3}] [expr {$cross_miss * 100}]]
     }
+    return $design
+}
+
+# Values of R on the grid, in Ohm
+proc daysa::network::r_grid {} {
+    set grid {}
+    set step [expr {round([planned r_step] / 1e3)}]
+    for {set kohm [expr {round([planned r_min] / 1e3)}]} {$kohm <= round([planned r_max] / 1e3)} {incr kohm $step} {
+        lappend grid [expr {$kohm * 1e3}]
+    }
+    return $grid
+}
+
+# R on the grid nearest the reference value at which a fit test passes, the lower R
+# on a tie; empty where none passes. The test is a command prefix that takes R in Ohm.
+proc daysa::network::choose_r {fit} {
+    set order {}
+    foreach r [r_grid] {
+        lappend order [list [expr {abs(round(($r - [planned r_ref]) / 1e3))}] $r]
+    }
+    foreach entry [lsort -integer -index 0 $order] {
+        set r [lindex $entry 1]
+        if {[{*}$fit $r]} {
+            return $r
+        }
+    }
+    return {}
+}
+
+# Whether a target sizes at R, every limit and trim code included
+proc daysa::network::fits {target r} {
+    return [expr {![catch {accept [size_at $target $r]}]}]
+}
+
+# Values of R on the grid at which a target sizes, in kOhm
+proc daysa::network::fitting {target} {
+    set found {}
+    foreach r [r_grid] {
+        if {[fits $target $r]} {
+            lappend found [expr {round($r / 1e3)}]
+        }
+    }
+    return $found
+}
+
+# Words for a list of grid values, with runs of neighbours joined
+proc daysa::network::run_words {values} {
+    set step [expr {round([planned r_step] / 1e3)}]
+    set words {}
+    set first {}
+    foreach value $values next [lrange $values 1 end] {
+        if {$first eq {}} {
+            set first $value
+        }
+        if {$next eq {} || $next != $value + $step} {
+            lappend words [expr {$first == $value ? $value : "$first to $value"}]
+            set first {}
+        }
+    }
+    return [join $words ", "]
+}
+
+# Refusal of a target that fits at no R, with what stops it at the nearer end of the R range.
+# An end where the crossing is out of reach is nearer than one where the delay needs
+# more or less C than allowed, and among those the reach nearest the target is taken.
+proc daysa::network::nowhere {target} {
+    set cross [expr {[dict get $target cross_khz] * 1e3}]
+    set best {}
+    foreach r [list [planned r_min] [planned r_max]] {
+        catch {accept [size_at $target $r]} message options
+        set code [dict get $options -errorcode]
+        if {[lrange $code 0 1] eq {DAYSA REACH}} {
+            lassign [lrange $code 2 3] low high
+            set distance [expr {max(0.0, log($low / $cross), log($cross / $high))}]
+        } elseif {[lrange $code 0 1] eq {DAYSA CAP}} {
+            lassign [lrange $code 2 3] least most
+            set distance [expr {1e3 + max(0.0, log($least / [planned c_max]), log([planned c_min] / $most))}]
+        } else {
+            set distance 2e3
+        }
+        if {$best eq {} || $distance < [lindex $best 0]} {
+            set best [list $distance $message]
+        }
+    }
+    return [format "the target fits at no R from %.0f to %.0f kOhm; at the nearer end, %s" \
+        [expr {[planned r_min] / 1e3}] [expr {[planned r_max] / 1e3}] [lindex $best 1]]
+}
+
+# Size a target: at its own R where given, else at the R that DAYSA chooses
+proc daysa::network::size {target} {
+    if {[dict exists $target r_kohm]} {
+        set r [expr {[dict get $target r_kohm] * 1e3}]
+        if {![catch {accept [size_at $target $r]} design]} {
+            dict set design r_rule given
+            return $design
+        }
+        set fitting [fitting $target]
+        if {![llength $fitting]} {
+            error "$design; [nowhere $target]"
+        }
+        set nearest [lindex $fitting [nearest $fitting [dict get $target r_kohm]]]
+        error "$design; the target fits with r_kohm [run_words $fitting], so write r_kohm $nearest or leave r_kohm out"
+    }
+    set r [choose_r [list daysa::network::fits $target]]
+    if {$r eq {}} {
+        error [nowhere $target]
+    }
+    set design [accept [size_at $target $r]]
+    dict set design r_rule chosen
     return $design
 }

@@ -5,7 +5,7 @@ namespace eval daysa::target {
         name      {required 0}
         delay_us  {required 1}
         cross_khz {required 1}
-        r_kohm    {required 0 default 200.0}
+        r_kohm    {required 0}
     }
 }
 
@@ -60,11 +60,13 @@ proc daysa::target::load {path} {
     if {[dict get $target cross_khz] <= 0} {
         error "target file '$path': cross_khz must be positive"
     }
-    set r [expr {[dict get $target r_kohm] * 1e3}]
-    set low [daysa::network::planned r_min]
-    set high [daysa::network::planned r_max]
-    if {$r < $low || $r > $high} {
-        error [format "target file '%s': r_kohm must lie from %g to %g" $path [expr {$low / 1e3}] [expr {$high / 1e3}]]
+    if {[dict exists $target r_kohm]} {
+        set r [expr {[dict get $target r_kohm] * 1e3}]
+        set low [daysa::network::planned r_min]
+        set high [daysa::network::planned r_max]
+        if {$r < $low || $r > $high} {
+            error [format "target file '%s': r_kohm must lie from %g to %g" $path [expr {$low / 1e3}] [expr {$high / 1e3}]]
+        }
     }
     return $target
 }

@@ -84,6 +84,14 @@ proc daysa::write::report {design source} {
     append text [format "| Amplifier gain | %.3f |\n" [expr {1.0 / [dict get $design alpha]}]]
     append text [format "| tau_amp (planned GBW %.1f MHz) | %.1f ns |\n" \
         [expr {[daysa::network::planned gbw] / 1e6}] [expr {[dict get $design ta] * 1e9}]]
+    if {[dict get $design r_rule] eq "chosen"} {
+        append text [format "| R | %.0f kOhm, chosen: the value nearest %.0f kOhm on a %.0f kOhm grid from %.0f to %.0f kOhm at which the network fits, the lower on a tie |\n" \
+            [expr {[dict get $design r] / 1e3}] [expr {[daysa::network::planned r_ref] / 1e3}] \
+            [expr {[daysa::network::planned r_step] / 1e3}] [expr {[daysa::network::planned r_min] / 1e3}] \
+            [expr {[daysa::network::planned r_max] / 1e3}]]
+    } else {
+        append text [format "| R | %.0f kOhm, given by the target |\n" [expr {[dict get $design r] / 1e3}]]
+    }
     append text [format "| R drawn | %.2f kOhm (%d units of %.2f um x %.2f um) |\n" [expr {$r / 1e3}] \
         [dict get $drawing r_units] [dict get $drawing r_w] [dict get $drawing r_l]]
     append text [format "| R1 drawn with switch | %.2f kOhm (%d units of %.2f um x %.2f um) |\n" [expr {$r1 / 1e3}] \

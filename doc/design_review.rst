@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the stage was reviewed before design work started, and a second reading of the plan and the specification added two cases. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
+The plan of the stage was reviewed before design work started, a second reading of the plan and the specification added two cases, and a review of the network solve added four more when DAYSA came to choose R. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
 
 First review
 ------------
@@ -23,8 +23,8 @@ First review
    * - DR2
      - Sized as a network alone, the reference crosses at 94.5 kHz instead of 112.5 kHz, because the amplifier adds its own delay.
      - high
-     - DAYSA solves the network for the whole stage. The network's DC delay is the target minus τamp, and the crossing is where the network's group delay equals −τamp. A target out of reach is refused and nothing is written.
-     - network.test: closed-amplifier-lowers (112.5 kHz to 94.4 kHz), solve-meets-target, predicted-within-limit. target.test: refusals 1% past the highest and lowest reach with acceptances 1% inside, a missing key, a garbled number, a missing file. The comparison with ngspice on the whole stage waits for the OTA (daysa:accept:prediction).
+     - DAYSA solves the network for the whole stage. The network's DC delay is the target minus τamp, and the crossing is where the group delay of the whole stage, the amplifier's pole included, is zero. A target out of reach is refused and nothing is written.
+     - network.test: closed-stage-root, closed-amplifier-lowers (112.5 kHz to 94.5 kHz), solve-meets-target, predicted-within-limit. target.test: refusals 1% past the highest and lowest reach with acceptances 1% inside, a missing key, a garbled number, a missing file. The comparison with ngspice on the whole stage waits for the OTA (daysa:accept:prediction).
    * - DR3
      - Fast passives trimmed at 27 °C need more C than the planned range, so the code pins at its end and the delay at 125 °C has almost no margin.
      - high
@@ -80,3 +80,36 @@ Second review
      - The switched plate of an off trim group floats. After a long hold, leakage takes it to VSS, and a falling input then drives it below VSS, where the switch conducts and draws charge from NGD.
      - A PMOS switch on each group, driven by the group's own bit, ties the switched plate to IN while the bit is low.
      - plate.test: plate-tie holds IN at 2.4 V with the plates started at VSS, then lets IN fall to 0.9 V. The plate returns to IN and stays above −0.3 V. plate-tie-caught applies a deliberate-bug patch that leaves the ties out, and the same measure then fails (plate at 0 V, lowest −0.54 V). The large falling input after a long hold is also a rule of the advance testbench (lpngd:spec:advance_tone).
+
+Review of the R choice
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - −0.5 µs at 55 kHz fits the gain, C and trim limits at 200 kOhm, but its R1 of 741 kOhm needs 17 rhigh units against the 16 that the layout draws, so it is refused while 190 kOhm sizes. −0.5 µs at 52 kHz passes the gain, C and trim limits from 180 to 500 kOhm and fits at no R.
+     - high
+     - The largest R1 that 16 units draw (709.7 kOhm, the return switch included) is a limit of its own. The gain runs from the greater of 1.25 and 1 + R/R1max to 5, in the scan, the reach and the refusals.
+     - reach.test: r1-max-units (16 units at the largest R1, 17 at 1% more), r1-max-alpha, r1-limit-chosen (sized at 190 kOhm without r_kohm, refused at 200 kOhm naming the units), r1-nowhere (refused at every R, naming the units).
+   * - R3.2
+     - −0.1 µs at 130 kHz at 200 kOhm is refused with a reach of 232.3 to 217.7 kHz, though gain 1.3 gives C = 3.96 pF and a crossing of 130 kHz. −0.2 µs at 250 kHz at 200 kOhm and −0.3 µs at 130 kHz at 330 kOhm fail the same way, because C and the crossing are not monotonic in α and the scan stopped at its first edge. At gain 5 the constant-τamp form reads 227 kHz where a one-pole amplifier crosses at 252 kHz.
+     - high
+     - The solve scans the whole α range on 400 points, bisects every edge between buildable and not, bisects every α at which the stage crosses at the target, and takes the lowest gain of those. The crossing is the zero of the whole stage's group delay. The reach is the least and greatest crossing found.
+     - reach.test: split-shallow, turn-250, split-330 (320, 330 and 340 kOhm), two-roots-lowest-gain, roots-both-orders, reach-order (no reach printed low above high over 135 targets), reach-middle. cross.test: cross-gain-five (252.1 kHz predicted against 252.1 kHz in ngspice with a one-pole amplifier), cross-constant-delay-misses (227.4 kHz, over 5% off), cross-gain-two.
+   * - R3.3
+     - −0.1 µs at 130 kHz at 100 kOhm is refused because the trim search computed the crossing at code 0 of the bcs pairing, a code it never chooses.
+     - medium
+     - The trim search reads the delay at 1 kHz alone. The crossing is computed, and a stage without negative delay at DC refused, only at the code chosen for each pairing.
+     - reach.test: unchosen-code (code 0 at bcs has no crossing, the target sizes at code 11), chosen-code-without-crossing.
+   * - R3.4
+     - No real target fits below 50 kOhm and not at 50 kOhm, so a test of the lower end of the R range has no honest input.
+     - low
+     - The lower end is tested on the choosing procedure with a fit test that the test supplies.
+     - reach.test: choose-lower-end, choose-below-range, choose-upper-end, with choose-above, choose-below, choose-nearer-below, choose-nearer-above and choose-tie for the nearest-value rule.

@@ -24,17 +24,31 @@ test closed-stage-no-amplifier {the stage crossing without an amplifier is the n
     expr {[relative [daysa::network::cross_stage $tz $tp 0.0] [daysa::network::cross_network $tz $tp]] < 1e-9}
 } -result 1
 
-test closed-stage-root {the quadratic crossing is where the network's delay equals -tau_amp} -body {
+test closed-stage-root {the crossing is where the stage's whole group delay is zero, negative below and positive above} -body {
     lassign [daysa::network::taus 200e3 200e3 10e-12 0.0] tz tp
     set ta 91e-9
     set omega [expr {2.0 * $pi * [daysa::network::cross_stage $tz $tp $ta]}]
-    expr {abs([daysa::network::gd_network $omega $tz $tp] + $ta) < 1e-12}
+    list [expr {abs([daysa::network::gd_stage $omega $tz $tp $ta]) < 1e-15}] \
+        [expr {[daysa::network::gd_stage [expr {$omega * 0.99}] $tz $tp $ta] < 0}] \
+        [expr {[daysa::network::gd_stage [expr {$omega * 1.01}] $tz $tp $ta] > 0}]
+} -result {1 1 1}
+
+test closed-stage-large-amplifier {with tau_amp a large share of the delay the root still zeroes the whole group delay} -body {
+    set ta [daysa::network::tau_amp 0.2]
+    lassign [daysa::network::taus 200e3 50e3 2.7e-12 0.15e-12] tz tp
+    set omega [expr {2.0 * $pi * [daysa::network::cross_stage $tz $tp $ta]}]
+    expr {abs([daysa::network::gd_stage $omega $tz $tp $ta]) < 1e-15}
 } -result 1
 
-test closed-amplifier-lowers {tau_amp of 91 ns moves the crossing from 112.5 kHz down to 94.4 kHz} -body {
+test closed-stage-none {a stage without negative delay at DC has no crossing} -body {
+    lassign [daysa::network::taus 200e3 200e3 10e-12 0.0] tz tp
+    catch {daysa::network::cross_stage $tz $tp 1.1e-6}
+} -result 1
+
+test closed-amplifier-lowers {tau_amp of 91 ns moves the crossing from 112.5 kHz down to 94.5 kHz} -body {
     lassign [daysa::network::taus 200e3 200e3 10e-12 0.0] tz tp
     format %.1f [expr {[daysa::network::cross_stage $tz $tp [daysa::network::tau_amp 0.5]] / 1e3}]
-} -result 94.4
+} -result 94.5
 
 # Synthesis of the reference target
 test solve-reference {the reference solves to a gain near 2 and C near 11 pF} -body {

@@ -16,6 +16,7 @@ proc daysa_run {args} {
     global root
     set failed [catch {exec [info nameofexecutable] [file join $root daysa daysa] {*}$args 2>@1} output options]
     if {$failed} {
+        regsub {\n?child process exited abnormally$} $output {} output
         set code [lindex [dict get $options -errorcode] 2]
         if {$code eq {}} {
             set code 1

@@ -35,7 +35,6 @@ A target is a Tcl dict in a file of its own under targets/:
 name      sensor7
 delay_us  -1.5
 cross_khz 60.0
-r_kohm    200.0
 ```
 
 | Key | Meaning | Required |
@@ -43,17 +42,32 @@ r_kohm    200.0
 | name | name of the build folder; letters, digits and _ | no, the file's name by default |
 | delay_us | group delay of the stage at low frequency, negative | yes |
 | cross_khz | frequency where the group delay of the stage crosses zero | yes |
-| r_kohm | series resistor R of the network, from 50 to 500 kOhm | no, 200 by default |
+| r_kohm | series resistor R of the network, from 50 to 500 kOhm | no, DAYSA chooses R where it is left out |
 
 Run `make TARGET=targets/sensor7.tcl` to size the target and draw it into build/sensor7/, or `tclsh daysa/daysa size targets/sensor7.tcl` to size it alone. You will find the netlist in build/sensor7/cells/, the layout parameters in build/sensor7/layout/, the GDS in build/sensor7/gds/ and the sizing report in build/sensor7/sizing.md.
 
-DAYSA refuses a target that it cannot build, with a message that says why, a non-zero exit and no file written. The amplifier gain must lie from 1.25 to 5 and the solved C from 2 to 16 pF, which bounds the crossing that a given delay can reach. The message gives that range. DAYSA also refuses a target whose predicted delay or crossing misses it by more than 15%, or where a corner would need a trim code at an end of the range.
+Where r_kohm is left out, DAYSA takes the R nearest 200 kOhm, on a 10 kOhm grid from 50 to 500 kOhm, at which the target sizes with every limit below met and every corner pairing on a trim code from 1 to 14. Of two values equally near, the lower is taken. The sizing report names the R and says whether it was given or chosen. The example above sizes at 210 kOhm, because at 200 kOhm a crossing of 60 kHz would need more than 16 pF. Give r_kohm where the impedance level matters to you, for example for noise or area.
+
+DAYSA refuses a target that it cannot build, with a message that names the limit that binds, a non-zero exit and no file written. The limits at one R are:
+
+| Limit | Value |
+|---|---|
+| Amplifier gain | 1.25 to 5 |
+| R1 | 16 rhigh units of at most 30 um, about 710 kOhm with the return switch, so the gain is at least 1 + R/710 kOhm |
+| Solved C | 2 to 16 pF |
+| Capacitor array with the trim groups | 30 pF |
+
+Together they bound the crossing that a given delay can reach at a given R, and a refusal gives that reach with the limit at each end. Where you gave r_kohm and the target fits at other values of R, the message lists them and the r_kohm to write. Where the target fits at no R from 50 to 500 kOhm, the message says so and gives the reach at the nearer end of that range. DAYSA also refuses a target whose predicted delay or crossing misses it by more than 15%, where a corner would need a trim code at an end of the range, or where the stage at a chosen code has no negative delay at DC.
 
 ## How the network is sized
 
 The network follows the inductorless LP-NGD topology (Design and Experimentation of Inductorless Low-Pass NGD Integrated Circuit in 180-nm CMOS Technology, Section II). R runs from IN to NGD, C lies across R, and R1 returns NGD to VSS through an NMOS switch that EN turns on. The network has a zero at τz = RC and a pole at τp = α·R·(C + Cp), where α = R1/(R + R1) and Cp is the parasitic capacitance at NGD.
 
-The amplifier adds a delay τamp = 1/(2π·α·GBW), so the network's own DC delay is the target minus τamp, and the stage crosses zero where the network's group delay equals −τamp. DAYSA finds α for the crossing by bisection and takes C from the delay. Until the amplifier is sized, GBW is the planned 3.5 MHz and the input of the amplifier is counted as 0.1 pF at NGD.
+The amplifier is counted as one closed-loop pole with τamp = 1/(2π·α·GBW). It adds τamp to the delay at DC, so the network's own DC delay is the target minus τamp, and C follows from α and the delay. The stage crosses zero where its whole group delay, the amplifier's pole included, is zero. With ω² as the unknown that is a quadratic with one positive root, so the crossing is found in closed form. Until the amplifier is sized, GBW is the planned 3.5 MHz and the input of the amplifier is counted as 0.1 pF at NGD.
+
+C and the crossing are not monotonic in α where τamp is a large share of the delay. DAYSA therefore scans the whole range of α on 400 points, bisects every edge between a buildable C and an unbuildable one, and bisects every α at which the stage crosses at the target. Where the stage crosses at the target at several gains, the lowest gain is taken, because it has the least amplifier delay.
+
+The specification's reference network (R = R1 = 200 kOhm, C = 10 pF) gives −1 µs at DC and a crossing of 112.5 kHz on its own. The amplifier at gain 2 adds 91 ns, so a stage built from that network has −0.91 µs at DC and crosses at 94.5 kHz. The reference target of the stage (targets/reference.tcl: −1 µs and 85 kHz at 200 kOhm) is solved with the amplifier included. The sizing report that `make` writes for it gives α = 0.5055 (gain 1.98) and C = 11.16 pF, with R drawn as 199.96 kOhm and R1 as 204.41 kOhm with the return switch. At trim code 6 it predicts −1.036 µs at 1 kHz and a crossing of 82.5 kHz, within the 15% that DAYSA allows, because C is quantized to the trim step.
 
 Resistor units are sized from the kit model, not from the sheet value: the model takes 0.08 um off the drawn width of rhigh and adds 80 Ohm·um at each head. The on-resistance of the return switch is counted in R1.
 
