@@ -1,9 +1,12 @@
 # DAYSA build
 
 TARGET ?= targets/reference.tcl
+# Read the build folder's name only for the goals that build the target
+ifneq ($(filter-out clean test cells,$(or $(MAKECMDGOALS),all)),)
 NAME := $(shell tclsh daysa/daysa name $(TARGET))
 ifeq ($(NAME),)
 $(error no build folder for $(TARGET), because DAYSA cannot read its name)
+endif
 endif
 BUILD := build/$(NAME)
 PYTHON_EXE ?= python3

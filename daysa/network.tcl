@@ -17,6 +17,7 @@ namespace eval daysa::network {
         r_max 500e3
         r_ref 200e3
         r_step 10e3
+        r_step_fine 1e3
         alpha_steps 400
         r_unit 25e3
         r_width 1.0
@@ -275,7 +276,7 @@ proc daysa::network::reach_words {point r} {
     if {$words eq {}} {
         set words [format "where the crossing turns, at gain %.2f" [expr {1.0 / $alpha}]]
     }
-    return [format "%.1f kHz (%s)" [expr {$frequency / 1e3}] $words]
+    return [format "%.2f kHz (%s)" [expr {$frequency / 1e3}] $words]
 }
 
 # Refusal of a delay that no buildable C gives at this R, naming the C limit
@@ -292,7 +293,7 @@ proc daysa::network::unbuildable {delay r cp} {
     }
     set limit [expr {$least > [planned c_max] ? "c_max" : "c_min"}]
     return -code error -errorcode [list DAYSA CAP $least $most] [format \
-        "at R = %.0f kOhm a delay of %.3f us needs C from %.2f to %.2f pF at a gain from %.2f to %.2f, beyond %s" \
+        "at R = %.0f kOhm a delay of %.4g us needs C from %.2f to %.2f pF at a gain from %.2f to %.2f, beyond %s" \
         [expr {$r / 1e3}] [expr {$delay * 1e6}] [expr {$least * 1e12}] [expr {$most * 1e12}] \
         $gain_low $gain_high [limit_words $limit $r]]
 }
@@ -318,7 +319,7 @@ proc daysa::network::solve {delay cross r cp} {
     if {![llength $found]} {
         lassign [reach_points $intervals] least greatest
         return -code error -errorcode [list DAYSA REACH [lindex $least 1] [lindex $greatest 1]] [format \
-            "at R = %.0f kOhm a crossing of %.1f kHz is out of reach: a delay of %.3f us reaches from %s to %s" \
+            "at R = %.0f kOhm a crossing of %.2f kHz is out of reach: a delay of %.4g us reaches from %s to %s" \
             [expr {$r / 1e3}] [expr {$cross / 1e3}] [expr {$delay * 1e6}] \
             [reach_words $least $r] [reach_words $greatest $r]]
     }
@@ -630,21 +631,21 @@ proc daysa::network::accept {design} {
     return $design
 }
 
-# Values of R on the grid, in Ohm
-proc daysa::network::r_grid {} {
+# Values of R on a grid of the given step, in Ohm
+proc daysa::network::r_grid {step} {
     set grid {}
-    set step [expr {round([planned r_step] / 1e3)}]
-    for {set kohm [expr {round([planned r_min] / 1e3)}]} {$kohm <= round([planned r_max] / 1e3)} {incr kohm $step} {
+    set kohm_step [expr {round($step / 1e3)}]
+    for {set kohm [expr {round([planned r_min] / 1e3)}]} {$kohm <= round([planned r_max] / 1e3)} {incr kohm $kohm_step} {
         lappend grid [expr {$kohm * 1e3}]
     }
     return $grid
 }
 
-# R on the grid nearest the reference value at which a fit test passes, the lower R
+# R on a grid nearest the reference value at which a fit test passes, the lower R
 # on a tie; empty where none passes. The test is a command prefix that takes R in Ohm.
-proc daysa::network::choose_r {fit} {
+proc daysa::network::choose_r {fit step} {
     set order {}
-    foreach r [r_grid] {
+    foreach r [r_grid $step] {
         lappend order [list [expr {abs(round(($r - [planned r_ref]) / 1e3))}] $r]
     }
     foreach entry [lsort -integer -index 0 $order] {
@@ -656,32 +657,51 @@ proc daysa::network::choose_r {fit} {
     return {}
 }
 
+# R and its grid step at which a fit test passes, on the fine grid only where no value
+# of the coarse one passes. Near the end of what a delay reaches a target may fit over
+# only a few kOhm.
+proc daysa::network::pick_r {fit} {
+    foreach step [list [planned r_step] [planned r_step_fine]] {
+        set r [choose_r $fit $step]
+        if {$r ne {}} {
+            return [list $r $step]
+        }
+    }
+    return {}
+}
+
 # Whether a target sizes at R, every limit and trim code included
 proc daysa::network::fits {target r} {
     return [expr {![catch {accept [size_at $target $r]}]}]
 }
 
-# Values of R on the grid at which a target sizes, in kOhm
+# Grid step and values of R at which a target sizes, in kOhm, on the fine grid
+# only where none of the coarse one fits
 proc daysa::network::fitting {target} {
-    set found {}
-    foreach r [r_grid] {
-        if {[fits $target $r]} {
-            lappend found [expr {round($r / 1e3)}]
+    foreach step [list [planned r_step] [planned r_step_fine]] {
+        set found {}
+        foreach r [r_grid $step] {
+            if {[fits $target $r]} {
+                lappend found [expr {round($r / 1e3)}]
+            }
+        }
+        if {[llength $found]} {
+            return [list $step $found]
         }
     }
-    return $found
+    return {}
 }
 
 # Words for a list of grid values, with runs of neighbours joined
-proc daysa::network::run_words {values} {
-    set step [expr {round([planned r_step] / 1e3)}]
+proc daysa::network::run_words {values step} {
+    set kohm_step [expr {round($step / 1e3)}]
     set words {}
     set first {}
     foreach value $values next [lrange $values 1 end] {
         if {$first eq {}} {
             set first $value
         }
-        if {$next eq {} || $next != $value + $step} {
+        if {$next eq {} || $next != $value + $kohm_step} {
             lappend words [expr {$first == $value ? $value : "$first to $value"}]
             set first {}
         }
@@ -689,10 +709,11 @@ proc daysa::network::run_words {values} {
     return [join $words ", "]
 }
 
-# Refusal of a target that fits at no R, with what stops it at the nearer end of the R range.
-# An end where the crossing is out of reach is nearer than one where the delay needs
-# more or less C than allowed, and among those the reach nearest the target is taken.
-proc daysa::network::nowhere {target} {
+# Refusal of a target that fits at no R, with what stops it at the nearer end of the R
+# range, unless that was said already. An end where the crossing is out of reach is
+# nearer than one where the delay needs more or less C than allowed, and among those
+# the reach nearest the target is taken.
+proc daysa::network::nowhere {target {said {}}} {
     set cross [expr {[dict get $target cross_khz] * 1e3}]
     set best {}
     foreach r [list [planned r_min] [planned r_max]] {
@@ -711,8 +732,12 @@ proc daysa::network::nowhere {target} {
             set best [list $distance $message]
         }
     }
-    return [format "the target fits at no R from %.0f to %.0f kOhm; at the nearer end, %s" \
-        [expr {[planned r_min] / 1e3}] [expr {[planned r_max] / 1e3}] [lindex $best 1]]
+    set words [format "the target fits at no R from %.0f to %.0f kOhm on a %.0f kOhm grid" \
+        [expr {[planned r_min] / 1e3}] [expr {[planned r_max] / 1e3}] [expr {[planned r_step_fine] / 1e3}]]
+    if {[lindex $best 1] eq $said} {
+        return "$words, and this R is the nearer end of that range"
+    }
+    return "$words; at the nearer end, [lindex $best 1]"
 }
 
 # Size a target: at its own R where given, else at the R that DAYSA chooses
@@ -725,16 +750,19 @@ proc daysa::network::size {target} {
         }
         set fitting [fitting $target]
         if {![llength $fitting]} {
-            error "$design; [nowhere $target]"
+            error "$design; [nowhere $target $design]"
         }
-        set nearest [lindex $fitting [nearest $fitting [dict get $target r_kohm]]]
-        error "$design; the target fits with r_kohm [run_words $fitting], so write r_kohm $nearest or leave r_kohm out"
+        lassign $fitting step values
+        set nearest [lindex $values [nearest $values [dict get $target r_kohm]]]
+        error "$design; the target fits with r_kohm [run_words $values $step], so write r_kohm $nearest or leave r_kohm out"
     }
-    set r [choose_r [list daysa::network::fits $target]]
-    if {$r eq {}} {
+    set picked [pick_r [list daysa::network::fits $target]]
+    if {![llength $picked]} {
         error [nowhere $target]
     }
+    lassign $picked r step
     set design [accept [size_at $target $r]]
     dict set design r_rule chosen
+    dict set design r_step $step
     return $design
 }

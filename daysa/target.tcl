@@ -16,7 +16,8 @@ proc daysa::target::load {path} {
         error "target file '$path' not found"
     }
     set channel [open $path r]
-    set text [read $channel]
+    fconfigure $channel -encoding utf-8
+    set text [string trimleft [read $channel] \uFEFF]
     close $channel
 
     # Drop comment lines
@@ -32,12 +33,17 @@ proc daysa::target::load {path} {
 
     # Check every key and number
     set target [dict create name [file rootname [file tail $path]]]
-    dict for {key value} $body {
+    set seen {}
+    foreach {key value} $body {
         if {![dict exists $keys $key]} {
             error "target file '$path' has an unknown key '$key'"
         }
-        if {$key ne "name" && ![string is double -strict $value]} {
-            error "target file '$path': $key is '$value', not a number"
+        if {$key in $seen} {
+            error "target file '$path' gives $key twice"
+        }
+        lappend seen $key
+        if {$key ne "name"} {
+            set value [number $path $key $value]
         }
         dict set target $key $value
     }
@@ -69,4 +75,16 @@ proc daysa::target::load {path} {
         }
     }
     return $target
+}
+
+# Read a decimal number. Tcl itself would read 060 as octal and 0x3C as hex.
+proc daysa::target::number {path key value} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
+        error "target file '$path': $key is '$value', not a decimal number"
+    }
+    scan $value %f number
+    if {!(abs($number) < 1e300)} {
+        error "target file '$path': $key is '$value', out of range"
+    }
+    return $number
 }

@@ -85,10 +85,15 @@ proc daysa::write::report {design source} {
     append text [format "| tau_amp (planned GBW %.1f MHz) | %.1f ns |\n" \
         [expr {[daysa::network::planned gbw] / 1e6}] [expr {[dict get $design ta] * 1e9}]]
     if {[dict get $design r_rule] eq "chosen"} {
-        append text [format "| R | %.0f kOhm, chosen: the value nearest %.0f kOhm on a %.0f kOhm grid from %.0f to %.0f kOhm at which the network fits, the lower on a tie |\n" \
-            [expr {[dict get $design r] / 1e3}] [expr {[daysa::network::planned r_ref] / 1e3}] \
-            [expr {[daysa::network::planned r_step] / 1e3}] [expr {[daysa::network::planned r_min] / 1e3}] \
-            [expr {[daysa::network::planned r_max] / 1e3}]]
+        set step [dict get $design r_step]
+        set coarse [daysa::network::planned r_step]
+        set rule [format "chosen: the value nearest %.0f kOhm on a %.0f kOhm grid from %.0f to %.0f kOhm at which the network fits, the lower on a tie" \
+            [expr {[daysa::network::planned r_ref] / 1e3}] [expr {$step / 1e3}] \
+            [expr {[daysa::network::planned r_min] / 1e3}] [expr {[daysa::network::planned r_max] / 1e3}]]
+        if {$step != $coarse} {
+            append rule [format ", because no value of the %.0f kOhm grid fits" [expr {$coarse / 1e3}]]
+        }
+        append text [format "| R | %.0f kOhm, %s |\n" [expr {[dict get $design r] / 1e3}] $rule]
     } else {
         append text [format "| R | %.0f kOhm, given by the target |\n" [expr {[dict get $design r] / 1e3}]]
     }

@@ -122,7 +122,7 @@ test r1-nowhere {-0.5 us at 52 kHz is refused as fitting at no R, naming the R1 
 # Ends of the R range
 test past-top {-4 us at 26.7 kHz is refused without r_kohm, with the reach from 27.1 kHz at 500 kOhm} -body {
     lassign [size_case past_top] code wrote output
-    list $code $wrote [string match "*fits at no R*at R = 500 kOhm*reaches from 27.1 kHz*" $output]
+    list $code $wrote [string match "*fits at no R*at R = 500 kOhm*reaches from 27.09 kHz*" $output]
 } -result {1 0 1}
 
 test inside-top {-4 us at 27.4 kHz sizes without r_kohm, at 500 kOhm} -body {
@@ -138,7 +138,7 @@ test given-r-alternatives {a given R that does not fit is refused with the value
 
 # Choice of R on the grid
 proc choose {condition} {
-    daysa::network::choose_r [list apply [list r [list expr $condition]]]
+    lindex [daysa::network::pick_r [list apply [list r [list expr $condition]]]] 0
 }
 
 test choose-above {a fitting range above 200 kOhm gives its lowest value} -body {
@@ -173,9 +173,41 @@ test choose-upper-end {a fit only at 500 kOhm gives 500 kOhm, and none above it 
     list [choose {$r >= 500e3}] [choose {$r > 500e3}]
 } -result {500000.0 {}}
 
+test choose-off-grid {a fit only between values of the 10 kOhm grid is found on the 1 kOhm grid} -body {
+    lassign [daysa::network::pick_r [list apply {r {expr {$r == 175e3}}}]] r step
+    list $r [expr {$step == 1e3}]
+} -result {175000.0 1}
+
+test choose-coarse-first {the 10 kOhm grid wins over a nearer value of the 1 kOhm grid} -body {
+    choose {$r == 199e3 || $r == 300e3}
+} -result 300000.0
+
 test run-words {neighbours on the grid are joined into runs} -body {
-    daysa::network::run_words {50 60 70 100 200 210}
-} -result {50 to 70, 100, 200 to 210}
+    list [daysa::network::run_words {50 60 70 100 200 210} 10e3] [daysa::network::run_words {171 172 173 180} 1e3]
+} -result {{50 to 70, 100, 200 to 210} {171 to 173, 180}}
+
+test off-grid-target {-1 us at 40.98 kHz fits only from 254 to 259 kOhm and sizes there without r_kohm} -body {
+    set design [design off_grid]
+    lassign [size_case off_grid] code wrote
+    set channel [open [file join $cases out_off_grid sizing.md] r]
+    set report [read $channel]
+    close $channel
+    list [dict get $design r] [expr {[dict get $design r_step] == 1e3}] $code [regexp {\| R \| 254 kOhm, chosen: the value nearest 200 kOhm on a 1 kOhm grid.*because no value of the 10 kOhm grid fits} $report]
+} -result {254000.0 1 0 1}
+
+test off-grid-given {a given R beside a fit that lies off the 10 kOhm grid is refused with the 1 kOhm values that fit} -body {
+    set path [write_target $cases given_170 "delay_us -0.1\ncross_khz 118.9\nr_kohm 170\n"]
+    lassign [daysa_run size $path -o [file join $cases out_given_170]] code output
+    puts $output
+    list $code [regexp {fits with r_kohm 17[0-9] to 17[0-9], so write r_kohm 17[0-9] } $output]
+} -result {1 1}
+
+test nowhere-once {a given R that is the nearer end of the range is not described twice} -body {
+    set path [write_target $cases nowhere_500 "delay_us -0.5\ncross_khz 52\nr_kohm 500\n"]
+    lassign [daysa_run size $path -o [file join $cases out_nowhere_500]] code output
+    puts $output
+    list $code [regexp -all {out of reach} $output] [string match "*this R is the nearer end*" $output]
+} -result {1 1 1}
 
 # Reach messages over a grid of targets
 test reach-order {no refusal over a grid of targets prints a reach with its low end above its high end} -body {

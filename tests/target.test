@@ -45,6 +45,31 @@ test refuse-odd-dict {a key without a value is refused} -body {
     refused [case odd]
 } -result {1 0 1}
 
+test refuse-hex-number {a hexadecimal number is refused} -body {
+    refused [case hex]
+} -result {1 0 1}
+
+test refuse-nan {NaN is refused, naming its key} -body {
+    lassign [daysa_run size [case nan] -o [file join $cases out_nan]] code output
+    list $code [file exists [file join $cases out_nan]] [string match "*cross_khz is 'NaN', not a decimal number*" $output]
+} -result {1 0 1}
+
+test refuse-infinite {an infinite delay and a crossing beyond double precision are refused} -body {
+    list [refused [case infinite]] [refused [case huge]]
+} -result {{1 0 1} {1 0 1}}
+
+test refuse-repeated-key {a key given twice is refused} -body {
+    refused [case repeated]
+} -result {1 0 1}
+
+test leading-zero-decimal {a leading zero reads as decimal, not octal} -body {
+    dict get [daysa::target::load [case octal]] cross_khz
+} -result 60.0
+
+test byte-order-mark {a byte-order mark before the first key is dropped} -body {
+    dict get [daysa::target::load [case bom]] delay_us
+} -result -1.0
+
 test refuse-positive-delay {a positive delay is refused} -body {
     refused [case positive]
 } -result {1 0 1}
@@ -148,6 +173,10 @@ test name-command {daysa name prints the name, or the file's name where none is 
     list [lindex [daysa_run name [case named]] 1] [lindex [daysa_run name [case sensor]] 1] \
         [lindex [daysa_run name [case large]] 1] [lindex [daysa_run name [case name_garbled]] 0]
 } -result {named_stage sensor large 1}
+
+test clean-bad-target {make clean runs whatever the target} -body {
+    catch {exec make --no-print-directory -C $root -n clean TARGET=[case name_garbled] 2>@1}
+} -result 0
 
 # Targets that the README shows
 test readme-targets {every target in the README is committed under targets/ and sizes} -body {

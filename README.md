@@ -46,7 +46,9 @@ cross_khz 60.0
 
 Run `make TARGET=targets/sensor7.tcl` to size the target and draw it into build/sensor7/, or `tclsh daysa/daysa size targets/sensor7.tcl` to size it alone. You will find the netlist in build/sensor7/cells/, the layout parameters in build/sensor7/layout/, the GDS in build/sensor7/gds/ and the sizing report in build/sensor7/sizing.md.
 
-Where r_kohm is left out, DAYSA takes the R nearest 200 kOhm, on a 10 kOhm grid from 50 to 500 kOhm, at which the target sizes with every limit below met and every corner pairing on a trim code from 1 to 14. Of two values equally near, the lower is taken. The sizing report names the R and says whether it was given or chosen. The example above sizes at 210 kOhm, because at 200 kOhm a crossing of 60 kHz would need more than 16 pF. Give r_kohm where the impedance level matters to you, for example for noise or area.
+Each key is given once, and its value is a decimal number, so 060 reads as 60, while hexadecimal numbers, NaN and Inf are refused.
+
+Where r_kohm is left out, DAYSA takes the R nearest 200 kOhm, on a 10 kOhm grid from 50 to 500 kOhm, at which the target sizes with every limit below met and every corner pairing on a trim code from 1 to 14. Of two values equally near, the lower is taken. Near the end of what a delay can reach, a target may fit over only a few kOhm between two values of that grid, so where none of them fits, DAYSA looks on a 1 kOhm grid in the same way. The sizing report names the R and says whether it was given or chosen, and on which grid. The example above sizes at 210 kOhm, because at 200 kOhm a crossing of 60 kHz would need more than 16 pF. Give r_kohm where the impedance level matters to you, for example for noise or area.
 
 DAYSA refuses a target that it cannot build, with a message that names the limit that binds, a non-zero exit and no file written. The limits at one R are:
 
@@ -57,7 +59,7 @@ DAYSA refuses a target that it cannot build, with a message that names the limit
 | Solved C | 2 to 16 pF |
 | Capacitor array with the trim groups | 30 pF |
 
-Together they bound the crossing that a given delay can reach at a given R, and a refusal gives that reach with the limit at each end. Where you gave r_kohm and the target fits at other values of R, the message lists them and the r_kohm to write. Where the target fits at no R from 50 to 500 kOhm, the message says so and gives the reach at the nearer end of that range. DAYSA also refuses a target whose predicted delay or crossing misses it by more than 15%, where a corner would need a trim code at an end of the range, or where the stage at a chosen code has no negative delay at DC.
+Together they bound the crossing that a given delay can reach at a given R, and a refusal gives that reach with the limit at each end. Where you gave r_kohm and the target fits at other values of R, the message lists them and the r_kohm to write. Where the target fits at no R from 50 to 500 kOhm on the 1 kOhm grid, the message says so and gives the reach at the nearer end of that range. DAYSA also refuses a target whose predicted delay or crossing misses it by more than 15%, where a corner would need a trim code at an end of the range, or where the stage at a chosen code has no negative delay at DC.
 
 ## How the network is sized
 
