@@ -170,21 +170,32 @@ proc daysa::network::limit_words {kind r} {
     return {}
 }
 
+# Values of alpha on the scan from the highest gain to the lowest at R
+proc daysa::network::alpha_scan {r} {
+    lassign [gain_range $r] gain_low gain_high
+    set first [expr {1.0 / $gain_high}]
+    set last [expr {1.0 / $gain_low}]
+    set steps [planned alpha_steps]
+    set values {}
+    for {set step 0} {$step <= $steps} {incr step} {
+        lappend values [expr {$first + ($last - $first) * $step / $steps}]
+    }
+    return $values
+}
+
 # Scan the whole alpha range on a fixed count of points, and bisect every edge
 # between buildable and not. Returns the buildable intervals, each a list of
 # points {alpha crossing limit}, where limit names what ends the interval there.
 proc daysa::network::survey {delay r cp} {
-    lassign [gain_range $r] gain_low gain_high
-    set first [expr {1.0 / $gain_high}]
-    set last [expr {1.0 / $gain_low}]
+    set gain_low [lindex [gain_range $r] 0]
     set steps [planned alpha_steps]
     set middle_c [expr {0.5 * ([planned c_min] + [planned c_max])}]
     set intervals {}
     set points {}
     set previous {}
     set previous_ok 0
-    for {set step 0} {$step <= $steps} {incr step} {
-        set alpha [expr {$first + ($last - $first) * $step / $steps}]
+    set step 0
+    foreach alpha [alpha_scan $r] {
         set ok [buildable $delay $alpha $r $cp]
 
         # Close or open an interval at a bisected edge
@@ -211,6 +222,7 @@ proc daysa::network::survey {delay r cp} {
         }
         set previous $alpha
         set previous_ok $ok
+        incr step
     }
     if {[llength $points]} {
         lappend intervals $points
@@ -226,14 +238,11 @@ proc daysa::network::roots {delay cross r cp intervals} {
         foreach point $points {
             lassign $point alpha frequency
             set above [expr {$frequency > $cross}]
-            if {$frequency == $cross} {
-                lappend found $alpha
-            } elseif {$previous ne {} && $above != $previous_above && $previous_frequency != $cross} {
+            if {$previous ne {} && $above != $previous_above} {
                 lappend found [bisect_cross $delay $cross $r $cp $previous $alpha $previous_above]
             }
             set previous $alpha
             set previous_above $above
-            set previous_frequency $frequency
         }
     }
     return $found
@@ -284,9 +293,7 @@ proc daysa::network::unbuildable {delay r cp} {
     lassign [gain_range $r] gain_low gain_high
     set least {}
     set most {}
-    set steps [planned alpha_steps]
-    for {set step 0} {$step <= $steps} {incr step} {
-        set alpha [expr {1.0 / $gain_high + (1.0 / $gain_low - 1.0 / $gain_high) * $step / $steps}]
+    foreach alpha [alpha_scan $r] {
         set c [cap_for $delay $alpha $r $cp [tau_amp $alpha]]
         set least [expr {$least eq {} ? $c : min($least, $c)}]
         set most [expr {$most eq {} ? $c : max($most, $c)}]
