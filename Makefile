@@ -2,7 +2,7 @@
 
 TARGET ?= targets/reference.tcl
 # Read the build folder's name only for the goals that build the target
-ifneq ($(filter-out clean test cells,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out clean test cells tables,$(or $(MAKECMDGOALS),all)),)
 NAME := $(shell tclsh daysa/daysa name $(TARGET))
 ifeq ($(NAME),)
 $(error no build folder for $(TARGET), because DAYSA cannot read its name)
@@ -13,17 +13,27 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DAYSA := $(wildcard daysa/*.tcl) daysa/daysa
 
-.PHONY: all size layout cells test signoff clean
+TABLES := build/gmid/tt.tsv build/gmid/slow_cold.tsv build/gmid/fast_hot.tsv
+VIEWS := $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_ota.spice $(BUILD)/cells/lpngd_gain.spice \
+	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params $(BUILD)/sizing.md
+
+.PHONY: all size layout cells tables test signoff clean
 
 all: layout
 
-size: $(BUILD)/cells/lpngd_net.spice
+size: $(VIEWS)
+
+tables: $(TABLES)
 
 layout: $(BUILD)/gds/lpngd_net.gds
 
+# Sweep the devices at every corner
+$(TABLES) &: daysa/tables.tcl daysa/sim.tcl daysa/daysa
+	tclsh daysa/daysa tables -o build/gmid
+
 # Size the target
-$(BUILD)/cells/lpngd_net.spice $(BUILD)/layout/lpngd_net.params &: $(TARGET) $(DAYSA)
-	tclsh daysa/daysa size $(TARGET) -o $(BUILD)
+$(VIEWS) &: $(TARGET) $(DAYSA) $(TABLES)
+	tclsh daysa/daysa size $(TARGET) -o $(BUILD) -g build/gmid
 
 # Draw the network cell and add the layers Magic leaves out
 $(BUILD)/gds/lpngd_net.gds: $(BUILD)/layout/lpngd_net.params layout/lpngd_net.tcl layout/gds_layers.py
@@ -36,7 +46,8 @@ $(BUILD)/gds/lpngd_net.gds: $(BUILD)/layout/lpngd_net.params layout/lpngd_net.tc
 # Refresh the committed netlists of the reference target
 cells:
 	$(MAKE) size TARGET=targets/reference.tcl
-	cp build/reference/cells/lpngd_net.spice cells/lpngd_net.spice
+	cp build/reference/cells/lpngd_net.spice build/reference/cells/lpngd_ota.spice \
+		build/reference/cells/lpngd_gain.spice cells/
 
 test:
 	tclsh tests/all.tcl

@@ -14,6 +14,18 @@ namespace eval daysa::kit {
         head_length 0.86
     }
 
+    # rppd from the kit model: the subcircuit and the model each add 0.006 um to the
+    # drawn width, and each head adds 35 ohm um over the drawn width. The heads carry
+    # their own -950 ppm/K, which moves a unit of 9 kOhm or more by under 0.1% from
+    # -40 to 125 C, so tc1 and tc2 of the body stand for the whole unit.
+    variable rppd {
+        sheet {typ 260.0 bcs 234.0 wcs 286.0}
+        width_gain 0.012
+        head 35.0
+        tc1 170e-6
+        tc2 0.4e-6
+    }
+
     # cap_cmim from the kit model, in fF per um2 and fF per um of edge
     variable cmim {
         area {typ 1.5 bcs 1.35 wcs 1.65}
@@ -70,6 +82,29 @@ proc daysa::kit::rhigh_temp_scale {temp} {
     variable rhigh
     set delta [expr {$temp - 27.0}]
     return [expr {1.0 + [dict get $rhigh tc1] * $delta + [dict get $rhigh tc2] * $delta * $delta}]
+}
+
+# Resistance of one rppd unit at 27 C
+proc daysa::kit::rppd_ohm {width length {corner typ}} {
+    variable rppd
+    set sheet [dict get $rppd sheet $corner]
+    set effective [expr {$width + [dict get $rppd width_gain]}]
+    return [expr {$sheet * $length / $effective + 2.0 * [dict get $rppd head] / $width}]
+}
+
+# Length of an rppd unit for a given resistance
+proc daysa::kit::rppd_length {width ohm} {
+    variable rppd
+    set effective [expr {$width + [dict get $rppd width_gain]}]
+    set body [expr {$ohm - 2.0 * [dict get $rppd head] / $width}]
+    return [expr {$body * $effective / [dict get $rppd sheet typ]}]
+}
+
+# Scale of rppd with temperature
+proc daysa::kit::rppd_temp_scale {temp} {
+    variable rppd
+    set delta [expr {$temp - 27.0}]
+    return [expr {1.0 + [dict get $rppd tc1] * $delta + [dict get $rppd tc2] * $delta * $delta}]
 }
 
 # Capacitance to substrate of one rhigh unit, both terminals, in F (um-based model)

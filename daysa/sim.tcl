@@ -6,6 +6,27 @@ namespace eval daysa::sim {
         cap {typ cap_typ bcs cap_bcs wcs cap_wcs}
         mos {tt mos_tt ss mos_ss ff mos_ff}
     }
+
+    # Corners of the specification
+    variable corners {
+        tt {process tt vdd 3.3 temp 27 res typ cap typ}
+        slow_cold {process ss vdd 2.97 temp -40 res wcs cap wcs}
+        fast_hot {process ff vdd 3.63 temp 125 res bcs cap bcs}
+    }
+}
+
+# One setting of a corner
+proc daysa::sim::corner {name key} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name'"
+    }
+    return [dict get $corners $name $key]
+}
+
+# Model libraries of a named corner, as deck lines
+proc daysa::sim::corner_models {name} {
+    return [models [corner $name process] [corner $name res] [corner $name cap]]
 }
 
 # Model libraries of a corner, as deck lines
@@ -17,8 +38,8 @@ proc daysa::sim::models {{process tt} {res typ} {cap typ}} {
         ".lib cornerCAP.lib [dict get $libraries cap $cap]"] \n]
 }
 
-# Run one deck in its own folder on one thread and return what ngspice printed
-proc daysa::sim::run {folder deck} {
+# Start one deck in its own folder on one thread and return the channel
+proc daysa::sim::start {folder deck} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -42,18 +63,29 @@ proc daysa::sim::run {folder deck} {
     close $channel
 
     # Point ngspice at SG13G2, whatever the machine's default kit
+    # The child takes the folder as its working directory when the pipe opens.
     set env(PDK) ihp-sg13g2
     set env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b run.sp 2>@1} output]
+    set failed [catch {open [list | ngspice -b run.sp 2>@1] r} pipe]
     cd $here
+    if {$failed} {
+        error "ngspice did not start in $folder: $pipe"
+    }
+    return $pipe
+}
+
+# Wait for a started deck and return what ngspice printed
+proc daysa::sim::finish {folder pipe} {
+    set output [read $pipe]
+    set failed [catch {close $pipe} message]
 
     set channel [open [file join $folder run.log] w]
     puts $channel $output
     close $channel
     if {$failed} {
-        error "ngspice failed in $folder: [lindex [split $output \n] end]"
+        error "ngspice failed in $folder: [lindex [split [string trim $output] \n] end]"
     }
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*error|could not find|no such} $line]} {
@@ -61,6 +93,11 @@ proc daysa::sim::run {folder deck} {
         }
     }
     return $output
+}
+
+# Run one deck in its own folder on one thread and return what ngspice printed
+proc daysa::sim::run {folder deck} {
+    return [finish $folder [start $folder $deck]]
 }
 
 # Figures printed as name = number

@@ -19,7 +19,7 @@ First review
      - A constant-gm bias without start-up stays off after EN rises. A settle time taken against the run's own end value then reads near 0 us and passes.
      - high
      - The enable testbench takes its reference from a separate EN-high operating point of OUT and of the supply current, and fails when the run ends away from it. A planted fault removes the start-up branch.
-     - Not built yet: the enable testbench and the fault no_startup (open items lpngd:spec:enable_settle, lpngd:faults:no_startup, daysa:fault:no_startup).
+     - ota.test on the OTA schematic: ota-start-tt, ota-start-slow-cold and ota-start-fast-hot run EN up from the EN-low state and judge the end against a separate EN-high operating point; ota-start-caught-tt and ota-start-caught-slow-cold apply a deliberate-bug patch that leaves out the start-up kick, and the same judgement then reports the supply current ending near zero; ota-start-quiet-* show the start-up branch carries under 1 nA once the bias runs. The enable testbench of the whole stage and the fault no_startup are not built yet (lpngd:spec:enable_settle, daysa:fault:no_startup).
    * - DR2
      - Sized as a network alone, the reference crosses at 94.5 kHz instead of 112.5 kHz, because the amplifier adds its own delay.
      - high
@@ -44,7 +44,7 @@ First review
      - The divider current flows through the second-stage load, so a load sized without it starves the output stage at slow_cold.
      - medium
      - The load is sized as the NMOS current plus VOUT/(Rf+Rg) at slow_cold.
-     - Not built yet: the OTA sizing (daysa:size:ota).
+     - DAYSA sizes the load that way (daysa/ota.tcl). ota_size.test: ota-load-slow-cold checks the load against the NMOS current plus the divider current at slow_cold, at least 6 uA in the NMOS and gm6 at its need there. ota.test: the supply prediction against ngspice at every corner and the phase-margin estimate at tt. The loop testbench of the whole stage at slow_cold is not built yet (lpngd:spec:loop_gain).
    * - DR7
      - A trim search written with alterparam and reset runs at the corner's temperature and picks the wrong code.
      - medium
@@ -54,12 +54,12 @@ First review
      - A 0.5 um rhigh sized from the sheet value simulates 19% high.
      - low
      - Resistor units are sized from the kit model, width loss and head resistance included.
-     - kit.test: rhigh-unit-reference, rhigh-narrow (147 squares at 0.5 um near 238 kOhm), rhigh-corners.
+     - kit.test: rhigh-unit-reference, rhigh-narrow (147 squares at 0.5 um near 238 kOhm), rhigh-corners. gain.test: the rppd units of the gain resistors at typ, bcs and wcs, at −40 °C and 125 °C, and the built divider's gain, against ngspice.
    * - DR9
      - The output rise after EN budgeted as tail current over CC is too short by half.
      - low
      - The rise is budgeted as (I7 − VOUT/(Rf+Rg))/(CL+CC).
-     - Not built yet: the OTA sizing report and the enable testbench (daysa:size:ota, lpngd:spec:enable_settle).
+     - The sizing report gives the rise rate and the rise time after EN at each corner. ota_size.test: ota-rise-hand works the rate by hand. ota.test: ota-rise-bound-* show OUT reaching 90% after EN within that time at every corner, and ota-slew-* hold the slew, the lesser of It/CC and that rate, to ngspice within 35%. The enable testbench of the whole stage is not built yet (lpngd:spec:enable_settle).
 
 Second review
 -------------

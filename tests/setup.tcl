@@ -5,11 +5,21 @@ namespace import ::tcltest::*
 tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit target network write sim} {
+foreach part {kit target network gain write sim tables ota bench} {
     source [file join $root daysa $part.tcl]
 }
 set scratch [file join $root build tests]
 file mkdir $scratch
+
+# Write the gm/ID tables where daysa size reads them by default, once
+set tables [file join $root build gmid]
+foreach corner {tt slow_cold fast_hot} {
+    if {![file isfile [file join $tables $corner.tsv]]} {
+        puts "setup: writing the gm/ID tables"
+        daysa::tables::write $tables
+        break
+    }
+}
 
 # Run the command line and return its exit code and output
 proc daysa_run {args} {

@@ -1,0 +1,332 @@
+# OTA and bias sizing from the gm/ID tables
+
+namespace eval daysa::ota {
+    variable pi [expr {acos(-1.0)}]
+
+    variable plan {
+        cc 1e-12
+        load_cap 5e-12
+        bias_current 1e-6
+        bias_ratio 4
+        pair {gm_id 15.0 l 1.0}
+        mirror {gm_id 8.0 l 2.0}
+        nmos {gm_id 12.0 l 2.0}
+        pole_factor 2.2
+        nmos_floor 6e-6
+        rz_factor 1.5
+        finger_max 10.0
+        rs_width 1.0
+        rs_units 8
+        supply_max 60e-6
+        thermal_voltage 0.025852
+        startup {kick_w 1.0 kick_l 1.0 pull_w 0.3 pull_l 20.0 logic_w 1.0 logic_l 0.5 logic_nw 0.5}
+        switch {w 1.0 l 0.5}
+    }
+}
+
+# Read one figure of the plan
+proc daysa::ota::planned {args} {
+    variable plan
+    return [dict get $plan {*}$args]
+}
+
+# Load the tables of every corner
+proc daysa::ota::tables {folder} {
+    set tables [dict create]
+    foreach corner {tt slow_cold fast_hot} {
+        dict set tables $corner [daysa::tables::load $folder $corner]
+    }
+    return $tables
+}
+
+# Table row of a device at a density, as named quantities
+proc daysa::ota::point {table device length density} {
+    return [daysa::tables::named [daysa::tables::at_density $table $device $length $density]]
+}
+
+# Fingers of a device width, none wider than the plan allows
+proc daysa::ota::fingers {width} {
+    return [expr {max(1, int(ceil($width / [planned finger_max] - 1e-9)))}]
+}
+
+# Width snapped so that every finger lies on the grid
+proc daysa::ota::snap_width {width} {
+    set count [fingers $width]
+    return [expr {$count * [daysa::kit::snap [expr {max(0.3, $width / $count)}]]}]
+}
+
+# Source resistor at a corner and temperature
+proc daysa::ota::rs_ohm {drawing corner temp} {
+    set unit [daysa::kit::rppd_ohm [dict get $drawing rs_w] [dict get $drawing rs_l] [daysa::sim::corner $corner res]]
+    return [expr {[dict get $drawing rs_units] * $unit * [daysa::kit::rppd_temp_scale $temp]}]
+}
+
+# Bias current where the constant-gm loop settles at a corner
+# The wide device sits in its own well, so both devices see VSB = 0 as the tables do.
+proc daysa::ota::bias_current {table drawing rs} {
+    set length [planned mirror l]
+    set narrow [dict get $drawing p1_w]
+    set wide [dict get $drawing p2_w]
+    set low 1e-9
+    set high 1e-4
+    for {set step 0} {$step < 80} {incr step} {
+        set current [expr {sqrt($low * $high)}]
+        set gap [expr {[dict get [point $table pmos $length [expr {$current / $narrow}]] vgs] - \
+            [dict get [point $table pmos $length [expr {$current / $wide}]] vgs]}]
+        if {$gap > $current * $rs} {
+            set low $current
+        } else {
+            set high $current
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# Slope factor from the weak-inversion peak of gm/ID
+proc daysa::ota::slope_factor {table device length temp} {
+    set peak 0.0
+    foreach row [daysa::tables::rows $table $device $length] {
+        set peak [expr {max($peak, [lindex $row 2])}]
+    }
+    set thermal [expr {[planned thermal_voltage] * ($temp + 273.15) / 300.15}]
+    return [expr {1.0 / ($thermal * $peak)}]
+}
+
+# Size the OTA, its bias and compensation for a sized network and gain divider
+proc daysa::ota::size {tables alpha gain} {
+    variable pi
+    set tt [dict get $tables tt]
+    set cold [dict get $tables slow_cold]
+    set gbw [daysa::network::planned gbw]
+    set bias [planned bias_current]
+    set ratio [planned bias_ratio]
+    set p_length [planned mirror l]
+    set n_length [planned nmos l]
+    set pair_length [planned pair l]
+    set drawing [dict create]
+
+    # Compensation capacitor and input pair
+    set side [daysa::kit::snap [daysa::kit::cmim_side [planned cc]]]
+    set cc [daysa::kit::cmim_farad $side]
+    dict set drawing cc_side $side
+    set gm1 [expr {2.0 * $pi * $gbw * $cc}]
+    set pair_point [daysa::tables::named [daysa::tables::at_gm_id $tt pmos $pair_length [planned pair gm_id]]]
+    set branch [expr {$gm1 / [planned pair gm_id]}]
+    set half_width [daysa::kit::snap [expr {$branch / [dict get $pair_point density] / 2.0}]]
+    dict set drawing pair_w $half_width
+    set pair_width [expr {2.0 * $half_width}]
+    set tail [expr {2.0 * $gm1 / [planned pair gm_id]}]
+
+    # Constant-gm core and its source resistor
+    set mirror_point [daysa::tables::named [daysa::tables::at_gm_id $tt pmos $p_length [planned mirror gm_id]]]
+    set p_density [dict get $mirror_point density]
+    dict set drawing p1_w [snap_width [expr {$bias / $p_density}]]
+    dict set drawing p2_w [expr {$ratio * [dict get $drawing p1_w]}]
+    dict set drawing p2_ng [expr {$ratio * [fingers [dict get $drawing p1_w]]}]
+    set wide_vgs [dict get [point $tt pmos $p_length [expr {$bias / [dict get $drawing p2_w]}]] vgs]
+    set narrow_vgs [dict get [point $tt pmos $p_length [expr {$bias / [dict get $drawing p1_w]}]] vgs]
+    set rs_target [expr {($narrow_vgs - $wide_vgs) / $bias}]
+    set units [planned rs_units]
+    dict set drawing rs_units $units
+    dict set drawing rs_w [planned rs_width]
+    dict set drawing rs_l [daysa::kit::snap [daysa::kit::rppd_length [planned rs_width] [expr {$rs_target / $units}]]]
+
+    # Bias current at every corner
+    set currents [dict create]
+    foreach corner {tt slow_cold fast_hot} {
+        set rs [rs_ohm $drawing $corner [daysa::sim::corner $corner temp]]
+        dict set currents $corner [bias_current [dict get $tables $corner] $drawing $rs]
+    }
+    set scale [expr {[dict get $currents tt] / $bias}]
+    set p_width [dict get $drawing p1_w]
+    dict set drawing tail_w [snap_width [expr {$p_width * $tail / $bias}]]
+
+    # Second stage: gm6 for the output pole at slow_cold, where the bias is lowest
+    # The PMOS load also feeds the divider, so it carries the NMOS current plus VOUT/(Rf+Rg).
+    set beta [expr {[dict get $gain rg] / ([dict get $gain rf] + [dict get $gain rg])}]
+    set gm6_min [expr {[planned pole_factor] * 2.0 * $pi * $beta * $gbw * [planned load_cap]}]
+    set n_gm_id [planned nmos gm_id]
+    set cold_point [daysa::tables::named [daysa::tables::at_gm_id $cold nmos $n_length $n_gm_id]]
+    set cold_current [expr {max([planned nmos_floor], $gm6_min / $n_gm_id)}]
+    dict set drawing m6_w [snap_width [expr {$cold_current / [dict get $cold_point density]}]]
+    set cold_divider [expr {[daysa::sim::corner slow_cold vdd] / 2.0 / \
+        [daysa::gain::divider_ohm $gain wcs [daysa::sim::corner slow_cold temp]]}]
+    set cold_scale [expr {[dict get $currents slow_cold] / [dict get $currents tt]}]
+    set load [expr {($cold_current + $cold_divider) / $cold_scale}]
+    dict set drawing m7_w [snap_width [expr {$p_width * $load / [dict get $currents tt]}]]
+
+    # Mirror load and NMOS bias at the second stage's density
+    set divider [expr {[daysa::sim::corner tt vdd] / 2.0 / [daysa::gain::divider_ohm $gain typ 27.0]}]
+    set second [expr {$load - $divider}]
+    set n_density [expr {$second / [dict get $drawing m6_w]}]
+    dict set drawing m3_w [snap_width [expr {$tail * $scale / 2.0 / $n_density}]]
+    dict set drawing n_w [snap_width [expr {$bias / $n_density}]]
+
+    # Nulling resistor: triode conductance is n times gm at the same overdrive
+    set n_point [point $tt nmos $n_length $n_density]
+    set gm6 [expr {$second * [dict get $n_point gm_id]}]
+    set slope [slope_factor $tt nmos $n_length 27.0]
+    set per_width [expr {$slope * [dict get $n_point gm_id] * $n_density}]
+    set rz [expr {[planned rz_factor] / $gm6}]
+    dict set drawing rz_w [daysa::kit::snap [expr {max(0.3, 1.0 / $rz / $per_width)}]]
+
+    # Sense the running bias with twice the core's current, so that the latch flips while the kick holds VBP low
+    dict set drawing sense_w [expr {2.0 * $p_width}]
+
+    dict set drawing p_l $p_length
+    dict set drawing n_l $n_length
+    dict set drawing pair_l $pair_length
+    foreach key {kick_w kick_l pull_w pull_l logic_w logic_l logic_nw} {
+        dict set drawing $key [planned startup $key]
+    }
+    dict set drawing switch_w [planned switch w]
+    dict set drawing switch_l [planned switch l]
+    set design [dict create drawing $drawing currents $currents beta $beta gm6_min $gm6_min cc $cc \
+        rs_target $rs_target alpha $alpha]
+    dict set design predicted [predict $tables $design $gain]
+
+    # Refuse an OTA that draws more than the specification allows
+    foreach corner {tt slow_cold fast_hot} {
+        set supply [dict get $design predicted $corner supply]
+        if {$supply > [planned supply_max]} {
+            error [format "at gain %.3f the OTA would draw %.1f uA at %s, above the %.0f uA that the active supply row allows" \
+                [dict get $gain gain] [expr {$supply * 1e6}] $corner [expr {[planned supply_max] * 1e6}]]
+        }
+    }
+    return $design
+}
+
+# Drawn current of a PMOS mirror branch at a corner
+proc daysa::ota::mirrored {design key corner} {
+    set drawing [dict get $design drawing]
+    return [expr {[dict get $design currents $corner] * [dict get $drawing $key] / [dict get $drawing p1_w]}]
+}
+
+# Predicted figures of the drawn OTA at every corner
+proc daysa::ota::predict {tables design gain} {
+    variable pi
+    set drawing [dict get $design drawing]
+    set predicted [dict create]
+    foreach corner {tt slow_cold fast_hot} {
+        set table [dict get $tables $corner]
+        set temp [daysa::sim::corner $corner temp]
+        set vdd [daysa::sim::corner $corner vdd]
+        set bias [dict get $design currents $corner]
+        set tail [mirrored $design tail_w $corner]
+        set load [mirrored $design m7_w $corner]
+        set divider_ohm [daysa::gain::divider_ohm $gain [daysa::sim::corner $corner res] $temp]
+        set out [expr {$vdd / 2.0}]
+        set second [expr {$load - $out / $divider_ohm}]
+        set cc [daysa::kit::cmim_farad [dict get $drawing cc_side] [daysa::sim::corner $corner cap]]
+
+        # Small-signal figures of each stage
+        set pair [point $table pmos [dict get $drawing pair_l] [expr {$tail / 2.0 / [dict get $drawing pair_w] / 2.0}]]
+        set gm1 [expr {[dict get $pair gm_id] * $tail / 2.0}]
+        set mirror [point $table nmos [dict get $drawing n_l] [expr {$tail / 2.0 / [dict get $drawing m3_w]}]]
+        set driver [point $table nmos [dict get $drawing n_l] [expr {$second / [dict get $drawing m6_w]}]]
+        set source [point $table pmos [dict get $drawing p_l] [expr {$bias / [dict get $drawing p1_w]}]]
+        set gm3 [expr {[dict get $mirror gm_id] * $tail / 2.0}]
+        set gm6 [expr {[dict get $driver gm_id] * $second}]
+        set gain1 [expr {$gm1 / (($tail / 2.0) * ([dict get $pair gds_id] + [dict get $mirror gds_id]))}]
+        set gain2 [expr {$gm6 / ($second * [dict get $driver gds_id] + $load * [dict get $source gds_id] + 1.0 / $divider_ohm)}]
+        set gbw [expr {$gm1 / (2.0 * $pi * $cc)}]
+
+        # Poles and zero against the loop crossing
+        set crossing [expr {[dict get $design beta] * $gbw}]
+        set load_cap [expr {[planned load_cap] + [dict get $drawing m7_w] * 1e-15}]
+        set first_cap [expr {[dict get $driver cgg] * [dict get $drawing m6_w]}]
+        set output_pole [expr {$gm6 * $cc / (2.0 * $pi * ($first_cap * $cc + $first_cap * $load_cap + $load_cap * $cc))}]
+        set mirror_pole [expr {$gm3 / (2.0 * $pi * 2.0 * [dict get $mirror cgg] * [dict get $drawing m3_w])}]
+        set input_cap [expr {[dict get $pair cgg] * 2.0 * [dict get $drawing pair_w]}]
+        set feedback_pole [expr {1.0 / (2.0 * $pi * [daysa::gain::divider_ohm $gain typ 27.0] * \
+            [dict get $design beta] * (1.0 - [dict get $design beta]) * $input_cap)}]
+        set rz_point [point $table nmos [dict get $drawing n_l] [expr {$bias / [dict get $drawing n_w]}]]
+        set slope [slope_factor $table nmos [dict get $drawing n_l] $temp]
+        set rz [expr {1.0 / ($slope * [dict get $rz_point gm_id] * $bias / [dict get $drawing n_w] * [dict get $drawing rz_w])}]
+        set rz_pole [expr {1.0 / (2.0 * $pi * $rz * $first_cap)}]
+        set phase [expr {90.0 - [degrees $crossing $output_pole] - [degrees $crossing $mirror_pole] \
+            - [degrees $crossing $feedback_pole] - [degrees $crossing $rz_pole]}]
+        set offset [expr {1.0 / $gm6 - $rz}]
+        if {abs($offset) > 1e-3} {
+            set zero [expr {1.0 / (2.0 * $pi * $cc * $offset)}]
+            set phase [expr {$phase - [degrees $crossing $zero]}]
+        }
+
+        # Supply current and output rise after EN
+        set supply [expr {2.0 * $bias + $tail + $load}]
+        # Charge OUT from the load less the divider; the first stage slews CC no faster than the tail allows
+        set rise_rate [expr {($load - $out / $divider_ohm) / ([planned load_cap] + $cc)}]
+        set slew [expr {min($tail / $cc, $rise_rate)}]
+        dict set predicted $corner [dict create bias $bias tail $tail load $load second $second \
+            gm1 $gm1 gm6 $gm6 gbw $gbw dc_gain [expr {$gain1 * $gain2}] crossing $crossing \
+            output_pole $output_pole phase_margin $phase rz $rz supply $supply slew $slew \
+            rise_rate $rise_rate rise [expr {$out / $rise_rate}] vout $out]
+    }
+    return $predicted
+}
+
+# Phase of a real pole or zero at a frequency, in degrees; a negative location is a right-half-plane zero
+proc daysa::ota::degrees {frequency location} {
+    variable pi
+    return [expr {atan($frequency / $location) * 180.0 / $pi}]
+}
+
+# Biased devices at typical: name, role, type, width, length, current and gm/ID
+proc daysa::ota::devices {tables design} {
+    set table [dict get $tables tt]
+    set drawing [dict get $design drawing]
+    set typical [dict get $design predicted tt]
+    set bias [dict get $typical bias]
+    set tail [dict get $typical tail]
+    set rows {}
+    foreach {names role type width length current} [list \
+            {M1A M1B M2A M2B} "input pair" pmos pair_w pair_l [expr {$tail / 4.0}] \
+            {M3 M4} "mirror load" nmos m3_w n_l [expr {$tail / 2.0}] \
+            {M5} "tail source" pmos tail_w p_l $tail \
+            {M6} "second stage" nmos m6_w n_l [dict get $typical second] \
+            {M7} "second-stage load" pmos m7_w p_l [dict get $typical load] \
+            {MP1} "bias core" pmos p1_w p_l $bias \
+            {MP2} "bias core, own well" pmos p2_w p_l $bias \
+            {MN1 MN2} "bias mirror" nmos n_w n_l $bias \
+            {MN1C MN2C} "bias cascode" nmos n_w n_l $bias] {
+        set w [dict get $drawing $width]
+        set l [dict get $drawing $length]
+        set gm_id [dict get [point $table $type $l [expr {$current / $w}]] gm_id]
+        foreach name $names {
+            lappend rows [list $name $role $type $w $l $current $gm_id]
+        }
+    }
+
+    # Devices that carry no current once the bias runs
+    foreach {name role type width length} [list \
+            MRZ "nulling resistor, triode" nmos rz_w n_l \
+            MK "start-up kick" nmos kick_w kick_l \
+            MSP "start-up sense source" pmos sense_w p_l \
+            MSN "start-up sense pull-down" nmos pull_w pull_l \
+            MSR "start-up reset" nmos logic_nw logic_l \
+            MKP1 "start-up NOR" pmos logic_w logic_l \
+            MKP2 "start-up NOR" pmos logic_w logic_l \
+            MKN1 "start-up NOR" nmos logic_nw logic_l \
+            MKN2 "start-up NOR" nmos logic_nw logic_l \
+            MIP "EN inverter" pmos logic_w logic_l \
+            MIN "EN inverter" nmos logic_nw logic_l \
+            MOP "power-down switch, VBP" pmos switch_w switch_l \
+            MON1 "power-down switch, VBN" nmos switch_w switch_l \
+            MON2 "power-down switch, VNC" nmos switch_w switch_l \
+            MON3 "power-down switch, D1" nmos switch_w switch_l \
+            MON4 "power-down switch, X1" nmos switch_w switch_l] {
+        lappend rows [list $name $role $type [dict get $drawing $width] [dict get $drawing $length] 0.0 {}]
+    }
+    return $rows
+}
+
+# Size the network, the divider for the drawn network, then the OTA
+proc daysa::ota::size_stage {target folder} {
+    set design [daysa::network::size $target]
+    lassign [daysa::network::drawn_ohms [dict get $design drawing]] r r1
+    set gain [daysa::gain::size [expr {$r1 / ($r + $r1)}]]
+    set tables [tables $folder]
+    set ota [size $tables [dict get $gain alpha] $gain]
+    dict set ota devices [devices $tables $ota]
+    return [list $design $gain $ota]
+}

@@ -2,9 +2,9 @@
 
 DAYSA (Delay-Advance Yield Sizer for Analog) turns a group-delay target into a low-pass negative-group-delay (NGD) stage on the IHP SG13G2 3.3 V devices. The stage advances a sensor signal in front of its converter, so that part of the lag of the sensor channel is won back. A passive RC network gives the negative group delay, and an amplifier with a gain of 1/α restores the loss of the network.
 
-You give DAYSA a target delay and the frequency where the delay of the stage crosses zero. It solves the network for the whole stage, with the delay of the amplifier included, plans a four-bit trim of C that removes the process spread of rhigh and cap_cmim, and writes the netlist, the layout parameters and a sizing report. Magic then draws the cells from those parameters.
+You give DAYSA a target delay and the frequency where the delay of the stage crosses zero. It solves the network for the whole stage, with the delay of the amplifier included, plans a four-bit trim of C that removes the process spread of rhigh and cap_cmim, sizes the gain resistors and the OTA from gm/ID tables that ngspice writes for the kit's devices, and writes the netlists, the layout parameters and a sizing report. Magic then draws the cells from those parameters.
 
-The network cell `lpngd_net` is built today. The amplifier, the gain resistors and the assembled stage follow. The list of open items is signoff/pending.
+The network cell `lpngd_net` is built through layout today. The OTA `lpngd_ota` and the gain resistors `lpngd_gain` are sized and simulated as schematics, and their layout and the assembled stage follow. The list of open items is signoff/pending.
 
 ## Getting started
 
@@ -44,7 +44,9 @@ cross_khz 60.0
 | cross_khz | frequency where the group delay of the stage crosses zero | yes |
 | r_kohm | series resistor R of the network, from 50 to 500 kOhm | no, DAYSA chooses R where it is left out |
 
-Run `make TARGET=targets/sensor7.tcl` to size the target and draw it into build/sensor7/, or `tclsh daysa/daysa size targets/sensor7.tcl` to size it alone. You will find the netlist in build/sensor7/cells/, the layout parameters in build/sensor7/layout/, the GDS in build/sensor7/gds/ and the sizing report in build/sensor7/sizing.md.
+Run `make TARGET=targets/sensor7.tcl` to size the target and draw it into build/sensor7/, or `tclsh daysa/daysa size targets/sensor7.tcl` to size it alone. You will find the netlists in build/sensor7/cells/, the layout parameters in build/sensor7/layout/, the GDS in build/sensor7/gds/ and the sizing report in build/sensor7/sizing.md.
+
+`daysa size` reads the gm/ID tables from build/gmid/, or from the folder that `-g` names. `make` writes them when they are missing or older than DAYSA, and `tclsh daysa/daysa tables` writes them by hand. A missing or damaged table is refused, and nothing is sized from it.
 
 Each key is given once, and its value is a decimal number, so 060 reads as 60, while hexadecimal numbers, NaN and Inf are refused.
 
@@ -71,7 +73,70 @@ C and the crossing are not monotonic in α where τamp is a large share of the d
 
 The specification's reference network (R = R1 = 200 kOhm, C = 10 pF) gives −1 µs at DC and a crossing of 112.5 kHz on its own. The amplifier at gain 2 adds 91 ns, so a stage built from that network has −0.91 µs at DC and crosses at 94.5 kHz. The reference target of the stage (targets/reference.tcl: −1 µs and 85 kHz at 200 kOhm) is solved with the amplifier included. The sizing report that `make` writes for it gives α = 0.5055 (gain 1.98) and C = 11.16 pF, with R drawn as 199.96 kOhm and R1 as 204.41 kOhm with the return switch. At trim code 6 it predicts −1.036 µs at 1 kHz and a crossing of 82.5 kHz, within the 15% that DAYSA allows, because C is quantized to the trim step.
 
-Resistor units are sized from the kit model, not from the sheet value: the model takes 0.08 um off the drawn width of rhigh and adds 80 Ohm·um at each head. The on-resistance of the return switch is counted in R1.
+Resistor units are sized from the kit model, not from the sheet value: the model takes 0.08 um off the drawn width of rhigh and adds 80 Ohm·um at each head, and it adds 0.012 um to the drawn width of rppd and 35 Ohm·um at each head. The on-resistance of the return switch is counted in R1.
+
+## gm/ID tables
+
+`daysa tables` sweeps VGS of sg13_hv_nmos and sg13_hv_pmos from 0 to 2.5 V in 10 mV steps, at W = 10 µm and L = 0.5, 1, 2 and 4 µm, with |VDS| = 1.0 V and VSB = 0. Each corner is one ngspice process with one model load, on one thread in its own folder, and the three corners run side by side. The tables go to build/gmid/CORNER.tsv, one row per device, length and VGS, with magnitudes for the PMOS device.
+
+| Column | Quantity |
+|---|---|
+| device, l_um, vgs_v | nmos or pmos, channel length, gate-source voltage |
+| id_w_a_per_um | drain current per µm of width |
+| gm_id_per_v | gm/ID |
+| gds_id_per_v | gds/ID |
+| cgg_w_f_per_um | gate capacitance per µm of width |
+| vdsat_v | saturation voltage |
+
+| Corner | Process | Temperature | VDD | Resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 27 °C | 3.3 V | typical |
+| slow_cold | ss | −40 °C | 2.97 V | wcs |
+| fast_hot | ff | 125 °C | 3.63 V | bcs |
+
+## The amplifier
+
+The OTA is a two-stage Miller amplifier. A PMOS input pair, each side split into two devices for a common centroid and placed in its own well on the tail node, drives an NMOS mirror. The second stage is an NMOS common source with a PMOS current-source load. CC is a cap_cmim with its bottom plate on OUT, in series with an NMOS in triode (Rz) whose gate sits on the bias cascode line. The PMOS pair takes an input near VDD/4, where NGD sits.
+
+The bias is a constant-gm cell. Its PMOS side mirrors 1:4, the wide device with its source resistor in rppd in a well of its own, so that both devices see no body effect, as in the tables. Its NMOS side is a cascoded mirror of stacked diodes. The bias current therefore follows only the source resistor and the devices, and the input gm, with it the GBW, follows that resistor and CC. A start-up latch turns on a kick device that pulls the PMOS gate line down when EN rises, and the latch turns it off as soon as the bias drives its sense node high. Once the bias runs, the start-up draws no current.
+
+When EN is low, an inverter drives ENB high, a PMOS switch ties VBP to VDD, NMOS switches tie VBN, VNC, the mirror gate and the second-stage gate to VSS, and the start-up latch is held reset with its kick off. OUT then falls to VSS through Rf and Rg.
+
+| Port of lpngd_ota | Function |
+|---|---|
+| INP | non-inverting input, from NGD |
+| INN | inverting input, from the divider tap |
+| OUT | output |
+| EN | high powers the OTA |
+| VDD, VSS | supply |
+
+| Port of lpngd_gain | Function |
+|---|---|
+| OUT | top of Rf |
+| FB | tap between Rf and Rg |
+| VSS | bottom of Rg, substrate of the units and both dummies |
+
+DAYSA sizes the OTA in these steps:
+
+1. CC is a square cap_cmim unit of 1 pF, and gm1 = 2π·GBW·CC at the planned GBW of 3.5 MHz. The input pair runs at gm/ID = 15 with L = 1 µm, which sets the tail current and, from ID/W, the pair's width.
+2. The bias core runs at gm/ID = 8 with L = 2 µm and 1 µA a branch. The source resistor is the difference of VSG between the two densities, read from the table, over the bias current. The bias current is then solved at each corner from that corner's table and the resistor at its corner and temperature.
+3. The second-stage NMOS needs gm6 = 2.2·2π·β·GBW·CL with CL = 5 pF and β = Rg/(Rf+Rg), which puts the output pole 2.2 times above the loop crossing. It is sized at gm/ID = 12 at slow_cold, where the bias current is lowest, with at least 6 µA. The PMOS load carries that current plus VOUT/(Rf+Rg) at slow_cold, and is scaled to typical by the ratio of the bias currents.
+4. The mirror load and the NMOS bias devices run at the second stage's current density, so that the mirror's drain sits at the second stage's gate voltage.
+5. Rz is 1.5/gm6. Its width takes the triode conductance as the slope factor n times gm at the same overdrive, with n read from the weak-inversion peak of gm/ID.
+6. Rf and Rg are equal rppd units sized from the kit model, and Rf + Rg is 300 kOhm. Their counts are the pair with the gain nearest 1/α and at most 32 units, the fewer units on a tie, repeated while a unit would be longer than 80 µm and the repeat stays within 32 units. The reference target's gain of 1.98 is drawn as 8 units over 8.
+
+The sizing report lists every device with its width, length, current and gm/ID, and predicts at each corner the bias, tail and load currents, the supply current (bias, tail and load only), the GBW, the DC gain, the loop crossing, the output pole, a phase-margin estimate and the output slew. For the reference target, the report that `make` writes predicts 3.50 MHz of GBW and a supply current of 26.0 µA at tt, 18.0 µA at slow_cold and 40.5 µA at fast_hot. DAYSA refuses a target whose OTA would draw more than the 60 µA of the active supply row at any corner.
+
+The testbenches in benches/ run the OTA with its divider and a 5 pF load, with INP at α·VDD/2:
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| ota_open.sp | .ac with a DC servo from FB to INN, which is held at AC ground | a0_db, gbw_mhz (gain times frequency at 100 kHz), ugf_mhz, pm_unity_deg, pm_deg (at the loop crossing of the drawn gain) |
+| ota_supply.sp | .op with EN high, then with EN low | idd_on_ua, idd_off_ua |
+| ota_enable.sp | EN rises at 1 µs from the EN-low state | idd_start_ua, idd_ratio and out_error_pct at the end against the EN-high operating point, rise_90_us |
+| ota_slew.sp | INP steps from VSS to its working level | slew_v_per_us |
+
+tests/ota.test holds the predictions to these benches on the reference target. In its run, ngspice gives 3.27 MHz of GBW (|A|·f at 100 kHz) and 25.2 µA at tt against the predicted 3.50 MHz and 26.0 µA, and a phase margin of 67.2° at the loop crossing against the estimated 66.1°. The bias starts from zero current at all three corners.
 
 ## Delay trim
 
@@ -109,6 +174,7 @@ A high bit connects its group to NGD through an NMOS switch. While a bit is low,
 | targets/ | sizing targets; reference.tcl is the block that CI signs off |
 | cells/ | schematic netlists written by DAYSA for the reference target (`make cells` refreshes them) |
 | layout/ | Magic Tcl generators and the KLayout GDS step |
+| benches/ | ngspice testbenches of the cells |
 | signoff/ | lpngd.toml, the locked lpngd.limits.toml and the open items in pending |
 | tests/ | tcltest files, cases, fixtures and faults |
 | doc/ | design review and user documents |
