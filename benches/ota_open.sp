@@ -13,9 +13,16 @@ CSERVO inn 0 1
 .csparam loop_db = {gain_db}
 
 .control
+save all @n.xota.xmp1.nsg13_hv_pmos[ids] @n.xota.xm5.nsg13_hv_pmos[ids] @n.xota.xm7.nsg13_hv_pmos[ids]
+save @n.xota.xm6.nsg13_hv_nmos[gm] @n.xota.xmrz.nsg13_hv_nmos[gds]
 op
 let out_dc = v(out)
-print out_dc
+let bias_ua = abs(@n.xota.xmp1.nsg13_hv_pmos[ids]) * 1e6
+let tail_ua = abs(@n.xota.xm5.nsg13_hv_pmos[ids]) * 1e6
+let load_ua = abs(@n.xota.xm7.nsg13_hv_pmos[ids]) * 1e6
+let gm6_us = @n.xota.xm6.nsg13_hv_nmos[gm] * 1e6
+let rz_kohm = 1e-3 / @n.xota.xmrz.nsg13_hv_nmos[gds]
+print out_dc bias_ua tail_ua load_ua gm6_us rz_kohm
 ac dec 100 1 100meg
 let mag_db = vdb(out)
 let phase_deg = cph(v(out)) * 180 / pi
@@ -30,6 +37,8 @@ meas ac phase_unity find phase_deg at=ugf
 let pm_unity_deg = 180 + phase_unity
 print pm_unity_deg
 meas ac loop_cross when mag_db=$&loop_db fall=1
+let loop_cross_mhz = loop_cross / 1e6
+print loop_cross_mhz
 meas ac phase_loop find phase_deg at=loop_cross
 let pm_deg = 180 + phase_loop
 print pm_deg

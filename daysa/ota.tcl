@@ -231,11 +231,17 @@ proc daysa::ota::predict {tables design gain} {
         set gain2 [expr {$gm6 / ($second * [dict get $driver gds_id] + $load * [dict get $source gds_id] + 1.0 / $divider_ohm)}]
         set gbw [expr {$gm1 / (2.0 * $pi * $cc)}]
 
-        # Poles and zero against the loop crossing
-        set crossing [expr {[dict get $design beta] * $gbw}]
+        # Output pole; the load's drain adds about 1 fF per um of its width
         set load_cap [expr {[planned load_cap] + [dict get $drawing m7_w] * 1e-15}]
         set first_cap [expr {[dict get $driver cgg] * [dict get $drawing m6_w]}]
         set output_pole [expr {$gm6 * $cc / (2.0 * $pi * ($first_cap * $cc + $first_cap * $load_cap + $load_cap * $cc))}]
+
+        # Loop crossing where beta times the two-pole gain falls to one
+        set corner_frequency [expr {[dict get $design beta] * $gbw}]
+        set square [expr {($output_pole ** 2) / 2.0 * (-1.0 + sqrt(1.0 + 4.0 * ($corner_frequency / $output_pole) ** 2))}]
+        set crossing [expr {sqrt($square)}]
+
+        # Other poles and the zero against the loop crossing
         set mirror_pole [expr {$gm3 / (2.0 * $pi * 2.0 * [dict get $mirror cgg] * [dict get $drawing m3_w])}]
         set input_cap [expr {[dict get $pair cgg] * 2.0 * [dict get $drawing pair_w]}]
         set feedback_pole [expr {1.0 / (2.0 * $pi * [daysa::gain::divider_ohm $gain typ 27.0] * \
@@ -259,6 +265,7 @@ proc daysa::ota::predict {tables design gain} {
         set slew [expr {min($tail / $cc, $rise_rate)}]
         dict set predicted $corner [dict create bias $bias tail $tail load $load second $second \
             gm1 $gm1 gm6 $gm6 gbw $gbw dc_gain [expr {$gain1 * $gain2}] crossing $crossing \
+            tau_amp [expr {1.0 / (2.0 * $pi * $corner_frequency)}] \
             output_pole $output_pole phase_margin $phase rz $rz supply $supply slew $slew \
             rise_rate $rise_rate rise [expr {$out / $rise_rate}] vout $out]
     }

@@ -305,9 +305,9 @@ proc daysa::write::ota_report {ota} {
     append text "| DC gain (dB) | [join $cells { | }] |\n"
     set cells {}
     foreach corner {tt slow_cold fast_hot} {
-        lappend cells [format %.1f [expr {1e9 / (2.0 * acos(-1.0) * [dict get $ota predicted $corner crossing])}]]
+        lappend cells [format %.1f [expr {[dict get $ota predicted $corner tau_amp] * 1e9}]]
     }
-    append text "| tau_amp at the loop crossing (ns) | [join $cells { | }] |\n"
+    append text "| tau_amp, 1/(2 pi beta GBW) (ns) | [join $cells { | }] |\n"
     return $text
 }
 

@@ -24,7 +24,7 @@ First review
      - Sized as a network alone, the reference crosses at 94.5 kHz instead of 112.5 kHz, because the amplifier adds its own delay.
      - high
      - DAYSA solves the network for the whole stage. The network's DC delay is the target minus τamp, and the crossing is where the group delay of the whole stage, the amplifier's pole included, is zero. A target out of reach is refused and nothing is written.
-     - network.test: closed-stage-root, closed-amplifier-lowers (112.5 kHz to 94.5 kHz), solve-meets-target, predicted-within-limit. target.test: refusals 1% past the highest and lowest reach with acceptances 1% inside, a missing key, a garbled number, a missing file. The comparison with ngspice on the whole stage waits for the OTA (daysa:accept:prediction).
+     - network.test: closed-stage-root, closed-amplifier-lowers (112.5 kHz to 94.5 kHz), solve-meets-target, predicted-within-limit. target.test: refusals 1% past the highest and lowest reach with acceptances 1% inside, a missing key, a garbled number, a missing file. ota.test: ota-tau-amp-tt holds τamp to the closed-loop group delay of the OTA schematic at 10 kHz (91.0 ns predicted, 90.9 ns in ngspice). The comparison of the delay and the crossing with ngspice on the whole stage waits for the stage schematic (daysa:accept:prediction).
    * - DR3
      - Fast passives trimmed at 27 °C need more C than the planned range, so the code pins at its end and the delay at 125 °C has almost no margin.
      - high

@@ -234,4 +234,22 @@ foreach corner {tt slow_cold fast_hot} {
     } -result 1
 }
 
+# Operating point and loop figures against the open-loop bench at tt
+foreach {name label key figure scale unit limit} {
+    bias "bias current" bias bias_ua 1e6 uA 0.10
+    tail "tail current" tail tail_ua 1e6 uA 0.10
+    load "second-stage load" load load_ua 1e6 uA 0.10
+    gm6 "gm6" gm6 gm6_us 1e6 uS 0.15
+    crossing "loop crossing" crossing loop_cross_mhz 1e-6 MHz 0.15
+    rz "Rz" rz rz_kohm 1e-3 kOhm 0.25
+} {
+    test ota-$name-tt "at tt the predicted $label lies within [expr {round($limit * 100)}]% of ngspice" -body {
+        within $label tt $unit [expr {[predicted tt $key] * $scale}] [simulated open tt $figure] $limit
+    } -result 1
+}
+
+test ota-tau-amp-tt {at tt the predicted amplifier delay lies within 15% of the closed-loop group delay at 10 kHz} -body {
+    within "amplifier delay" tt ns [expr {[predicted tt tau_amp] * 1e9}] [simulated closed tt tau_amp_ns] 0.15
+} -result 1
+
 cleanupTests

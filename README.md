@@ -125,18 +125,19 @@ DAYSA sizes the OTA in these steps:
 5. Rz is 1.5/gm6. Its width takes the triode conductance as the slope factor n times gm at the same overdrive, with n read from the weak-inversion peak of gm/ID.
 6. Rf and Rg are equal rppd units sized from the kit model, and Rf + Rg is 300 kOhm. Their counts are the pair with the gain nearest 1/α and at most 32 units, the fewer units on a tie, repeated while a unit would be longer than 80 µm and the repeat stays within 32 units. The reference target's gain of 1.98 is drawn as 8 units over 8.
 
-The sizing report lists every device with its width, length, current and gm/ID, and predicts at each corner the bias, tail and load currents, the supply current (bias, tail and load only), the GBW, the DC gain, the loop crossing, the output pole, a phase-margin estimate and the output slew. For the reference target, the report that `make` writes predicts 3.50 MHz of GBW and a supply current of 26.0 µA at tt, 18.0 µA at slow_cold and 40.5 µA at fast_hot. DAYSA refuses a target whose OTA would draw more than the 60 µA of the active supply row at any corner.
+The sizing report lists every device with its width, length, current and gm/ID, and predicts at each corner the bias, tail and load currents, the supply current (bias, tail and load only), the GBW, the DC gain, the loop crossing with the output pole counted, the output pole, a phase-margin estimate, the output slew and τamp = 1/(2π·β·GBW). For the reference target, the report that `make` writes predicts 3.50 MHz of GBW and a supply current of 26.0 µA at tt, 18.0 µA at slow_cold and 40.5 µA at fast_hot. DAYSA refuses a target whose OTA would draw more than the 60 µA of the active supply row at any corner.
 
 The testbenches in benches/ run the OTA with its divider and a 5 pF load, with INP at α·VDD/2:
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| ota_open.sp | .ac with a DC servo from FB to INN, which is held at AC ground | a0_db, gbw_mhz (gain times frequency at 100 kHz), ugf_mhz, pm_unity_deg, pm_deg (at the loop crossing of the drawn gain) |
-| ota_supply.sp | .op with EN high, then with EN low | idd_on_ua, idd_off_ua |
+| ota_open.sp | .op, then .ac with a DC servo from FB to INN, which is held at AC ground | bias_ua, tail_ua, load_ua, gm6_us, rz_kohm, a0_db, gbw_mhz (gain times frequency at 100 kHz), ugf_mhz, pm_unity_deg, loop_cross_mhz and pm_deg (at the loop crossing of the drawn gain) |
+| ota_closed.sp | .ac of the OTA in its drawn gain | tau_amp_ns, the group delay at 10 kHz |
+| ota_supply.sp | .op with EN high, then with EN low | idd_on_ua, kick_na and sense_na (the start-up branch), idd_off_ua |
 | ota_enable.sp | EN rises at 1 µs from the EN-low state | idd_start_ua, idd_ratio and out_error_pct at the end against the EN-high operating point, rise_90_us |
 | ota_slew.sp | INP steps from VSS to its working level | slew_v_per_us |
 
-tests/ota.test holds the predictions to these benches on the reference target. In its run, ngspice gives 3.27 MHz of GBW (|A|·f at 100 kHz) and 25.2 µA at tt against the predicted 3.50 MHz and 26.0 µA, and a phase margin of 67.2° at the loop crossing against the estimated 66.1°. The bias starts from zero current at all three corners.
+tests/ota.test holds the predictions to these benches on the reference target. In its run, ngspice gives 3.27 MHz of GBW (|A|·f at 100 kHz) and 25.2 µA at tt against the predicted 3.50 MHz and 26.0 µA, a phase margin of 67.2° at the loop crossing against the estimated 67.6°, and an amplifier delay of 90.9 ns against the predicted 91.0 ns. The bias starts from zero current at all three corners, and the start-up branch then carries under 1 nA.
 
 ## Delay trim
 
