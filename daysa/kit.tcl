@@ -5,7 +5,7 @@ namespace eval daysa::kit {
     # drawn width, and each head adds 80 ohm um over the width.
     variable rhigh {
         sheet {typ 1360.0 bcs 1020.0 wcs 1700.0}
-        width_loss 0.08
+        width_change -0.08
         head 80.0
         tc1 -2300e-6
         tc2 2.1e-6
@@ -20,7 +20,7 @@ namespace eval daysa::kit {
     # -40 to 125 C, so tc1 and tc2 of the body stand for the whole unit.
     variable rppd {
         sheet {typ 260.0 bcs 234.0 wcs 286.0}
-        width_gain 0.012
+        width_change 0.012
         head 35.0
         tc1 170e-6
         tc2 0.4e-6
@@ -58,53 +58,57 @@ proc daysa::kit::snap {length} {
     return [expr {round($length / $grid) * $grid}]
 }
 
-# Resistance of one rhigh unit at 27 C
-proc daysa::kit::rhigh_ohm {width length {corner typ}} {
-    variable rhigh
-    set sheet [dict get $rhigh sheet $corner]
-    set effective [expr {$width - [dict get $rhigh width_loss]}]
+# Resistance of one unit of a resistor kind at 27 C
+proc daysa::kit::unit_ohm {kind width length corner} {
+    variable $kind
+    set model [set $kind]
+    set effective [expr {$width + [dict get $model width_change]}]
     if {$effective <= 0} {
-        error "rhigh width $width um is below the kit's width loss"
+        error "$kind width $width um is below the kit's width loss"
     }
-    return [expr {$sheet * $length / $effective + 2.0 * [dict get $rhigh head] / $width}]
+    return [expr {[dict get $model sheet $corner] * $length / $effective + 2.0 * [dict get $model head] / $width}]
 }
 
-# Length of an rhigh unit for a given resistance
+# Length of a unit of a resistor kind for a given resistance at typical
+proc daysa::kit::unit_length {kind width ohm} {
+    variable $kind
+    set model [set $kind]
+    set effective [expr {$width + [dict get $model width_change]}]
+    set body [expr {$ohm - 2.0 * [dict get $model head] / $width}]
+    return [expr {$body * $effective / [dict get $model sheet typ]}]
+}
+
+# Scale of a resistor kind with temperature
+proc daysa::kit::unit_temp_scale {kind temp} {
+    variable $kind
+    set model [set $kind]
+    set delta [expr {$temp - 27.0}]
+    return [expr {1.0 + [dict get $model tc1] * $delta + [dict get $model tc2] * $delta * $delta}]
+}
+
+# rhigh and rppd units
+proc daysa::kit::rhigh_ohm {width length {corner typ}} {
+    return [unit_ohm rhigh $width $length $corner]
+}
+
 proc daysa::kit::rhigh_length {width ohm} {
-    variable rhigh
-    set effective [expr {$width - [dict get $rhigh width_loss]}]
-    set body [expr {$ohm - 2.0 * [dict get $rhigh head] / $width}]
-    return [expr {$body * $effective / [dict get $rhigh sheet typ]}]
+    return [unit_length rhigh $width $ohm]
 }
 
-# Scale of rhigh with temperature
 proc daysa::kit::rhigh_temp_scale {temp} {
-    variable rhigh
-    set delta [expr {$temp - 27.0}]
-    return [expr {1.0 + [dict get $rhigh tc1] * $delta + [dict get $rhigh tc2] * $delta * $delta}]
+    return [unit_temp_scale rhigh $temp]
 }
 
-# Resistance of one rppd unit at 27 C
 proc daysa::kit::rppd_ohm {width length {corner typ}} {
-    variable rppd
-    set sheet [dict get $rppd sheet $corner]
-    set effective [expr {$width + [dict get $rppd width_gain]}]
-    return [expr {$sheet * $length / $effective + 2.0 * [dict get $rppd head] / $width}]
+    return [unit_ohm rppd $width $length $corner]
 }
 
-# Length of an rppd unit for a given resistance
 proc daysa::kit::rppd_length {width ohm} {
-    variable rppd
-    set effective [expr {$width + [dict get $rppd width_gain]}]
-    set body [expr {$ohm - 2.0 * [dict get $rppd head] / $width}]
-    return [expr {$body * $effective / [dict get $rppd sheet typ]}]
+    return [unit_length rppd $width $ohm]
 }
 
-# Scale of rppd with temperature
 proc daysa::kit::rppd_temp_scale {temp} {
-    variable rppd
-    set delta [expr {$temp - 27.0}]
-    return [expr {1.0 + [dict get $rppd tc1] * $delta + [dict get $rppd tc2] * $delta * $delta}]
+    return [unit_temp_scale rppd $temp]
 }
 
 # Capacitance to substrate of one rhigh unit, both terminals, in F (um-based model)

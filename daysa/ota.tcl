@@ -114,7 +114,6 @@ proc daysa::ota::size {tables alpha gain} {
     set branch [expr {$gm1 / [planned pair gm_id]}]
     set half_width [daysa::kit::snap [expr {$branch / [dict get $pair_point density] / 2.0}]]
     dict set drawing pair_w $half_width
-    set pair_width [expr {2.0 * $half_width}]
     set tail [expr {2.0 * $gm1 / [planned pair gm_id]}]
 
     # Constant-gm core and its source resistor
