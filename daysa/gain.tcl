@@ -54,7 +54,7 @@ proc daysa::gain::size {alpha} {
 
     # Repeat the ratio until a unit is short enough to draw
     set width [planned unit_w]
-    set longest [daysa::kit::rppd_ohm $width [planned unit_l_max]]
+    set longest [daysa::kit::unit_ohm rppd $width [planned unit_l_max]]
     set repeat 1
     while {[planned divider_ohm] / ($repeat * ($feedback + $ground)) > $longest
             && ($repeat + 1) * ($feedback + $ground) <= [planned units_max]} {
@@ -65,8 +65,8 @@ proc daysa::gain::size {alpha} {
 
     # Draw equal units that share the divider total
     set share [expr {[planned divider_ohm] / ($feedback + $ground)}]
-    set length [daysa::kit::snap [daysa::kit::rppd_length $width $share]]
-    set unit [daysa::kit::rppd_ohm $width $length]
+    set length [daysa::kit::snap [daysa::kit::unit_length rppd $width $share]]
+    set unit [daysa::kit::unit_ohm rppd $width $length]
 
     # Collect the divider as drawn
     set rf [expr {$feedback * $unit}]
@@ -79,6 +79,6 @@ proc daysa::gain::size {alpha} {
 # Rf + Rg at a resistor corner and temperature
 proc daysa::gain::divider_ohm {design {corner typ} {temp 27}} {
     set units [expr {[dict get $design rf_units] + [dict get $design rg_units]}]
-    set unit [daysa::kit::rppd_ohm [dict get $design unit_w] [dict get $design unit_l] $corner]
-    return [expr {$units * $unit * [daysa::kit::rppd_temp_scale $temp]}]
+    set unit [daysa::kit::unit_ohm rppd [dict get $design unit_w] [dict get $design unit_l] $corner]
+    return [expr {$units * $unit * [daysa::kit::unit_temp_scale rppd $temp]}]
 }

@@ -59,7 +59,7 @@ proc daysa::kit::snap {length} {
 }
 
 # Resistance of one unit of a resistor kind at 27 C
-proc daysa::kit::unit_ohm {kind width length corner} {
+proc daysa::kit::unit_ohm {kind width length {corner typ}} {
     variable $kind
     set model [set $kind]
     set effective [expr {$width + [dict get $model width_change]}]
@@ -84,31 +84,6 @@ proc daysa::kit::unit_temp_scale {kind temp} {
     set model [set $kind]
     set delta [expr {$temp - 27.0}]
     return [expr {1.0 + [dict get $model tc1] * $delta + [dict get $model tc2] * $delta * $delta}]
-}
-
-# rhigh and rppd units
-proc daysa::kit::rhigh_ohm {width length {corner typ}} {
-    return [unit_ohm rhigh $width $length $corner]
-}
-
-proc daysa::kit::rhigh_length {width ohm} {
-    return [unit_length rhigh $width $ohm]
-}
-
-proc daysa::kit::rhigh_temp_scale {temp} {
-    return [unit_temp_scale rhigh $temp]
-}
-
-proc daysa::kit::rppd_ohm {width length {corner typ}} {
-    return [unit_ohm rppd $width $length $corner]
-}
-
-proc daysa::kit::rppd_length {width ohm} {
-    return [unit_length rppd $width $ohm]
-}
-
-proc daysa::kit::rppd_temp_scale {temp} {
-    return [unit_temp_scale rppd $temp]
 }
 
 # Capacitance to substrate of one rhigh unit, both terminals, in F (um-based model)

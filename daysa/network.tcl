@@ -112,7 +112,7 @@ proc daysa::network::taus {r r1 c cp} {
 
 # Largest R1 that the layout draws, return switch included: every unit at its longest
 proc daysa::network::r1_max {} {
-    return [daysa::kit::rhigh_ohm [planned r_width] [expr {[planned units_max] * [planned r_length_max]}]]
+    return [daysa::kit::unit_ohm rhigh [planned r_width] [expr {[planned units_max] * [planned r_length_max]}]]
 }
 
 # Lowest and highest gain at a given R; the largest R1 sets a floor of 1 + R/R1max
@@ -371,7 +371,7 @@ proc daysa::network::interleave {count_r count_r1} {
 # Units of a resistor chain, each short enough to keep its middle within
 # reach of the tie rows of the layout (LU.b)
 proc daysa::network::unit_count {ohm} {
-    set total [daysa::kit::rhigh_length [planned r_width] $ohm]
+    set total [daysa::kit::unit_length rhigh [planned r_width] $ohm]
     set count [expr {max(min(round($ohm / [planned r_unit]), [planned units_max]), \
         int(ceil($total / [planned r_length_max] - 1e-9)))}]
     if {$count > [planned units_max]} {
@@ -397,8 +397,8 @@ proc daysa::network::draw_resistors {r r1_total} {
     # Split R and R1 into units
     set r_units [unit_count $r]
     set r1_units [unit_count $r1_total]
-    set r_length [daysa::kit::snap [daysa::kit::rhigh_length $width [expr {$r / $r_units}]]]
-    set r1_length [daysa::kit::snap [daysa::kit::rhigh_length $width \
+    set r_length [daysa::kit::snap [daysa::kit::unit_length rhigh $width [expr {$r / $r_units}]]]
+    set r1_length [daysa::kit::snap [daysa::kit::unit_length rhigh $width \
         [expr {($r1_total - $return_on) / $r1_units}]]]
 
     return [dict create r_w $width r_units $r_units r_l $r_length \
@@ -411,9 +411,9 @@ proc daysa::network::draw_resistors {r r1_total} {
 proc daysa::network::drawn_ohms {drawing {corner typ}} {
     set width [dict get $drawing r_w]
     set r [expr {[dict get $drawing r_units] * \
-        [daysa::kit::rhigh_ohm $width [dict get $drawing r_l] $corner]}]
+        [daysa::kit::unit_ohm rhigh $width [dict get $drawing r_l] $corner]}]
     set r1 [expr {[dict get $drawing r1_units] * \
-        [daysa::kit::rhigh_ohm $width [dict get $drawing r1_l] $corner] + [dict get $drawing return_on]}]
+        [daysa::kit::unit_ohm rhigh $width [dict get $drawing r1_l] $corner] + [dict get $drawing return_on]}]
     return [list $r $r1]
 }
 
@@ -495,7 +495,7 @@ proc daysa::network::plan_trim {design} {
 proc daysa::network::stage_taus {design code res cap temp} {
     set drawing [dict get $design drawing]
     lassign [drawn_ohms $drawing $res] r r1
-    set scale [daysa::kit::rhigh_temp_scale $temp]
+    set scale [daysa::kit::unit_temp_scale rhigh $temp]
     set units [expr {[dict get $drawing c0_units] + $code}]
     set c [expr {$units * [daysa::kit::cmim_farad [dict get $drawing cap_side] $cap]}]
     return [concat [taus [expr {$r * $scale}] [expr {$r1 * $scale}] $c [dict get $design cp]] $c]

@@ -57,8 +57,8 @@ proc daysa::ota::snap_width {width} {
 
 # Source resistor at a corner and temperature
 proc daysa::ota::rs_ohm {drawing corner temp} {
-    set unit [daysa::kit::rppd_ohm [dict get $drawing rs_w] [dict get $drawing rs_l] [daysa::sim::corner $corner res]]
-    return [expr {[dict get $drawing rs_units] * $unit * [daysa::kit::rppd_temp_scale $temp]}]
+    set unit [daysa::kit::unit_ohm rppd [dict get $drawing rs_w] [dict get $drawing rs_l] [daysa::sim::corner $corner res]]
+    return [expr {[dict get $drawing rs_units] * $unit * [daysa::kit::unit_temp_scale rppd $temp]}]
 }
 
 # Bias current where the constant-gm loop settles at a corner
@@ -128,7 +128,7 @@ proc daysa::ota::size {tables alpha gain} {
     set units [planned rs_units]
     dict set drawing rs_units $units
     dict set drawing rs_w [planned rs_width]
-    dict set drawing rs_l [daysa::kit::snap [daysa::kit::rppd_length [planned rs_width] [expr {$rs_target / $units}]]]
+    dict set drawing rs_l [daysa::kit::snap [daysa::kit::unit_length rppd [planned rs_width] [expr {$rs_target / $units}]]]
 
     # Bias current at every corner
     set currents [dict create]

@@ -291,6 +291,7 @@ proc daysa::write::ota_report {ota} {
         "Output slew (V/us)" slew 1e-6 %.3f
         "Output rise after EN, (I7 - VOUT/(Rf+Rg))/(CL+CC) (V/us)" rise_rate 1e-6 %.3f
         "Output rise after EN to VOUT at that rate (us)" rise 1e6 %.3f
+        "tau_amp, 1/(2 pi beta GBW) (ns)" tau_amp 1e9 %.1f
     } {
         set cells {}
         foreach corner {tt slow_cold fast_hot} {
@@ -303,11 +304,6 @@ proc daysa::write::ota_report {ota} {
         lappend cells [format %.1f [expr {20.0 * log10([dict get $ota predicted $corner dc_gain])}]]
     }
     append text "| DC gain (dB) | [join $cells { | }] |\n"
-    set cells {}
-    foreach corner {tt slow_cold fast_hot} {
-        lappend cells [format %.1f [expr {[dict get $ota predicted $corner tau_amp] * 1e9}]]
-    }
-    append text "| tau_amp, 1/(2 pi beta GBW) (ns) | [join $cells { | }] |\n"
     return $text
 }
 

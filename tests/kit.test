@@ -15,23 +15,23 @@ proc rhigh_sim {name width length corner} {
 }
 
 test rhigh-unit-reference {one rhigh unit of the reference drawing matches ngspice within 0.5%} -body {
-    set model [daysa::kit::rhigh_ohm 1.0 16.80]
+    set model [daysa::kit::unit_ohm rhigh 1.0 16.80]
     expr {[relative $model [rhigh_sim unit 1.0 16.80 typ]] < 0.005}
 } -result 1
 
 test rhigh-narrow {a 0.5 um unit of 147 squares simulates near 238 kOhm, as the model says} -body {
     set simulated [rhigh_sim narrow 0.5 73.5 typ]
-    list [expr {[relative [daysa::kit::rhigh_ohm 0.5 73.5] $simulated] < 0.005}] \
+    list [expr {[relative [daysa::kit::unit_ohm rhigh 0.5 73.5] $simulated] < 0.005}] \
         [expr {$simulated > 230e3 && $simulated < 245e3}]
 } -result {1 1}
 
 test rhigh-corners {the resistor corners scale the unit as the model says} -body {
-    list [expr {[relative [daysa::kit::rhigh_ohm 1.0 16.80 bcs] [rhigh_sim bcs 1.0 16.80 bcs]] < 0.005}] \
-        [expr {[relative [daysa::kit::rhigh_ohm 1.0 16.80 wcs] [rhigh_sim wcs 1.0 16.80 wcs]] < 0.005}]
+    list [expr {[relative [daysa::kit::unit_ohm rhigh 1.0 16.80 bcs] [rhigh_sim bcs 1.0 16.80 bcs]] < 0.005}] \
+        [expr {[relative [daysa::kit::unit_ohm rhigh 1.0 16.80 wcs] [rhigh_sim wcs 1.0 16.80 wcs]] < 0.005}]
 } -result {1 1}
 
 test rhigh-length-inverse {the unit length for a resistance gives that resistance back} -body {
-    expr {[relative [daysa::kit::rhigh_ohm 1.0 [daysa::kit::rhigh_length 1.0 25e3]] 25e3] < 1e-9}
+    expr {[relative [daysa::kit::unit_ohm rhigh 1.0 [daysa::kit::unit_length rhigh 1.0 25e3]] 25e3] < 1e-9}
 } -result 1
 
 test rhigh-cap {the capacitance of a unit to substrate matches ngspice within 5%} -body {
