@@ -15,6 +15,7 @@ DAYSA := $(wildcard daysa/*.tcl) daysa/daysa
 
 TABLES := build/gmid/tt.tsv build/gmid/slow_cold.tsv build/gmid/fast_hot.tsv
 VIEWS := $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_ota.spice $(BUILD)/cells/lpngd_gain.spice \
+	$(BUILD)/cells/lpngd.spice \
 	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params $(BUILD)/sizing.md
 
 .PHONY: all size layout cells tables test signoff clean
@@ -36,7 +37,9 @@ $(VIEWS) &: $(TARGET) $(DAYSA) $(TABLES)
 	tclsh daysa/daysa size $(TARGET) -o $(BUILD) -g build/gmid
 
 # Draw the network cell and add the layers Magic leaves out
+# Magic would load a cell left from an earlier drawing and paint over it, so its folder starts empty.
 $(BUILD)/gds/lpngd_net.gds: $(BUILD)/layout/lpngd_net.params layout/lpngd_net.tcl layout/gds_layers.py
+	rm -rf $(BUILD)/magic
 	mkdir -p $(BUILD)/magic $(BUILD)/gds
 	LAYOUT_PARAMS=$(BUILD)/layout/lpngd_net.params LAYOUT_OUT=$(BUILD)/magic \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lpngd_net.tcl < /dev/null
@@ -47,7 +50,7 @@ $(BUILD)/gds/lpngd_net.gds: $(BUILD)/layout/lpngd_net.params layout/lpngd_net.tc
 cells:
 	$(MAKE) size TARGET=targets/reference.tcl
 	cp build/reference/cells/lpngd_net.spice build/reference/cells/lpngd_ota.spice \
-		build/reference/cells/lpngd_gain.spice cells/
+		build/reference/cells/lpngd_gain.spice build/reference/cells/lpngd.spice cells/
 
 test:
 	tclsh tests/all.tcl

@@ -2,32 +2,37 @@
 
 namespace eval daysa::bench {}
 
-# Deck of a bench at a corner, with the cells and parameters it needs
+# Deck of a bench at a corner, with the cells and parameters it needs.
+# The parameters follow the deck, as signoff places them, so that the last .param wins over the deck's defaults.
 proc daysa::bench::deck {bench corner cells params} {
     if {![file isfile $bench]} {
         error "the bench $bench is missing"
     }
     set channel [open $bench r]
-    set lines [split [read $channel] \n]
+    set lines [split [string trimright [read $channel]] \n]
     close $channel
-    set values [dict merge [dict create vdd [daysa::sim::corner $corner vdd] tj [daysa::sim::corner $corner temp]] $params]
-    set header [list "[lindex $lines 0] at $corner"]
-    dict for {name value} $values {
-        lappend header ".param $name=$value"
+    if {[string tolower [string trim [lindex $lines end]]] eq ".end"} {
+        set lines [lrange $lines 0 end-1]
     }
-    lappend header ".temp [daysa::sim::corner $corner temp]" [daysa::sim::corner_models $corner]
+    set header [list "[lindex $lines 0] at $corner" ".temp [daysa::sim::corner $corner temp]" \
+        [daysa::sim::corner_models $corner]]
     foreach cell $cells {
         if {![file isfile $cell]} {
             error "the cell netlist $cell is missing"
         }
         lappend header ".include [file normalize $cell]"
     }
-    return [join [concat $header [lrange $lines 1 end]] \n]
+    set values [dict merge [dict create vdd [daysa::sim::corner $corner vdd] tj [daysa::sim::corner $corner temp]] $params]
+    set tail {}
+    dict for {name value} $values {
+        lappend tail ".param $name=$value"
+    }
+    return [join [concat $header [lrange $lines 1 end] $tail [list .end]] \n]
 }
 
 # Run a bench at a corner in its own folder and return every figure it printed
-proc daysa::bench::run {folder bench corner cells params} {
-    set output [daysa::sim::run $folder [deck $bench $corner $cells $params]]
+proc daysa::bench::run {folder bench corner cells params {may_fail {}}} {
+    set output [daysa::sim::run $folder [deck $bench $corner $cells $params] $may_fail]
     return [daysa::sim::figures $output]
 }
 

@@ -48,6 +48,9 @@ namespace eval daysa::kit {
     # source junction at 0.8 V (0.66 fF) and the gate when on
     variable switch_cap 1.2
 
+    # Gate-drain overlap of sg13_hv_pmos, fF per um of width, which the tables' intrinsic cgg leaves out
+    variable pmos_overlap 0.17
+
     # Drawing grid
     variable grid 0.01
 }

@@ -35,12 +35,24 @@ namespace eval daysa::network {
         bits 4
         miss_limit 0.15
     }
+
+    # Figures of the sized OTA, while a size runs with them
+    variable amplifier {}
 }
 
 # Read one figure of the plan
 proc daysa::network::planned {key} {
     variable plan
     return [dict get $plan $key]
+}
+
+# One figure of the amplifier: the sized OTA's where known, else the plan's
+proc daysa::network::amplifier {key} {
+    variable amplifier
+    if {[dict exists $amplifier $key]} {
+        return [dict get $amplifier $key]
+    }
+    return [planned $key]
 }
 
 # Group delay of the network R, C across R, R1 to ground
@@ -94,7 +106,7 @@ proc daysa::network::cross_stage {tz tp ta} {
 proc daysa::network::tau_amp {alpha {gbw {}}} {
     variable pi
     if {$gbw eq {}} {
-        set gbw [planned gbw]
+        set gbw [amplifier gbw]
     }
     return [expr {1.0 / (2.0 * $pi * $alpha * $gbw)}]
 }
@@ -571,11 +583,11 @@ proc daysa::network::size_at {target r} {
     }
 
     # Solve with a first estimate of the parasitics, then with those of the drawing
-    set cp [expr {[planned ota_input_cap] + [planned route_cap]}]
+    set cp [expr {[amplifier ota_input_cap] + [planned route_cap]}]
     for {set pass 0} {$pass < 3} {incr pass} {
         set solution [solve $delay $cross $r $cp]
         set drawing [draw_resistors $r [dict get $solution r1]]
-        set cp [expr {[network_cap $drawing] + [planned ota_input_cap]}]
+        set cp [expr {[network_cap $drawing] + [amplifier ota_input_cap]}]
     }
     set design [dict merge $solution [dict create delay $delay cross $cross r $r cp $cp drawing $drawing]]
 
@@ -585,7 +597,7 @@ proc daysa::network::size_at {target r} {
     foreach key {cap_side c0_units groups sw_w sw_l tie_w tie_l} {
         dict set design drawing $key [dict get $trim $key]
     }
-    dict set design cp [expr {[network_cap [dict get $design drawing]] + [planned ota_input_cap]}]
+    dict set design cp [expr {[network_cap [dict get $design drawing]] + [amplifier ota_input_cap]}]
     set total [expr {([dict get $trim c0_units] + (1 << [planned bits]) - 1) * \
         [daysa::kit::cmim_farad [dict get $trim cap_side]]}]
     if {$total > [planned mim_max]} {
@@ -593,22 +605,56 @@ proc daysa::network::size_at {target r} {
             [expr {$r / 1e3}] [expr {$total * 1e12}] [expr {[planned mim_max] * 1e12}]]
     }
 
-    # Predict the code of every corner pairing, the crossing at that code, and the stage at the typical code
+    # Predict the code of every corner pairing at 27 C, the crossing at that code, and the stage at the typical code
     set codes {}
     set crossings {}
     foreach res {typ bcs wcs} {
+        set ta [trim_tau $design $res]
         foreach cap {typ bcs wcs} {
-            set code [trim_code $design $res $cap]
+            set code [trim_code $design $res $cap $ta]
             dict set codes $res,$cap $code
-            dict set crossings $res,$cap [dict get [figures $design $code $res $cap] cross]
+            dict set crossings $res,$cap [dict get [figures $design $code $res $cap 27.0 $ta] cross]
         }
     }
     dict set design codes $codes
     dict set design crossings $crossings
     set code [dict get $codes typ,typ]
     dict set design code $code
-    dict set design predicted [figures $design $code]
+    dict set design predicted [figures $design $code typ typ 27.0 [trim_tau $design typ]]
+
+    # Trim each corner of the specification at 27 C and measure it at its own temperature,
+    # and at the typical code for the untrimmed figures
+    foreach corner {tt slow_cold fast_hot} {
+        set res [daysa::sim::corner $corner res]
+        set cap [daysa::sim::corner $corner cap]
+        set temp [daysa::sim::corner $corner temp]
+        set ta [corner_tau $design $corner]
+        set found [dict get $codes $res,$cap]
+        dict set design corners $corner [dict create code $found \
+            trim [figures $design $found $res $cap 27.0 [trim_tau $design $res]] \
+            trimmed [figures $design $found $res $cap $temp $ta] \
+            untrimmed [figures $design $code $res $cap $temp $ta]]
+    }
     return $design
+}
+
+# Amplifier delay at 27 C for a resistor corner: the sized OTA's where known.
+# The bias resistor sets the GBW, so the resistor corner picks the figure.
+proc daysa::network::trim_tau {design res} {
+    variable amplifier
+    if {[dict exists $amplifier trim_tau $res]} {
+        return [dict get $amplifier trim_tau $res]
+    }
+    return [dict get $design ta]
+}
+
+# Amplifier delay at a corner's own temperature: the sized OTA's where known
+proc daysa::network::corner_tau {design corner} {
+    variable amplifier
+    if {[dict exists $amplifier corner_tau $corner]} {
+        return [dict get $amplifier corner_tau $corner]
+    }
+    return [dict get $design ta]
 }
 
 # Check a sized design against its target
@@ -747,8 +793,19 @@ proc daysa::network::nowhere {target {said {}}} {
     return "$words; at the nearer end, [lindex $best 1]"
 }
 
+# Size a target with the figures of a sized OTA, or with the plan's where none is given
+proc daysa::network::size {target {sized {}}} {
+    variable amplifier
+    set amplifier $sized
+    try {
+        return [size_with $target]
+    } finally {
+        set amplifier {}
+    }
+}
+
 # Size a target: at its own R where given, else at the R that DAYSA chooses
-proc daysa::network::size {target} {
+proc daysa::network::size_with {target} {
     if {[dict exists $target r_kohm]} {
         set r [expr {[dict get $target r_kohm] * 1e3}]
         if {![catch {accept [size_at $target $r]} design]} {

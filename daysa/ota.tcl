@@ -18,6 +18,7 @@ namespace eval daysa::ota {
         rs_width 1.0
         rs_units 8
         supply_max 60e-6
+        passes 4
         thermal_voltage 0.025852
         startup {kick_w 1.0 kick_l 1.0 pull_w 0.3 pull_l 20.0 logic_w 1.0 logic_l 0.5 logic_nw 0.5}
         switch {w 1.0 l 0.5}
@@ -262,9 +263,13 @@ proc daysa::ota::predict {tables design gain} {
         # Charge OUT from the load less the divider; the first stage slews CC no faster than the tail allows
         set rise_rate [expr {($load - $out / $divider_ohm) / ([planned load_cap] + $cc)}]
         set slew [expr {min($tail / $cc, $rise_rate)}]
+
+        # The trim runs at 27 C, where the bias resistor alone moves the GBW of the constant-gm bias
+        set tau [expr {1.0 / (2.0 * $pi * $corner_frequency)}]
+        set trim_scale [expr {[rs_ohm $drawing $corner 27.0] / [rs_ohm $drawing $corner $temp]}]
         dict set predicted $corner [dict create bias $bias tail $tail load $load second $second \
             gm1 $gm1 gm6 $gm6 gbw $gbw dc_gain [expr {$gain1 * $gain2}] crossing $crossing \
-            tau_amp [expr {1.0 / (2.0 * $pi * $corner_frequency)}] \
+            tau_amp $tau tau_trim [expr {$tau * $trim_scale}] input_cap $input_cap \
             output_pole $output_pole phase_margin $phase rz $rz supply $supply slew $slew \
             rise_rate $rise_rate rise [expr {$out / $rise_rate}] vout $out]
     }
@@ -326,13 +331,40 @@ proc daysa::ota::devices {tables design} {
     return $rows
 }
 
-# Size the network, the divider for the drawn network, then the OTA
+# Figures of a sized OTA that the network is solved with
+# The tail follows the input in the closed loop, so the gate capacitance of the INP half
+# loads NGD divided by one plus the loop gain at 1 kHz, and only its overlap to the drain in full.
+proc daysa::ota::amplifier {design} {
+    set typical [dict get $design predicted tt]
+    set gain [dict get $typical dc_gain]
+    set open [expr {$gain / sqrt(1.0 + ($gain * 1e3 / [dict get $typical gbw]) ** 2)}]
+    set overlap [expr {2.0 * [dict get $design drawing pair_w] * $daysa::kit::pmos_overlap * 1e-15}]
+    set sized [dict create gbw [dict get $typical gbw] \
+        ota_input_cap [expr {$overlap + [dict get $typical input_cap] / (1.0 + [dict get $design beta] * $open)}]]
+    foreach corner {tt slow_cold fast_hot} {
+        dict set sized trim_tau [daysa::sim::corner $corner res] [dict get $design predicted $corner tau_trim]
+        dict set sized corner_tau $corner [dict get $design predicted $corner tau_amp]
+    }
+    return $sized
+}
+
+# Size the network with the plan's amplifier, the divider for the drawn network and the OTA,
+# then the network again with that OTA's figures until the OTA no longer changes
 proc daysa::ota::size_stage {target folder} {
-    set design [daysa::network::size $target]
-    lassign [daysa::network::drawn_ohms [dict get $design drawing]] r r1
-    set gain [daysa::gain::size [expr {$r1 / ($r + $r1)}]]
     set tables [tables $folder]
-    set ota [size $tables [dict get $gain alpha] $gain]
-    dict set ota devices [devices $tables $ota]
-    return [list $design $gain $ota]
+    set sized {}
+    for {set pass 0} {$pass < [planned passes]} {incr pass} {
+        set design [daysa::network::size $target $sized]
+        lassign [daysa::network::drawn_ohms [dict get $design drawing]] r r1
+        set gain [daysa::gain::size [expr {$r1 / ($r + $r1)}]]
+        set ota [size $tables [dict get $gain alpha] $gain]
+        set previous $sized
+        set sized [amplifier $ota]
+        if {$sized eq $previous} {
+            dict set design amplifier $sized
+            dict set ota devices [devices $tables $ota]
+            return [list $design $gain $ota]
+        }
+    }
+    error "the network and the OTA still change after [planned passes] passes"
 }

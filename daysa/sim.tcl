@@ -76,8 +76,9 @@ proc daysa::sim::start {folder deck} {
     return $pipe
 }
 
-# Wait for a started deck and return what ngspice printed
-proc daysa::sim::finish {folder pipe} {
+# Wait for a started deck and return what ngspice printed. A measure named in
+# may_fail may fail, as it may in signoff, and its figure is then missing.
+proc daysa::sim::finish {folder pipe {may_fail {}}} {
     set output [read $pipe]
     set failed [catch {close $pipe} message]
 
@@ -88,6 +89,9 @@ proc daysa::sim::finish {folder pipe} {
         error "ngspice failed in $folder: [lindex [split [string trim $output] \n] end]"
     }
     foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)} $line -> name] && [string tolower $name] in $may_fail} {
+            continue
+        }
         if {[regexp -nocase {^\s*error|could not find|no such} $line]} {
             error "ngspice reported '$line' in $folder"
         }
@@ -96,8 +100,8 @@ proc daysa::sim::finish {folder pipe} {
 }
 
 # Run one deck in its own folder on one thread and return what ngspice printed
-proc daysa::sim::run {folder deck} {
-    return [finish $folder [start $folder $deck]]
+proc daysa::sim::run {folder deck {may_fail {}}} {
+    return [finish $folder [start $folder $deck] $may_fail]
 }
 
 # Figures printed as name = number

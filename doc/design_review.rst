@@ -24,22 +24,22 @@ First review
      - Sized as a network alone, the reference crosses at 94.5 kHz instead of 112.5 kHz, because the amplifier adds its own delay.
      - high
      - DAYSA solves the network for the whole stage. The network's DC delay is the target minus τamp, and the crossing is where the group delay of the whole stage, the amplifier's pole included, is zero. A target out of reach is refused and nothing is written.
-     - network.test: closed-stage-root, closed-amplifier-lowers (112.5 kHz to 94.5 kHz), solve-meets-target, predicted-within-limit. target.test: refusals 1% past the highest and lowest reach with acceptances 1% inside, a missing key, a garbled number, a missing file. ota.test: ota-tau-amp-tt holds τamp to the closed-loop group delay of the OTA schematic at 10 kHz (91.0 ns predicted, 90.9 ns in ngspice). The comparison of the delay and the crossing with ngspice on the whole stage waits for the stage schematic (daysa:accept:prediction).
+     - network.test: closed-stage-root, closed-amplifier-lowers (112.5 kHz to 94.5 kHz), solve-meets-target, predicted-within-limit. target.test: refusals 1% past the highest and lowest reach with acceptances 1% inside, a missing key, a garbled number, a missing file. ota.test: ota-tau-amp-tt holds τamp to the closed-loop group delay of the OTA schematic at 10 kHz (88.1 ns predicted, 87.9 ns in ngspice). Once the OTA is sized, the network is solved again with that OTA's GBW and input capacitance. stage.test on the stage schematic: stage-accept-tt (at tt, −1.035 µs and 82.7 kHz predicted against −1.036 µs and 82.7 kHz, GBW 3.50 against 3.37 MHz, supply 26.5 against 25.7 µA), stage-hand-* (the delay at 10 kHz worked by hand from R, R1, C at the code found and τamp, within 0.7% at every corner).
    * - DR3
      - Fast passives trimmed at 27 °C need more C than the planned range, so the code pins at its end and the delay at 125 °C has almost no margin.
      - high
      - Four trim bits, with the range planned from the capacitance needed at every pairing of the resistor and capacitor corners, τamp and NGD parasitics included, and 10% guard beyond each end.
-     - network.test: trim-code for all nine pairings (codes 1 to 14), trim-code-sense, trim-range-guard. The ac testbench's trim_code waits for the stage (lpngd:spec:gd_10k).
+     - network.test: trim-code for all nine pairings (codes 1 to 14), trim-code-sense, trim-range-guard. The ac testbench prints trim_code. stage.test: stage-code-* find the predicted code at tt, slow_cold and fast_hot (6, 2 and 12), and stage-measured-* hold gd_10k inside its window at every corner (−0.995, −1.143 and −0.758 µs). The sign-off run measures gd_10k on the schematic at every corner.
    * - DR4
      - With R1 open or CC shorted, the crossing, unity-gain and phase-margin measures fail and void the run, which is not a catch.
      - medium
      - Those measures and the trim search go into the testbench's may_fail, so gain_1k and lg_1k still fail by value.
-     - Not built yet: the ac and loop testbenches and the faults r1_strap_gain and cc_short_loop (lpngd:faults:r1_strap_gain, lpngd:faults:cc_short_loop).
+     - The ac testbench lists the crossing in its may_fail and prints f_cross_khz only where the crossing is found. Its trim search reads the delay at 1 kHz from the phase of each run and holds no measure that can fail. stage.test: the search-* cases run the testbench on a stand-in that never crosses zero, and trim_code, gd_1k_trim_us and gd_1k_us are still printed. The loop testbench and the faults r1_strap_gain and cc_short_loop are not built yet (lpngd:faults:r1_strap_gain, lpngd:faults:cc_short_loop).
    * - DR5
      - In power-down with IN held at VDD/2, R and R1 still draw 4.1 uA from IN.
      - medium
      - An EN-gated NMOS in series with R1 at VSS, its on-resistance under 1% of R1 at the worst corner and counted in R1.
-     - The switch is in lpngd_net and in its layout, matched by LVS in the sign-off run. kit.test: nmos-on at tt, slow_cold, fast_hot and the slow process at 125 °C. idd_off waits for the supply testbench (lpngd:spec:idd_powerdown).
+     - The switch is in lpngd_net and in its layout, matched by LVS in the sign-off run. kit.test: nmos-on at tt, slow_cold, fast_hot and the slow process at 125 °C. The supply testbench adds the size of the current into IN to that into VDD with EN low. stage.test: supply-counts-in holds that sum on a stand-in with IN sinking and with IN sourcing (2 µA and 3 µA). The sign-off run measures idd_off_ua on the schematic at every corner. The network's settling after EN waits for the enable testbench (lpngd:spec:enable_settle).
    * - DR6
      - The divider current flows through the second-stage load, so a load sized without it starves the output stage at slow_cold.
      - medium
@@ -49,7 +49,7 @@ First review
      - A trim search written with alterparam and reset runs at the corner's temperature and picks the wrong code.
      - medium
      - The code is set with alter on the TRIM sources and never with reset, and the testbench prints the 27 °C delay at the chosen code.
-     - Not built yet: the ac testbench (lpngd:spec:gd_target).
+     - The ac testbench searches at 27 °C with option temp, sets the code with alter on the TRIM sources, never calls reset, and then returns to tj. stage.test: stage-trim-* hold gd_1k_trim_us to a separate run at 27 °C at the code found, within 0.2% at every corner, with neither neighbouring code nearer the target. search-temperature runs the testbench at slow_cold on a stand-in whose resistor has a temperature coefficient, and finds 16 analyses at 27 °C and the last at −40 °C. search-nearest-below, search-nearest-above and search-tie hold the nearest code and the lower code on a tie.
    * - DR8
      - A 0.5 um rhigh sized from the sheet value simulates 19% high.
      - low
@@ -97,17 +97,17 @@ Review of the R choice
      - −0.5 µs at 55 kHz fits the gain, C and trim limits at 200 kOhm, but its R1 of 741 kOhm needs 17 rhigh units against the 16 that the layout draws, so it is refused while 190 kOhm sizes. −0.5 µs at 52 kHz passes the gain, C and trim limits from 180 to 500 kOhm and fits at no R.
      - high
      - The largest R1 that 16 units draw (709.7 kOhm, the return switch included) is a limit of its own. The gain runs from the greater of 1.25 and 1 + R/R1max to 5, in the scan, the reach and the refusals.
-     - reach.test: r1-max-units (16 units at the largest R1, 17 at 1% more), r1-max-alpha, r1-limit-chosen (sized at 190 kOhm without r_kohm, refused at 200 kOhm naming the units), r1-nowhere (refused at every R, naming the units).
+     - reach.test: r1-max-units (16 units at the largest R1, 17 at 1% more), r1-max-alpha, r1-limit-chosen-sized (−0.5 µs at 57.5 kHz sized at 190 kOhm without r_kohm, refused at 200 kOhm naming the units), r1-nowhere (refused at every R, naming the units). r1-limit-chosen, the same case at 55 kHz, is a listed miss (daysa:miss:r1-limit-chosen): once the network is solved with the sized OTA it sizes at 180 kOhm.
    * - R3.2
      - −0.1 µs at 130 kHz at 200 kOhm is refused with a reach of 232.3 to 217.7 kHz, though gain 1.3 gives C = 3.96 pF and a crossing of 130 kHz. −0.2 µs at 250 kHz at 200 kOhm and −0.3 µs at 130 kHz at 330 kOhm fail the same way, because C and the crossing are not monotonic in α and the scan stopped at its first edge. At gain 5 the constant-τamp form reads 227 kHz where a one-pole amplifier crosses at 252 kHz.
      - high
      - The solve scans the whole α range on 400 points, bisects every edge between buildable and not, bisects every α at which the stage crosses at the target, and takes the lowest gain of those. The crossing is the zero of the whole stage's group delay. The reach is the least and greatest crossing found.
-     - reach.test: split-shallow, turn-250, split-330 (320, 330 and 340 kOhm), two-roots-lowest-gain, roots-both-orders, reach-order (no reach printed low above high over 135 targets), reach-middle. cross.test: cross-gain-five (252.1 kHz predicted against 252.1 kHz in ngspice with a one-pole amplifier), cross-constant-delay-misses (227.4 kHz, over 5% off), cross-gain-two.
+     - reach.test: split-sized (−0.1 µs at 150 kHz at 200 kOhm, two buildable ranges of gain, sized at gain 1.32 and 3.48 pF), turn-250, split-330 (320, 330 and 340 kOhm), two-roots-lowest-gain, roots-both-orders, reach-order (no reach printed low above high over 135 targets), reach-middle. split-shallow is a listed miss (daysa:miss:split-shallow): with the sized OTA, −0.1 µs at 130 kHz lies below the reach at 200 kOhm, which starts at 141.7 kHz. cross.test: cross-gain-five (252.1 kHz predicted against 252.1 kHz in ngspice with a one-pole amplifier), cross-constant-delay-misses (227.4 kHz, over 5% off), cross-gain-two.
    * - R3.3
      - −0.1 µs at 130 kHz at 100 kOhm is refused because the trim search computed the crossing at code 0 of the bcs pairing, a code it never chooses.
      - medium
      - The trim search reads the delay at 1 kHz alone. The crossing is computed, and a stage without negative delay at DC refused, only at the code chosen for each pairing.
-     - reach.test: unchosen-code (code 0 at bcs has no crossing, the target sizes at code 11), chosen-code-without-crossing.
+     - reach.test: unchosen-code-sized (−0.1 µs at 300 kHz at 100 kOhm, code 0 at bcs has no crossing, the target sizes at code 9), chosen-code-without-crossing. unchosen-code is a listed miss (daysa:miss:unchosen-code): with the sized OTA, −0.1 µs at 130 kHz lies below the reach at 100 kOhm, which starts at 131.1 kHz.
    * - R3.4
      - No real target fits below 50 kOhm and not at 50 kOhm, so a test of the lower end of the R range has no honest input.
      - low

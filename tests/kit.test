@@ -34,6 +34,19 @@ test rhigh-length-inverse {the unit length for a resistance gives that resistanc
     expr {[relative [daysa::kit::unit_ohm rhigh 1.0 [daysa::kit::unit_length rhigh 1.0 25e3]] 25e3] < 1e-9}
 } -result 1
 
+test pmos-overlap {the gate-drain overlap of sg13_hv_pmos per um of width matches ngspice within 3% at two lengths} -body {
+    set deck [join [list "pmos overlap" [daysa::sim::models tt typ typ] "VG g 0 -0.8" "VD d 0 -1.0" \
+        "XM1 d g 0 0 sg13_hv_pmos w=10u l=1u" "XM2 d g 0 0 sg13_hv_pmos w=10u l=2u" \
+        ".control" "save all @n.xm1.nsg13_hv_pmos\[cgdol\] @n.xm2.nsg13_hv_pmos\[cgdol\]" "op" \
+        "let short_ff = @n.xm1.nsg13_hv_pmos\[cgdol\] * 1e15 / 10" "let long_ff = @n.xm2.nsg13_hv_pmos\[cgdol\] * 1e15 / 10" \
+        "print short_ff long_ff" ".endc" ".end"] \n]
+    set output [daysa::sim::run [file join $runs overlap] $deck]
+    set short [daysa::sim::figure $output short_ff]
+    set long [daysa::sim::figure $output long_ff]
+    puts [format "overlap %.4f fF/um at L = 1 um, %.4f fF/um at L = 2 um, model %.3f fF/um" $short $long $daysa::kit::pmos_overlap]
+    list [expr {[relative $daysa::kit::pmos_overlap $short] < 0.03}] [expr {[relative $daysa::kit::pmos_overlap $long] < 0.03}]
+} -result {1 1}
+
 test rhigh-cap {the capacitance of a unit to substrate matches ngspice within 5%} -body {
     set deck [join [list "rhigh capacitance" [daysa::sim::models tt typ typ] \
         "VA a 0 dc 0 ac 1" "XR a a b rhigh w=1u l=16.8u" "VB b 0 0" \

@@ -78,6 +78,16 @@ test ota-slew-tail {where the tail is the lesser, the slew is It/CC} -body {
     list [expr {$tail_rate < [dict get $typical rise_rate]}] [expr {[dict get $typical slew] == $tail_rate}]
 } -result {1 1}
 
+test ota-slew-tail-sized {-0.1 us at 150 kHz at 100 kOhm sizes, and with the tail the lesser, the slew is It/CC} -body {
+    lassign [daysa::ota::size_stage [daysa::target::load [file join $root tests cases slew_tail.tcl]] \
+        [file join $root build gmid]] network gain ota
+    set typical [dict get $ota predicted tt]
+    set tail_rate [expr {[dict get $typical tail] / [dict get $ota cc]}]
+    puts [format "gain %.3f: tail %.3f V/us, load %.3f V/us, slew %.3f V/us" [dict get $gain gain] \
+        [expr {$tail_rate / 1e6}] [expr {[dict get $typical rise_rate] / 1e6}] [expr {[dict get $typical slew] / 1e6}]]
+    list [expr {$tail_rate < [dict get $typical rise_rate]}] [expr {[dict get $typical slew] == $tail_rate}]
+} -result {1 1}
+
 test ota-slew-load {where the load is the lesser, the slew is the rise rate} -body {
     lassign [stage reference] network gain ota
     set typical [dict get $ota predicted tt]
@@ -118,5 +128,21 @@ test ota-netlist-form {the OTA netlist has its ports, no m= and the four halves 
     list [string match "*.subckt lpngd_ota INP INN OUT EN VDD VSS*" $text] [regexp {\mm=} $text] \
         [llength [regexp -all -inline -line {^XM[12][AB] } $text]]
 } -result {1 0 4}
+
+# Passes of the network and the OTA
+test size-passes {the reference target settles in three passes, and two passes are refused as unsettled} -body {
+    set target [daysa::target::load [file join $root targets reference.tcl]]
+    set plan $daysa::ota::plan
+    try {
+        dict set daysa::ota::plan passes 2
+        set two [catch {daysa::ota::size_stage $target [file join $root build gmid]} message]
+        dict set daysa::ota::plan passes 3
+        set three [catch {daysa::ota::size_stage $target [file join $root build gmid]}]
+    } finally {
+        set daysa::ota::plan $plan
+    }
+    puts "two passes: $message"
+    list $two $three
+} -result {1 0}
 
 cleanupTests

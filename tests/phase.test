@@ -4,8 +4,17 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set runs [file join $scratch phase]
 file delete -force $runs
-set design [daysa::network::size [daysa::target::load [file join $root targets reference.tcl]]]
+set reference [file join $root targets reference.tcl]
+lassign [daysa::ota::size_stage [daysa::target::load $reference] $tables] design
 set code [dict get $design code]
+
+# Compare the committed network cell with the design it was written from
+test phase-committed {the committed network cell is the one that the reference target sizes to} -body {
+    set channel [open [file join $root cells lpngd_net.spice] r]
+    set committed [read $channel]
+    close $channel
+    expr {$committed eq [daysa::write::network_netlist $design targets/reference.tcl]}
+} -result 1
 
 # Group delay of the committed network cell by a centred phase difference
 proc phase_delay {name frequency code} {

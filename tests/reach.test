@@ -26,6 +26,22 @@ proc design {name} {
     daysa::network::size [daysa::target::load [case $name]]
 }
 
+# Size a case with its OTA, as the command does
+proc stage {name} {
+    global tables
+    daysa::ota::size_stage [daysa::target::load [case $name]] $tables
+}
+
+# Run a network command with the figures of a sized OTA
+proc with_amplifier {sized args} {
+    set daysa::network::amplifier $sized
+    try {
+        return [{*}$args]
+    } finally {
+        set daysa::network::amplifier {}
+    }
+}
+
 # Every gain at which C dips below its limit
 test split-shallow {-0.1 us at 130 kHz at 200 kOhm sizes past the range where C dips below 2 pF, near gain 1.3 and 4 pF} -body {
     set design [design shallow]
@@ -35,6 +51,21 @@ test split-shallow {-0.1 us at 130 kHz at 200 kOhm sizes past the range where C 
     list [llength [daysa::network::survey -1e-7 200e3 $cp]] [expr {$gain > 1.25 && $gain < 1.35}] \
         [expr {$c > 3.8 && $c < 4.2}] [lindex [size_case shallow] 0]
 } -result {2 1 1 0}
+
+test split-sized {-0.1 us at 150 kHz at 200 kOhm sizes with the sized OTA past the range where C dips below 2 pF, near gain 1.32 and 3.5 pF} -body {
+    lassign [stage split_200] design
+    set intervals [with_amplifier [dict get $design amplifier] daysa::network::survey -1e-7 200e3 [dict get $design cp]]
+    set alpha [dict get $design alpha]
+    set gain [expr {1.0 / $alpha}]
+    set c [expr {[dict get $design c] * 1e12}]
+    set ranges {}
+    foreach points $intervals {
+        lappend ranges [format "%.2f to %.2f" [expr {1.0 / [lindex $points 0 0]}] [expr {1.0 / [lindex $points end 0]}]]
+    }
+    puts [format "gain ranges %s; gain %.3f, C %.3f pF" [join $ranges ", "] $gain $c]
+    list [llength $intervals] [expr {$alpha >= [lindex $intervals end 0 0]}] [expr {$gain > 1.28 && $gain < 1.35}] \
+        [expr {$c > 3.3 && $c < 3.7}] [lindex [size_case split_200] 0]
+} -result {2 1 1 1 0}
 
 test split-330 {-0.3 us at 130 kHz sizes at 320, 330 and 340 kOhm, though C dips below 2 pF at 330 kOhm} -body {
     set target [daysa::target::load [case split_330]]
@@ -83,6 +114,16 @@ test unchosen-code {-0.1 us at 130 kHz at 100 kOhm sizes, though code 0 of the b
     list [dict get $unchosen cross] [expr {[dict get $design codes bcs,bcs] > 0}] [lindex [size_case shallow_100] 0]
 } -result {{} 1 0}
 
+test unchosen-code-sized {-0.1 us at 300 kHz at 100 kOhm sizes with the sized OTA, though code 0 of the bcs pairing has no crossing} -body {
+    lassign [stage unchosen_100] design
+    set unchosen [daysa::network::figures $design 0 bcs bcs 27.0 [dict get $design amplifier trim_tau bcs]]
+    set chosen [dict get $design codes bcs,bcs]
+    puts [format "code 0 at bcs: delay at DC %.1f ns; chosen code %d, crossing %.1f kHz" \
+        [expr {[dict get $unchosen gd_dc] * 1e9}] $chosen [expr {[dict get $design crossings bcs,bcs] / 1e3}]]
+    list [dict get $unchosen cross] [expr {$chosen > 0}] [expr {[dict get $design crossings bcs,bcs] ne {}}] \
+        [lindex [size_case unchosen_100] 0]
+} -result {{} 1 1 0}
+
 test chosen-code-without-crossing {a chosen code without negative delay at DC is refused} -body {
     set design [design shallow_100]
     dict set design crossings bcs,bcs {}
@@ -108,6 +149,19 @@ test r1-limit-chosen {-0.5 us at 55 kHz sizes without r_kohm at 190 kOhm, and na
     puts "at 200 kOhm: $message"
     lassign [size_case r1_limit] code wrote
     set channel [open [file join $cases out_r1_limit sizing.md] r]
+    set report [read $channel]
+    close $channel
+    list [dict get $design r] [dict get $design r_rule] $at_200 [string match "*rhigh units*" $message] \
+        $code [regexp {\| R \| 190 kOhm, chosen: the value nearest 200 kOhm} $report]
+} -result {190000.0 chosen 1 1 0 1}
+
+test r1-limit-chosen-sized {-0.5 us at 57.5 kHz sizes with the sized OTA without r_kohm at 190 kOhm, and names the rule in its report} -body {
+    lassign [stage r1_limit_sized] design
+    set target [daysa::target::load [case r1_limit_sized]]
+    set at_200 [catch {with_amplifier [dict get $design amplifier] daysa::network::size_at $target 200e3} message]
+    puts "at 200 kOhm: $message"
+    lassign [size_case r1_limit_sized] code wrote
+    set channel [open [file join $cases out_r1_limit_sized sizing.md] r]
     set report [read $channel]
     close $channel
     list [dict get $design r] [dict get $design r_rule] $at_200 [string match "*rhigh units*" $message] \
@@ -194,6 +248,25 @@ test off-grid-target {-1 us at 40.98 kHz fits only from 254 to 259 kOhm and size
     close $channel
     list [dict get $design r] [expr {[dict get $design r_step] == 1e3}] $code [regexp {\| R \| 254 kOhm, chosen: the value nearest 200 kOhm on a 1 kOhm grid.*because no value of the 10 kOhm grid fits} $report]
 } -result {254000.0 1 0 1}
+
+test off-grid-target-sized {-0.8 us at 45.25 kHz fits with the sized OTA only between 220 and 230 kOhm and sizes there without r_kohm} -body {
+    lassign [stage off_grid_sized] design
+    set target [daysa::target::load [case off_grid_sized]]
+    lassign [with_amplifier [dict get $design amplifier] daysa::network::fitting $target] step values
+    set r [dict get $design r]
+    puts [format "fits at %s kOhm on a %.0f kOhm grid; chosen %.0f kOhm" \
+        [daysa::network::run_words $values $step] [expr {$step / 1e3}] [expr {$r / 1e3}]]
+    lassign [size_case off_grid_sized] code wrote
+    set channel [open [file join $cases out_off_grid_sized sizing.md] r]
+    set report [read $channel]
+    close $channel
+    set drawn 0
+    set named [regexp {\| R \| ([0-9]+) kOhm, chosen: the value nearest 200 kOhm on a 1 kOhm grid.*because no value of the 10 kOhm grid fits} \
+        $report -> drawn]
+    set inside [expr {[tcl::mathfunc::min {*}$values] > 220 && [tcl::mathfunc::max {*}$values] < 230}]
+    list [expr {$step == 1e3}] $inside [expr {$r == $step * [lindex $values 0]}] [expr {[dict get $design r_step] == 1e3}] \
+        $code $named [expr {$drawn * 1e3 == $r}]
+} -result {1 1 1 1 0 1 1}
 
 test off-grid-given {a given R beside a fit that lies off the 10 kOhm grid is refused with the 1 kOhm values that fit} -body {
     set path [write_target $cases given_170 "delay_us -0.1\ncross_khz 118.9\nr_kohm 170\n"]

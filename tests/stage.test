@@ -1,0 +1,344 @@
+# Whole stage against its schematic in ngspice
+
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+set runs [file join $scratch stage]
+file delete -force $runs
+set results [dict create]
+set reference [file join $root targets reference.tcl]
+set corners {tt slow_cold fast_hot}
+
+# Keep the outcome of a command, error included, so that each step runs once
+proc once {key command} {
+    global results
+    if {![dict exists $results $key]} {
+        set failed [catch {uplevel #0 $command} value]
+        dict set results $key [list $failed $value]
+    }
+    lassign [dict get $results $key] failed value
+    if {$failed} {
+        error $value
+    }
+    return $value
+}
+
+# Size the reference target on the command line and in this interpreter, and check that both agree
+proc size_both {} {
+    global root runs reference tables
+    set folder [file join $runs sized]
+    exec [info nameofexecutable] [file join $root daysa daysa] size $reference -o $folder -g $tables
+    lassign [daysa::ota::size_stage [daysa::target::load $reference] $tables] design gain ota
+    set cells {}
+    foreach {name text} [list lpngd_net [daysa::write::network_netlist $design $reference] \
+            lpngd_ota [daysa::write::ota_netlist $ota $reference] \
+            lpngd_gain [daysa::write::gain_netlist $gain $reference] \
+            lpngd [daysa::write::stage_netlist $reference]] {
+        set path [file join $folder cells $name.spice]
+        set channel [open $path r]
+        set written [read $channel]
+        close $channel
+        if {$written ne $text} {
+            error "the $name sized here differs from the netlist that daysa size wrote"
+        }
+        lappend cells $path
+    }
+    dict create design $design gain $gain ota $ota cells $cells
+}
+
+# Sized stage, once
+proc stage {args} {
+    dict get [once stage size_both] {*}$args
+}
+
+# Figures of a bench on the sized stage at a corner, once
+proc bench {name corner} {
+    global root runs
+    once bench,$name,$corner [list daysa::bench::run [file join $runs ${name}_$corner] \
+        [file join $root benches $name.sp] $corner [stage cells] {} {f_cross}]
+}
+
+# One printed figure of a bench
+proc simulated {name corner figure} {
+    set figures [bench $name $corner]
+    if {![dict exists $figures $figure]} {
+        error "the $name bench printed no $figure at $corner"
+    }
+    dict get $figures $figure
+}
+
+# Trim lines of a code at a supply
+proc trim_sources {code vdd} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "VTRIM$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0.0}]"
+    }
+    return $lines
+}
+
+# Group delay at 1 kHz of the stage at a corner's process, passives and supply, at 27 C, at a fixed code
+proc delay_at_27 {corner code} {
+    global runs
+    set vdd [daysa::sim::corner $corner vdd]
+    set lines [list "lpngd at 27 C with code $code" [daysa::sim::corner_models $corner] ".temp 27"]
+    foreach cell [stage cells] {
+        lappend lines ".include $cell"
+    }
+    lappend lines "VDD vdd 0 $vdd" "VEN en 0 $vdd" "VIN in 0 dc [expr {$vdd / 2.0}] ac 1" {*}[trim_sources $code $vdd] \
+        "XDUT in out out en trim0 trim1 trim2 trim3 vdd 0 lpngd" "CL out 0 5p" \
+        ".control" "ac lin 3 990 1010" "let phase = cph(v(out))" \
+        "let delay_us = -(phase\[2\] - phase\[0\]) / (2 * pi * 20) * 1e6" "print delay_us" ".endc" ".end"
+    once at27,$corner,$code [list daysa::sim::figure \
+        [daysa::sim::run [file join $runs at27_${corner}_$code] [join $lines \n]] delay_us]
+}
+
+# GBW of the OTA inside the stage, with SENSE driven from OUT through a servo that passes DC only
+proc stage_gbw {} {
+    global runs
+    set code [dict get [stage design] code]
+    set lines [list "lpngd open loop" [daysa::sim::corner_models tt] ".temp 27"]
+    foreach cell [stage cells] {
+        lappend lines ".include $cell"
+    }
+    lappend lines "VDD vdd 0 3.3" "VEN en 0 3.3" "VIN in 0 dc 1.65 ac 1" {*}[trim_sources $code 3.3] \
+        "XDUT in out sense en trim0 trim1 trim2 trim3 vdd 0 lpngd" "CL out 0 5p" \
+        "RSERVO out held 1g" "CSERVO held 0 1" "ESERVO sense 0 held 0 1" \
+        ".control" "ac dec 20 10k 1meg" "let open = vm(out) / vm(xdut.ngd)" \
+        "meas ac open_100k find open at=100k" "let gbw_mhz = open_100k * 0.1" "print gbw_mhz" ".endc" ".end"
+    once gbw [list daysa::sim::figure [daysa::sim::run [file join $runs gbw] [join $lines \n]] gbw_mhz]
+}
+
+# Capacitance into INP of the OTA at 1 kHz in the closed stage, through a probe between NGD and INP
+proc input_cap {} {
+    global runs
+    set code [dict get [stage design] code]
+    lassign [stage cells] network ota gain
+    set lines [list "lpngd_ota input capacitance" [daysa::sim::corner_models tt] ".temp 27" \
+        ".include $network" ".include $ota" ".include $gain" \
+        "VDD vdd 0 3.3" "VEN en 0 3.3" "VIN in 0 dc 1.65 ac 1" {*}[trim_sources $code 3.3] \
+        "XNET in ngd en trim0 trim1 trim2 trim3 vdd 0 lpngd_net" "VPROBE ngd inp 0" \
+        "XOTA inp fb out en vdd 0 lpngd_ota" "XGAIN out fb 0 lpngd_gain" "CL out 0 5p" \
+        ".control" "ac lin 1 1k 1k" "let input_ff = imag(i(vprobe) / v(inp)) / (2 * pi * 1e3) * 1e15" \
+        "print input_ff" ".endc" ".end"]
+    once input_cap [list daysa::sim::figure [daysa::sim::run [file join $runs input_cap] [join $lines \n]] input_ff]
+}
+
+# Compare a prediction or a hand calculation with ngspice by their ratio and print both
+proc within {label unit predicted simulated limit {source predicted}} {
+    set apart [relative $predicted $simulated]
+    puts [format "%s: %s %.4g %s, ngspice %.4g %s, %.2f%% apart, limit %.0f%%" \
+        $label $source $predicted $unit $simulated $unit [expr {100.0 * $apart}] [expr {100.0 * $limit}]]
+    expr {$apart < $limit}
+}
+
+# Acceptance at typical
+test stage-accept-tt {at tt the predicted delay, crossing, GBW and supply current lie within 15% of ngspice on the stage} -body {
+    set predicted [stage design predicted]
+    set ota [stage ota predicted tt]
+    list [within "delay at 1 kHz" us [expr {[dict get $predicted gd_1k] * 1e6}] [simulated ac tt gd_1k_us] 0.15] \
+        [within crossing kHz [expr {[dict get $predicted cross] / 1e3}] [simulated ac tt f_cross_khz] 0.15] \
+        [within GBW MHz [expr {[dict get $ota gbw] / 1e6}] [stage_gbw] 0.15] \
+        [within "supply current" uA [expr {[dict get $ota supply] * 1e6}] [simulated supply tt idd_on_ua] 0.15]
+} -result {1 1 1 1}
+
+test stage-input-cap {the OTA's input capacitance in the closed loop, as DAYSA counts it at NGD, lies within 15% of ngspice at 1 kHz} -body {
+    within "OTA input in the closed loop" fF [expr {[stage design amplifier ota_input_cap] * 1e15}] [input_cap] 0.15
+} -result 1
+
+# Codes, trim delays and the corners
+foreach corner $corners {
+    set label [string map {_ -} $corner]
+
+    test stage-code-$label "at $corner the trim search finds the code that DAYSA predicts" -body {
+        set predicted [dict get [stage design] corners $corner code]
+        set found [expr {int([simulated ac $corner trim_code])}]
+        puts "code at $corner: predicted $predicted, found $found"
+        expr {$predicted == $found}
+    } -result 1
+
+    test stage-trim-$label "at $corner the 27 C delay of the code found equals a separate 27 C run, and no neighbour lies nearer the target" -body {
+        set code [expr {int([simulated ac $corner trim_code])}]
+        set printed [simulated ac $corner gd_1k_trim_us]
+        set separate [delay_at_27 $corner $code]
+        set miss [expr {abs($separate + 1.0)}]
+        set nearer {}
+        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+            if {$neighbour < 0 || $neighbour > 15} {
+                continue
+            }
+            set delay [delay_at_27 $corner $neighbour]
+            puts [format "code %d at 27 C: %.4f us" $neighbour $delay]
+            if {abs($delay + 1.0) < $miss || (abs($delay + 1.0) == $miss && $neighbour < $code)} {
+                lappend nearer $neighbour
+            }
+        }
+        puts [format "code %d at %s: bench %.4f us, separate run at 27 C %.4f us" $code $corner $printed $separate]
+        list [expr {[relative $printed $separate] < 0.002}] $nearer
+    } -result {1 {}}
+
+    test stage-corner-$label "at $corner the report's trimmed delays and crossing lie within 3% of the ac bench" -body {
+        set predicted [dict get [stage design] corners $corner]
+        list [within "delay at 27 C at $corner" us [expr {[dict get $predicted trim gd_1k] * 1e6}] \
+                [simulated ac $corner gd_1k_trim_us] 0.03] \
+            [within "delay at 1 kHz at $corner" us [expr {[dict get $predicted trimmed gd_1k] * 1e6}] \
+                [simulated ac $corner gd_1k_us] 0.03] \
+            [within "delay at 10 kHz at $corner" us [expr {[dict get $predicted trimmed gd_10k] * 1e6}] \
+                [simulated ac $corner gd_10k_us] 0.03] \
+            [within "crossing at $corner" kHz [expr {[dict get $predicted trimmed cross] / 1e3}] \
+                [simulated ac $corner f_cross_khz] 0.03]
+    } -result {1 1 1 1}
+
+    test stage-hand-$label "at $corner the group delay at 10 kHz agrees with a hand calculation within 3%" -body {
+        set design [stage design]
+        set drawing [dict get $design drawing]
+        set res [daysa::sim::corner $corner res]
+        set cap [daysa::sim::corner $corner cap]
+        set scale [daysa::kit::unit_temp_scale rhigh [daysa::sim::corner $corner temp]]
+        set code [expr {int([simulated ac $corner trim_code])}]
+
+        # Work the network and the amplifier pole out at the code found
+        set r [expr {[dict get $drawing r_units] * [daysa::kit::unit_ohm rhigh 1.0 [dict get $drawing r_l] $res] * $scale}]
+        set r1 [expr {[dict get $drawing r1_units] * [daysa::kit::unit_ohm rhigh 1.0 [dict get $drawing r1_l] $res] * $scale \
+            + [dict get $drawing return_on]}]
+        set c [expr {([dict get $drawing c0_units] + $code) * [daysa::kit::cmim_farad [dict get $drawing cap_side] $cap]}]
+        set tau_amp [dict get [stage ota predicted $corner] tau_amp]
+        set omega [expr {2.0 * acos(-1.0) * 1e4}]
+        set zero [expr {$r * $c}]
+        set pole [expr {$r * $r1 / ($r + $r1) * $c}]
+        set hand [expr {($pole / (1.0 + ($omega * $pole) ** 2) - $zero / (1.0 + ($omega * $zero) ** 2) \
+            + $tau_amp / (1.0 + ($omega * $tau_amp) ** 2)) * 1e6}]
+        puts [format "R %.2f kOhm, R1 %.2f kOhm, C %.3f pF, tau_amp %.1f ns at code %d" \
+            [expr {$r / 1e3}] [expr {$r1 / 1e3}] [expr {$c * 1e12}] [expr {$tau_amp * 1e9}] $code]
+        within "delay at 10 kHz at $corner" us $hand [simulated ac $corner gd_10k_us] 0.03 "by hand"
+    } -result 1
+
+    test stage-measured-$label "at $corner the trimmed delay, crossing and gain meet the limits of the specification" -body {
+        set figures [list [simulated ac $corner gd_10k_us] [simulated ac $corner f_cross_khz] [simulated ac $corner gain_1k_db] \
+            [simulated supply $corner idd_on_ua] [simulated supply $corner idd_off_ua]]
+        puts [format "at %s: gd_10k %.4f us, crossing %.2f kHz, gain %.3f dB, supply %.2f uA, power-down %.4f uA" $corner {*}$figures]
+        lassign $figures gd_10k cross gain on off
+        list [expr {$gd_10k >= -1.4 && $gd_10k <= -0.65}] [expr {$cross >= 60}] [expr {abs($gain) <= 1.0}] \
+            [expr {$on <= 60}] [expr {$off <= 1.0}]
+    } -result {1 1 1 1 1}
+}
+
+test stage-gain-hand {at tt the gain at 1 kHz is alpha times the divider's gain, within 0.05 dB} -body {
+    set design [stage design]
+    lassign [daysa::network::drawn_ohms [dict get $design drawing]] r r1
+    set gain [stage gain]
+    set hand [expr {20.0 * log10($r1 / ($r + $r1) * ([dict get $gain rf] + [dict get $gain rg]) / [dict get $gain rg])}]
+    set measured [simulated ac tt gain_1k_db]
+    puts [format "gain at 1 kHz: by hand %.4f dB, ngspice %.4f dB" $hand $measured]
+    expr {abs($hand - $measured) < 0.05}
+} -result 1
+
+# Stand-in of the stage for the bench's own logic: an RC low-pass whose C follows the code.
+# Each bit adds its weight in pF to the 10 pF at OUT (5 pF of it the bench's load), through a
+# level 1 switch, because ngspice's own switch keeps its state from before an alter in .ac.
+proc stand_in {name weights {tc1 0.0}} {
+    global runs
+    set lines [list "* stand-in of lpngd" ".subckt lpngd IN OUT SENSE EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS" \
+        "RL IN OUT 100k tc1=$tc1" "C0 OUT VSS 5p" "REN EN VSS 1meg"]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "RT$bit TRIM$bit VSS 1meg"
+        set weight [lindex $weights $bit]
+        if {$weight > 0} {
+            lappend lines "MS$bit OUT TRIM$bit P$bit VSS trim_switch w=100u l=1u" "CT$bit P$bit VSS ${weight}p" "RP$bit P$bit VSS 1e12"
+        }
+    }
+    lappend lines ".model trim_switch nmos level=1 vto=1 kp=1e-3" ".ends"
+    file mkdir $runs
+    set path [file join $runs $name.spice]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Run the ac bench on a stand-in at a corner with a target delay
+proc search {name weights target {corner tt} {tc1 0.0}} {
+    global root runs
+    set cell [stand_in $name $weights $tc1]
+    set output [daysa::sim::run [file join $runs $name] \
+        [daysa::bench::deck [file join $root benches ac.sp] $corner [list $cell] [dict create gd_target_us $target]] {f_cross}]
+    set temperatures {}
+    foreach line [split $output \n] {
+        if {[regexp {Doing analysis at TEMP = (\S+)} $line -> temp]} {
+            lappend temperatures [format %.0f $temp]
+        }
+    }
+    dict create code [expr {int([daysa::sim::figure $output trim_code])}] \
+        trim [daysa::sim::figure $output gd_1k_trim_us] delay [daysa::sim::figure $output gd_1k_us] temperatures $temperatures
+}
+
+# Codes of the binary stand-in lie 0.1 us apart from 1.0 us at code 0
+test search-nearest-below {a target nearer the lower of two codes takes the lower} -body {
+    set found [search below {1 2 4 8} 1.72]
+    puts "target 1.72 us: code [dict get $found code], [dict get $found trim] us"
+    dict get $found code
+} -result 7
+
+test search-nearest-above {a target nearer the upper of two codes takes the upper} -body {
+    set found [search above {1 2 4 8} 1.78]
+    puts "target 1.78 us: code [dict get $found code], [dict get $found trim] us"
+    dict get $found code
+} -result 8
+
+test search-ends {targets past either end take code 0 and code 15} -body {
+    list [dict get [search low {1 2 4 8} 0.5] code] [dict get [search high {1 2 4 8} 3.0] code]
+} -result {0 15}
+
+# Only TRIM3 moves the stand-in, so codes 0 to 7 and 8 to 15 give equal delays
+test search-tie {among codes of equal delay the lowest is taken} -body {
+    set upper [search tie_upper {0 0 0 8} 1.6]
+    set lower [search tie_lower {0 0 0 8} 1.2]
+    puts "ties: code [dict get $upper code] of 8 to 15, code [dict get $lower code] of 0 to 7"
+    list [dict get $upper code] [dict get $lower code]
+} -result {8 0}
+
+test search-temperature {at slow_cold the search runs 16 times at 27 C and the response once at -40 C} -body {
+    set found [search cold {1 2 4 8} 1.72 slow_cold 2e-3]
+    set temperatures [dict get $found temperatures]
+    set expected [expr {[dict get $found trim] * (1.0 + 2e-3 * (-40 - 27))}]
+    puts [format "analyses at %s; 27 C delay %.4f us, -40 C delay %.4f us against %.4f us" \
+        [lsort -unique $temperatures] [dict get $found trim] [dict get $found delay] $expected]
+    list [llength $temperatures] [llength [lsearch -all -exact [lrange $temperatures 0 15] 27]] [lindex $temperatures end] \
+        [dict get $found code] [expr {[relative [dict get $found delay] $expected] < 0.005}]
+} -result {17 16 -40 7 1}
+
+test search-missing-cell {the bench fails without the stage netlist} -body {
+    catch {daysa::sim::run [file join $runs missing] [daysa::bench::deck [file join $root benches ac.sp] tt {} {}]}
+} -result 1
+
+test search-garbled-target {the bench fails on a target that is not a number} -body {
+    set cell [stand_in garbled {1 2 4 8}]
+    catch {daysa::sim::run [file join $runs garbled] \
+        [daysa::bench::deck [file join $root benches ac.sp] tt [list $cell] {gd_target_us x1y}]}
+} -result 1
+
+# Stand-in of the supply: 10 uA into VDD while EN is high, 1 uA always, and 1 uA through IN
+proc supply_stand_in {name into_in} {
+    global root runs
+    set in_end [expr {$into_in ? "VSS" : "VDD"}]
+    set lines [list "* supply stand-in of lpngd" ".subckt lpngd IN OUT SENSE EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS" \
+        "RON VDD A 330k" "SON A VSS EN VSS on_switch" "RLEAK VDD VSS 3.3meg" "RIN IN $in_end 1.65meg" \
+        "ROUT OUT VSS 1meg" "RSENSE SENSE VSS 1meg" ".model on_switch sw vt=1 vh=0.1 ron=1 roff=1e12" ".ends"]
+    file mkdir $runs
+    set path [file join $runs $name.spice]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    daysa::sim::figures [daysa::sim::run [file join $runs $name] \
+        [daysa::bench::deck [file join $root benches supply.sp] tt [list $path] {}]]
+}
+
+# A stand-in that returns current through IN draws it from VDD too, and both count
+test supply-counts-in {with EN low the supply bench adds the size of the current into IN to that into VDD} -body {
+    set into [supply_stand_in supply_into 1]
+    set out_of [supply_stand_in supply_out_of 0]
+    puts [format "IN sinking: on %.3f uA, off %.3f uA; IN sourcing: on %.3f uA, off %.3f uA" \
+        [dict get $into idd_on_ua] [dict get $into idd_off_ua] [dict get $out_of idd_on_ua] [dict get $out_of idd_off_ua]]
+    list [expr {abs([dict get $into idd_on_ua] - 11.0) < 0.05}] [expr {abs([dict get $into idd_off_ua] - 2.0) < 0.01}] \
+        [expr {abs([dict get $out_of idd_off_ua] - 3.0) < 0.01}]
+} -result {1 1 1}
+
+cleanupTests

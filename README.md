@@ -4,7 +4,7 @@ DAYSA (Delay-Advance Yield Sizer for Analog) turns a group-delay target into a l
 
 You give DAYSA a target delay and the frequency where the delay of the stage crosses zero. It solves the network for the whole stage, with the delay of the amplifier included, plans a four-bit trim of C that removes the process spread of rhigh and cap_cmim, sizes the gain resistors and the OTA from gm/ID tables that ngspice writes for the kit's devices, and writes the netlists, the layout parameters and a sizing report. Magic then draws the cells from those parameters.
 
-The network cell `lpngd_net` is built through layout today. The OTA `lpngd_ota` and the gain resistors `lpngd_gain` are sized and simulated as schematics, and their layout and the assembled stage follow. The list of open items is signoff/pending.
+The network cell `lpngd_net` is built through layout today. The OTA `lpngd_ota`, the gain resistors `lpngd_gain` and the whole stage `lpngd`, which joins the three, are sized and simulated as schematics, and the sign-off measures the stage's schematic at every corner. Their layout follows. The list of open items is signoff/pending.
 
 ## Getting started
 
@@ -67,11 +67,13 @@ Together they bound the crossing that a given delay can reach at a given R, and 
 
 The network follows the inductorless LP-NGD topology (Design and Experimentation of Inductorless Low-Pass NGD Integrated Circuit in 180-nm CMOS Technology, Section II). R runs from IN to NGD, C lies across R, and R1 returns NGD to VSS through an NMOS switch that EN turns on. The network has a zero at τz = RC and a pole at τp = α·R·(C + Cp), where α = R1/(R + R1) and Cp is the parasitic capacitance at NGD.
 
-The amplifier is counted as one closed-loop pole with τamp = 1/(2π·α·GBW). It adds τamp to the delay at DC, so the network's own DC delay is the target minus τamp, and C follows from α and the delay. The stage crosses zero where its whole group delay, the amplifier's pole included, is zero. With ω² as the unknown that is a quadratic with one positive root, so the crossing is found in closed form. Until the amplifier is sized, GBW is the planned 3.5 MHz and the input of the amplifier is counted as 0.1 pF at NGD.
+The amplifier is counted as one closed-loop pole with τamp = 1/(2π·α·GBW). It adds τamp to the delay at DC, so the network's own DC delay is the target minus τamp, and C follows from α and the delay. The stage crosses zero where its whole group delay, the amplifier's pole included, is zero. With ω² as the unknown that is a quadratic with one positive root, so the crossing is found in closed form.
+
+DAYSA solves the network first with the planned amplifier, a GBW of 3.5 MHz and 0.1 pF of input capacitance at NGD. It then sizes the divider and the OTA for that network and solves the network again with the sized OTA's GBW and input capacitance, and repeats this until the OTA no longer changes. In the closed loop the tail follows the input, so the pair's gate capacitance loads NGD only divided by one plus the loop gain at 1 kHz, and only the overlap of the gates to their drains loads it in full. For the reference target that is 1.9 fF, against the 0.1 pF of the plan. The trim codes and the figures at each corner take the sized OTA's τamp = 1/(2π·β·GBW) with the drawn divider's β, at the corner's temperature, or at 27 °C for the trim search.
 
 C and the crossing are not monotonic in α where τamp is a large share of the delay. DAYSA therefore scans the whole range of α on 400 points, bisects every edge between a buildable C and an unbuildable one, and bisects every α at which the stage crosses at the target. Where the stage crosses at the target at several gains, the lowest gain is taken, because it has the least amplifier delay.
 
-The specification's reference network (R = R1 = 200 kOhm, C = 10 pF) gives −1 µs at DC and a crossing of 112.5 kHz on its own. The amplifier at gain 2 adds 91 ns, so a stage built from that network has −0.91 µs at DC and crosses at 94.5 kHz. The reference target of the stage (targets/reference.tcl: −1 µs and 85 kHz at 200 kOhm) is solved with the amplifier included. The sizing report that `make` writes for it gives α = 0.5055 (gain 1.98) and C = 11.16 pF, with R drawn as 199.96 kOhm and R1 as 204.41 kOhm with the return switch. At trim code 6 it predicts −1.036 µs at 1 kHz and a crossing of 82.5 kHz, within the 15% that DAYSA allows, because C is quantized to the trim step.
+The specification's reference network (R = R1 = 200 kOhm, C = 10 pF) gives −1 µs at DC and a crossing of 112.5 kHz on its own. The amplifier at gain 2 adds 91 ns, so a stage built from that network has −0.91 µs at DC and crosses at 94.5 kHz. The reference target of the stage (targets/reference.tcl: −1 µs and 85 kHz at 200 kOhm) is solved with the amplifier included. The sizing report that `make` writes for it gives α = 0.5107 (gain 1.96) and C = 11.17 pF, with R drawn as 199.96 kOhm and R1 as 208.67 kOhm with the return switch. At trim code 6 it predicts −1.035 µs at 1 kHz and a crossing of 82.7 kHz, within the 15% that DAYSA allows, because C is quantized to the trim step.
 
 Resistor units are sized from the kit model, not from the sheet value: the model takes 0.08 um off the drawn width of rhigh and adds 80 Ohm·um at each head, and it adds 0.012 um to the drawn width of rppd and 35 Ohm·um at each head. The on-resistance of the return switch is counted in R1.
 
@@ -123,9 +125,9 @@ DAYSA sizes the OTA in these steps:
 3. The second-stage NMOS needs gm6 = 2.2·2π·β·GBW·CL with CL = 5 pF and β = Rg/(Rf+Rg), which puts the output pole 2.2 times above the loop crossing. It is sized at gm/ID = 12 at slow_cold, where the bias current is lowest, with at least 6 µA. The PMOS load carries that current plus VOUT/(Rf+Rg) at slow_cold, and is scaled to typical by the ratio of the bias currents.
 4. The mirror load and the NMOS bias devices run at the second stage's current density, so that the mirror's drain sits at the second stage's gate voltage.
 5. Rz is 1.5/gm6. Its width takes the triode conductance as the slope factor n times gm at the same overdrive, with n read from the weak-inversion peak of gm/ID.
-6. Rf and Rg are equal rppd units sized from the kit model, and Rf + Rg is 300 kOhm. Their counts are the pair with the gain nearest 1/α and at most 32 units, the fewer units on a tie, repeated while a unit would be longer than 80 µm and the repeat stays within 32 units. The reference target's gain of 1.98 is drawn as 8 units over 8.
+6. Rf and Rg are equal rppd units sized from the kit model, and Rf + Rg is 300 kOhm. Their counts are the pair with the gain nearest 1/α and at most 32 units, the fewer units on a tie, repeated while a unit would be longer than 80 µm and the repeat stays within 32 units. The reference target's gain of 1.96 is drawn as 15 units of Rf over 16 of Rg, a gain of 1.9375.
 
-The sizing report lists every device with its width, length, current and gm/ID, and predicts at each corner the bias, tail and load currents, the supply current (bias, tail and load only), the GBW, the DC gain, the loop crossing with the output pole counted, the output pole, a phase-margin estimate, the output slew and τamp = 1/(2π·β·GBW). For the reference target, the report that `make` writes predicts 3.50 MHz of GBW and a supply current of 26.0 µA at tt, 18.0 µA at slow_cold and 40.5 µA at fast_hot. DAYSA refuses a target whose OTA would draw more than the 60 µA of the active supply row at any corner.
+The sizing report lists every device with its width, length, current and gm/ID, and predicts at each corner the bias, tail and load currents, the supply current (bias, tail and load only), the GBW, the DC gain, the loop crossing with the output pole counted, the output pole, a phase-margin estimate, the output slew and τamp = 1/(2π·β·GBW). For the reference target, the report that `make` writes predicts 3.50 MHz of GBW and a supply current of 26.5 µA at tt, 18.4 µA at slow_cold and 41.2 µA at fast_hot. DAYSA refuses a target whose OTA would draw more than the 60 µA of the active supply row at any corner.
 
 The testbenches in benches/ run the OTA with its divider and a 5 pF load, with INP at α·VDD/2:
 
@@ -137,11 +139,11 @@ The testbenches in benches/ run the OTA with its divider and a 5 pF load, with I
 | ota_enable.sp | EN rises at 1 µs from the EN-low state | idd_start_ua, idd_ratio and out_error_pct at the end against the EN-high operating point, rise_90_us |
 | ota_slew.sp | INP steps from VSS to its working level | slew_v_per_us |
 
-tests/ota.test holds the predictions to these benches on the reference target. In its run, ngspice gives 3.27 MHz of GBW (|A|·f at 100 kHz) and 25.2 µA at tt against the predicted 3.50 MHz and 26.0 µA, a phase margin of 67.2° at the loop crossing against the estimated 67.6°, and an amplifier delay of 90.9 ns against the predicted 91.0 ns. The bias starts from zero current at all three corners, and the start-up branch then carries under 1 nA.
+tests/ota.test holds the predictions to these benches on the reference target. In its run, ngspice gives 3.27 MHz of GBW (|A|·f at 100 kHz) and 25.7 µA at tt against the predicted 3.50 MHz and 26.5 µA, a phase margin of 67.2° at the loop crossing against the estimated 67.4°, and an amplifier delay of 87.9 ns against the predicted 88.1 ns. The bias starts from zero current at all three corners, and the start-up branch then carries under 1 nA.
 
 ## Delay trim
 
-C is a fixed part C0 plus four binary groups of equal cap_cmim units, so the trim code sets C = (C0 units + code) × one unit. The trim is searched once at 27 °C, and the code nearest the target delay at 1 kHz is kept, the lower code on a tie. The range is planned from the capacitance needed at every pairing of the resistor and capacitor corners (typ, bcs, wcs), with τamp ±20% and Cp ±50%, and 10% of guard beyond each end. The sizing report lists the code that DAYSA predicts for each pairing.
+C is a fixed part C0 plus four binary groups of equal cap_cmim units, so the trim code sets C = (C0 units + code) × one unit. The trim is searched once at 27 °C, and the code nearest the target delay at 1 kHz is kept, the lower code on a tie. The range is planned from the capacitance needed at every pairing of the resistor and capacitor corners (typ, bcs, wcs), with τamp ±20% and Cp ±50%, and 10% of guard beyond each end. The sizing report lists the code that DAYSA predicts for each pairing, and for each corner the code, the delay at 27 °C at that code, and the delay at 1 kHz and 10 kHz and the crossing at the corner's own temperature, trimmed and at the typical code.
 
 | Port | Function |
 |---|---|
@@ -151,6 +153,30 @@ C is a fixed part C0 plus four binary groups of equal cap_cmim units, so the tri
 | TRIM3 | switches 8 units, the largest group |
 
 A high bit connects its group to NGD through an NMOS switch. While a bit is low, a PMOS switch driven by the same bit ties the group's switched plate to IN. The plate of an off group is therefore never left floating, and a falling input cannot pull it below VSS, where the switch would conduct and draw charge from NGD. The bottom plate of every group faces IN, which is driven from a low impedance.
+
+## The stage
+
+The stage `lpngd` joins the three cells. IN drives the network, NGD drives INP of the OTA, the divider hangs from SENSE, and its tap FB returns to INN.
+
+| Port | Direction | Function |
+|---|---|---|
+| IN | input | signal input, common mode VDD/2, from a source below 1 kOhm |
+| OUT | output | advanced output, common mode VDD/2, load 5 pF |
+| SENSE | input | feedback tap, tied to OUT at the load |
+| EN | input | high powers the stage; low powers it down |
+| TRIM0 to TRIM3 | input | delay trim code, static, set once at 27 °C |
+| VDD, VSS | supply | 3.3 V ±10%, ground and substrate |
+
+Two testbenches measure it, with IN at VDD/2, SENSE tied to OUT and 5 pF on OUT. signoff runs them on the schematic at every corner, and runs the ac testbench again on 30 mismatch samples.
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| ac.sp | sixteen .ac runs of three points around 1 kHz at 27 °C, one for each code, then .ac from 100 Hz to 10 MHz at the corner's temperature tj | trim_code, gd_1k_trim_us, gd_1k_us, gd_10k_us, gain_1k_db, f_cross_khz |
+| supply.sp | .op with EN high, then with EN low | idd_on_ua into VDD, idd_off_ua into VDD plus into IN |
+
+The ac testbench sets each code with `alter` on the TRIM sources and switches the temperature with `option temp`. It never calls `reset`, which would put back the corner's temperature. The code nearest the target delay (the parameter gd_target_us, −1.0 by default) is kept, and a code wins over a lower one only when it lies nearer by more than 1 ps, so that rounding decides no tie. The crossing is in the testbench's may_fail and is printed only where the delay crosses zero, so that the gain is still measured on a stage that never crosses. The supply testbench counts the current into VDD and into IN by size, so that a current that returns through IN cannot cancel one drawn from VDD.
+
+tests/stage.test holds the stage to DAYSA's predictions. In its run, at tt, ngspice finds code 6 with −1.036 µs at 1 kHz and a crossing at 82.7 kHz, against the predicted −1.035 µs and 82.7 kHz, a GBW of 3.37 MHz inside the stage against 3.50 MHz, and 25.7 µA against 26.5 µA. The search finds the predicted code at every corner (6, 2 and 12), its delay at 27 °C equals a separate run at 27 °C at that code, and the delay at 10 kHz lies within 0.7% of a hand calculation from R, R1, C and τamp. gd_10k is −0.995, −1.143 and −0.758 µs at tt, slow_cold and fast_hot. The sizing report gives −0.526 and −1.527 µs untrimmed at fast_hot and slow_cold, both outside the window of −1.4 to −0.65 µs, so the trim is what holds that row.
 
 ## The network cell
 
