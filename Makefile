@@ -37,9 +37,7 @@ $(VIEWS) &: $(TARGET) $(DAYSA) $(TABLES)
 	tclsh daysa/daysa size $(TARGET) -o $(BUILD) -g build/gmid
 
 # Draw the network cell and add the layers Magic leaves out
-# Magic would load a cell left from an earlier drawing and paint over it, so its folder starts empty.
 $(BUILD)/gds/lpngd_net.gds: $(BUILD)/layout/lpngd_net.params layout/lpngd_net.tcl layout/gds_layers.py
-	rm -rf $(BUILD)/magic
 	mkdir -p $(BUILD)/magic $(BUILD)/gds
 	LAYOUT_PARAMS=$(BUILD)/layout/lpngd_net.params LAYOUT_OUT=$(BUILD)/magic \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lpngd_net.tcl < /dev/null

@@ -609,7 +609,7 @@ proc daysa::network::size_at {target r} {
     set codes {}
     set crossings {}
     foreach res {typ bcs wcs} {
-        set ta [trim_tau $design $res]
+        set ta [sized_tau $design trim_tau $res]
         foreach cap {typ bcs wcs} {
             set code [trim_code $design $res $cap $ta]
             dict set codes $res,$cap $code
@@ -620,7 +620,7 @@ proc daysa::network::size_at {target r} {
     dict set design crossings $crossings
     set code [dict get $codes typ,typ]
     dict set design code $code
-    dict set design predicted [figures $design $code typ typ 27.0 [trim_tau $design typ]]
+    dict set design predicted [figures $design $code typ typ 27.0 [sized_tau $design trim_tau typ]]
 
     # Trim each corner of the specification at 27 C and measure it at its own temperature,
     # and at the typical code for the untrimmed figures
@@ -628,31 +628,22 @@ proc daysa::network::size_at {target r} {
         set res [daysa::sim::corner $corner res]
         set cap [daysa::sim::corner $corner cap]
         set temp [daysa::sim::corner $corner temp]
-        set ta [corner_tau $design $corner]
+        set ta [sized_tau $design corner_tau $corner]
         set found [dict get $codes $res,$cap]
         dict set design corners $corner [dict create code $found \
-            trim [figures $design $found $res $cap 27.0 [trim_tau $design $res]] \
+            trim [figures $design $found $res $cap 27.0 [sized_tau $design trim_tau $res]] \
             trimmed [figures $design $found $res $cap $temp $ta] \
             untrimmed [figures $design $code $res $cap $temp $ta]]
     }
     return $design
 }
 
-# Amplifier delay at 27 C for a resistor corner: the sized OTA's where known.
-# The bias resistor sets the GBW, so the resistor corner picks the figure.
-proc daysa::network::trim_tau {design res} {
+# Amplifier delay of the sized OTA where known, else the design's own: trim_tau at 27 C
+# for a resistor corner, because the bias resistor sets the GBW, or corner_tau at a corner's temperature
+proc daysa::network::sized_tau {design kind key} {
     variable amplifier
-    if {[dict exists $amplifier trim_tau $res]} {
-        return [dict get $amplifier trim_tau $res]
-    }
-    return [dict get $design ta]
-}
-
-# Amplifier delay at a corner's own temperature: the sized OTA's where known
-proc daysa::network::corner_tau {design corner} {
-    variable amplifier
-    if {[dict exists $amplifier corner_tau $corner]} {
-        return [dict get $amplifier corner_tau $corner]
+    if {[dict exists $amplifier $kind $key]} {
+        return [dict get $amplifier $kind $key]
     }
     return [dict get $design ta]
 }
@@ -793,15 +784,21 @@ proc daysa::network::nowhere {target {said {}}} {
     return "$words; at the nearer end, [lindex $best 1]"
 }
 
-# Size a target with the figures of a sized OTA, or with the plan's where none is given
-proc daysa::network::size {target {sized {}}} {
+# Run a command with the figures of a sized OTA, or with the plan's where none is given
+proc daysa::network::with_amplifier {sized args} {
     variable amplifier
+    set previous $amplifier
     set amplifier $sized
     try {
-        return [size_with $target]
+        return [uplevel 1 $args]
     } finally {
-        set amplifier {}
+        set amplifier $previous
     }
+}
+
+# Size a target with the figures of a sized OTA, or with the plan's where none is given
+proc daysa::network::size {target {sized {}}} {
+    return [with_amplifier $sized daysa::network::size_with $target]
 }
 
 # Size a target: at its own R where given, else at the R that DAYSA chooses

@@ -127,7 +127,11 @@ proc build {} {
     set landing_lower 0.8
     set mim_inset 0.2
 
+    # Clear cells of an earlier drawing, which load would open and paint over
     file mkdir $out_folder
+    foreach stale [glob -nocomplain -directory $out_folder *.mag] {
+        file delete $stale
+    }
     cd $out_folder
     drc off
     units microns

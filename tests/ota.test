@@ -4,21 +4,6 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set runs [file join $scratch ota]
 file delete -force $runs
-set results [dict create]
-
-# Keep the outcome of a command, error included, so that each step runs once
-proc once {key command} {
-    global results
-    if {![dict exists $results $key]} {
-        set failed [catch {uplevel #0 $command} value]
-        dict set results $key [list $failed $value]
-    }
-    lassign [dict get $results $key] failed value
-    if {$failed} {
-        error $value
-    }
-    return $value
-}
 
 # Size a target with a daysa command line and return the OTA and gain netlists
 proc size_cells {program target folder} {

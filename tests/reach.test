@@ -32,16 +32,6 @@ proc stage {name} {
     daysa::ota::size_stage [daysa::target::load [case $name]] $tables
 }
 
-# Run a network command with the figures of a sized OTA
-proc with_amplifier {sized args} {
-    set daysa::network::amplifier $sized
-    try {
-        return [{*}$args]
-    } finally {
-        set daysa::network::amplifier {}
-    }
-}
-
 # Every gain at which C dips below its limit
 test split-shallow {-0.1 us at 130 kHz at 200 kOhm sizes past the range where C dips below 2 pF, near gain 1.3 and 4 pF} -body {
     set design [design shallow]
@@ -54,7 +44,7 @@ test split-shallow {-0.1 us at 130 kHz at 200 kOhm sizes past the range where C 
 
 test split-sized {-0.1 us at 150 kHz at 200 kOhm sizes with the sized OTA past the range where C dips below 2 pF, near gain 1.32 and 3.5 pF} -body {
     lassign [stage split_200] design
-    set intervals [with_amplifier [dict get $design amplifier] daysa::network::survey -1e-7 200e3 [dict get $design cp]]
+    set intervals [daysa::network::with_amplifier [dict get $design amplifier] daysa::network::survey -1e-7 200e3 [dict get $design cp]]
     set alpha [dict get $design alpha]
     set gain [expr {1.0 / $alpha}]
     set c [expr {[dict get $design c] * 1e12}]
@@ -158,7 +148,7 @@ test r1-limit-chosen {-0.5 us at 55 kHz sizes without r_kohm at 190 kOhm, and na
 test r1-limit-chosen-sized {-0.5 us at 57.5 kHz sizes with the sized OTA without r_kohm at 190 kOhm, and names the rule in its report} -body {
     lassign [stage r1_limit_sized] design
     set target [daysa::target::load [case r1_limit_sized]]
-    set at_200 [catch {with_amplifier [dict get $design amplifier] daysa::network::size_at $target 200e3} message]
+    set at_200 [catch {daysa::network::with_amplifier [dict get $design amplifier] daysa::network::size_at $target 200e3} message]
     puts "at 200 kOhm: $message"
     lassign [size_case r1_limit_sized] code wrote
     set channel [open [file join $cases out_r1_limit_sized sizing.md] r]
@@ -252,7 +242,7 @@ test off-grid-target {-1 us at 40.98 kHz fits only from 254 to 259 kOhm and size
 test off-grid-target-sized {-0.8 us at 45.25 kHz fits with the sized OTA only between 220 and 230 kOhm and sizes there without r_kohm} -body {
     lassign [stage off_grid_sized] design
     set target [daysa::target::load [case off_grid_sized]]
-    lassign [with_amplifier [dict get $design amplifier] daysa::network::fitting $target] step values
+    lassign [daysa::network::with_amplifier [dict get $design amplifier] daysa::network::fitting $target] step values
     set r [dict get $design r]
     puts [format "fits at %s kOhm on a %.0f kOhm grid; chosen %.0f kOhm" \
         [daysa::network::run_words $values $step] [expr {$step / 1e3}] [expr {$r / 1e3}]]

@@ -50,3 +50,20 @@ proc write_target {folder name text} {
 proc relative {value reference} {
     return [expr {abs($value / $reference - 1.0)}]
 }
+
+# Outcomes of the steps that a test file runs once
+set outcomes [dict create]
+
+# Keep the outcome of a command, error included, so that each step runs once
+proc once {key command} {
+    global outcomes
+    if {![dict exists $outcomes $key]} {
+        set failed [catch {uplevel #0 $command} value]
+        dict set outcomes $key [list $failed $value]
+    }
+    lassign [dict get $outcomes $key] failed value
+    if {$failed} {
+        error $value
+    }
+    return $value
+}

@@ -4,23 +4,8 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set runs [file join $scratch stage]
 file delete -force $runs
-set results [dict create]
 set reference [file join $root targets reference.tcl]
 set corners {tt slow_cold fast_hot}
-
-# Keep the outcome of a command, error included, so that each step runs once
-proc once {key command} {
-    global results
-    if {![dict exists $results $key]} {
-        set failed [catch {uplevel #0 $command} value]
-        dict set results $key [list $failed $value]
-    }
-    lassign [dict get $results $key] failed value
-    if {$failed} {
-        error $value
-    }
-    return $value
-}
 
 # Size the reference target on the command line and in this interpreter, and check that both agree
 proc size_both {} {
