@@ -26,6 +26,7 @@ set code = 0
 set best_code = 0
 set best_error = 1e9
 set best_delay = 0
+set best_volts = ( 0 0 0 0 )
 repeat 16
   let level3 = floor($code / 8)
   let level2 = floor($code / 4) - 2 * level3
@@ -49,26 +50,19 @@ repeat 16
     set best_error = "$&miss"
     set best_code = "$code"
     set best_delay = "$&delay_us"
+    set best_volts = ( "$&volts3" "$&volts2" "$&volts1" "$&volts0" )
   end
   let next = $code + 1
   set code = "$&next"
 end
 
-* Set the code found and return to the corner's temperature
+* Set the code found and return to the corner's temperature; a list counts from 1
 let trim_code = $best_code
 let gd_1k_trim_us = $best_delay
-let level3 = floor(trim_code / 8)
-let level2 = floor(trim_code / 4) - 2 * level3
-let level1 = floor(trim_code / 2) - 2 * floor(trim_code / 4)
-let level0 = trim_code - 2 * floor(trim_code / 2)
-let volts3 = level3 * vdd_value
-let volts2 = level2 * vdd_value
-let volts1 = level1 * vdd_value
-let volts0 = level0 * vdd_value
-alter vtrim3 dc = $&volts3
-alter vtrim2 dc = $&volts2
-alter vtrim1 dc = $&volts1
-alter vtrim0 dc = $&volts0
+alter vtrim3 dc = $best_volts[1]
+alter vtrim2 dc = $best_volts[2]
+alter vtrim1 dc = $best_volts[3]
+alter vtrim0 dc = $best_volts[4]
 print trim_code gd_1k_trim_us
 option temp=$&tj_value
 

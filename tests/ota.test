@@ -12,32 +12,20 @@ proc size_cells {program target folder} {
     list [file join $folder cells lpngd_ota.spice] [file join $folder cells lpngd_gain.spice]
 }
 
-# Netlists of the reference target, sized once
+# Reference target sized on the command line and in this interpreter, once
+proc reference {args} {
+    global runs
+    dict get [once reference [list size_reference [file join $runs sized]]] {*}$args
+}
+
+# OTA and gain netlists of the reference target
 proc sized_cells {} {
-    global root runs
-    once sized [list size_cells [file join $root daysa daysa] [file join $root targets reference.tcl] \
-        [file join $runs sized]]
+    lrange [reference cells] 1 2
 }
 
-# Size the same target in this interpreter for its predictions and gain
-proc size_here {} {
-    global root tables
-    set path [file join $root targets reference.tcl]
-    lassign [daysa::ota::size_stage [daysa::target::load $path] $tables] design gain ota
-
-    # Check that the predictions belong to the simulated netlist
-    set channel [open [lindex [sized_cells] 0] r]
-    set written [read $channel]
-    close $channel
-    if {$written ne [daysa::write::ota_netlist $ota $path]} {
-        error "the OTA sized here differs from the netlist that daysa size wrote"
-    }
-    dict create gain $gain predicted [dict get $ota predicted]
-}
-
-# Predictions and gain, sized once
+# Predictions and gain of the reference target
 proc stage {} {
-    once stage size_here
+    dict create gain [reference gain] predicted [reference ota predicted]
 }
 
 # Read one predicted figure

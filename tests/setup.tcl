@@ -51,6 +51,29 @@ proc relative {value reference} {
     return [expr {abs($value / $reference - 1.0)}]
 }
 
+# Size the reference target on the command line and in this interpreter, and check that both agree
+proc size_reference {folder} {
+    global root tables
+    set reference [file join $root targets reference.tcl]
+    exec [info nameofexecutable] [file join $root daysa daysa] size $reference -o $folder -g $tables
+    lassign [daysa::ota::size_stage [daysa::target::load $reference] $tables] design gain ota
+    set cells {}
+    foreach {name text} [list lpngd_net [daysa::write::network_netlist $design $reference] \
+            lpngd_ota [daysa::write::ota_netlist $ota $reference] \
+            lpngd_gain [daysa::write::gain_netlist $gain $reference] \
+            lpngd [daysa::write::stage_netlist $reference]] {
+        set path [file join $folder cells $name.spice]
+        set channel [open $path r]
+        set written [read $channel]
+        close $channel
+        if {$written ne $text} {
+            error "the $name sized here differs from the netlist that daysa size wrote"
+        }
+        lappend cells $path
+    }
+    dict create design $design gain $gain ota $ota cells $cells
+}
+
 # Outcomes of the steps that a test file runs once
 set outcomes [dict create]
 

@@ -4,35 +4,12 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set runs [file join $scratch stage]
 file delete -force $runs
-set reference [file join $root targets reference.tcl]
 set corners {tt slow_cold fast_hot}
-
-# Size the reference target on the command line and in this interpreter, and check that both agree
-proc size_both {} {
-    global root runs reference tables
-    set folder [file join $runs sized]
-    exec [info nameofexecutable] [file join $root daysa daysa] size $reference -o $folder -g $tables
-    lassign [daysa::ota::size_stage [daysa::target::load $reference] $tables] design gain ota
-    set cells {}
-    foreach {name text} [list lpngd_net [daysa::write::network_netlist $design $reference] \
-            lpngd_ota [daysa::write::ota_netlist $ota $reference] \
-            lpngd_gain [daysa::write::gain_netlist $gain $reference] \
-            lpngd [daysa::write::stage_netlist $reference]] {
-        set path [file join $folder cells $name.spice]
-        set channel [open $path r]
-        set written [read $channel]
-        close $channel
-        if {$written ne $text} {
-            error "the $name sized here differs from the netlist that daysa size wrote"
-        }
-        lappend cells $path
-    }
-    dict create design $design gain $gain ota $ota cells $cells
-}
 
 # Sized stage, once
 proc stage {args} {
-    dict get [once stage size_both] {*}$args
+    global runs
+    dict get [once stage [list size_reference [file join $runs sized]]] {*}$args
 }
 
 # Figures of a bench on the sized stage at a corner, once
@@ -51,9 +28,14 @@ proc simulated {name corner figure} {
     dict get $figures $figure
 }
 
-# Trim lines of a code at a supply
-proc trim_sources {code vdd} {
-    set lines {}
+# Head of a deck on the sized cells at 27 C, with a corner's models and supply and the trim at a code
+proc deck_head {title corner code} {
+    set vdd [daysa::sim::corner $corner vdd]
+    set lines [list $title [daysa::sim::corner_models $corner] ".temp 27"]
+    foreach cell [stage cells] {
+        lappend lines ".include $cell"
+    }
+    lappend lines "VDD vdd 0 $vdd" "VEN en 0 $vdd" "VIN in 0 dc [expr {$vdd / 2.0}] ac 1"
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "VTRIM$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0.0}]"
     }
@@ -63,15 +45,10 @@ proc trim_sources {code vdd} {
 # Group delay at 1 kHz of the stage at a corner's process, passives and supply, at 27 C, at a fixed code
 proc delay_at_27 {corner code} {
     global runs
-    set vdd [daysa::sim::corner $corner vdd]
-    set lines [list "lpngd at 27 C with code $code" [daysa::sim::corner_models $corner] ".temp 27"]
-    foreach cell [stage cells] {
-        lappend lines ".include $cell"
-    }
-    lappend lines "VDD vdd 0 $vdd" "VEN en 0 $vdd" "VIN in 0 dc [expr {$vdd / 2.0}] ac 1" {*}[trim_sources $code $vdd] \
+    set lines [concat [deck_head "lpngd at 27 C with code $code" $corner $code] [list \
         "XDUT in out out en trim0 trim1 trim2 trim3 vdd 0 lpngd" "CL out 0 5p" \
         ".control" "ac lin 3 990 1010" "let phase = cph(v(out))" \
-        "let delay_us = -(phase\[2\] - phase\[0\]) / (2 * pi * 20) * 1e6" "print delay_us" ".endc" ".end"
+        "let delay_us = -(phase\[2\] - phase\[0\]) / (2 * pi * 20) * 1e6" "print delay_us" ".endc" ".end"]]
     once at27,$corner,$code [list daysa::sim::figure \
         [daysa::sim::run [file join $runs at27_${corner}_$code] [join $lines \n]] delay_us]
 }
@@ -79,31 +56,22 @@ proc delay_at_27 {corner code} {
 # GBW of the OTA inside the stage, with SENSE driven from OUT through a servo that passes DC only
 proc stage_gbw {} {
     global runs
-    set code [dict get [stage design] code]
-    set lines [list "lpngd open loop" [daysa::sim::corner_models tt] ".temp 27"]
-    foreach cell [stage cells] {
-        lappend lines ".include $cell"
-    }
-    lappend lines "VDD vdd 0 3.3" "VEN en 0 3.3" "VIN in 0 dc 1.65 ac 1" {*}[trim_sources $code 3.3] \
+    set lines [concat [deck_head "lpngd open loop" tt [dict get [stage design] code]] [list \
         "XDUT in out sense en trim0 trim1 trim2 trim3 vdd 0 lpngd" "CL out 0 5p" \
         "RSERVO out held 1g" "CSERVO held 0 1" "ESERVO sense 0 held 0 1" \
         ".control" "ac dec 20 10k 1meg" "let open = vm(out) / vm(xdut.ngd)" \
-        "meas ac open_100k find open at=100k" "let gbw_mhz = open_100k * 0.1" "print gbw_mhz" ".endc" ".end"
+        "meas ac open_100k find open at=100k" "let gbw_mhz = open_100k * 0.1" "print gbw_mhz" ".endc" ".end"]]
     once gbw [list daysa::sim::figure [daysa::sim::run [file join $runs gbw] [join $lines \n]] gbw_mhz]
 }
 
 # Capacitance into INP of the OTA at 1 kHz in the closed stage, through a probe between NGD and INP
 proc input_cap {} {
     global runs
-    set code [dict get [stage design] code]
-    lassign [stage cells] network ota gain
-    set lines [list "lpngd_ota input capacitance" [daysa::sim::corner_models tt] ".temp 27" \
-        ".include $network" ".include $ota" ".include $gain" \
-        "VDD vdd 0 3.3" "VEN en 0 3.3" "VIN in 0 dc 1.65 ac 1" {*}[trim_sources $code 3.3] \
+    set lines [concat [deck_head "lpngd_ota input capacitance" tt [dict get [stage design] code]] [list \
         "XNET in ngd en trim0 trim1 trim2 trim3 vdd 0 lpngd_net" "VPROBE ngd inp 0" \
         "XOTA inp fb out en vdd 0 lpngd_ota" "XGAIN out fb 0 lpngd_gain" "CL out 0 5p" \
         ".control" "ac lin 1 1k 1k" "let input_ff = imag(i(vprobe) / v(inp)) / (2 * pi * 1e3) * 1e15" \
-        "print input_ff" ".endc" ".end"]
+        "print input_ff" ".endc" ".end"]]
     once input_cap [list daysa::sim::figure [daysa::sim::run [file join $runs input_cap] [join $lines \n]] input_ff]
 }
 
