@@ -1,10 +1,13 @@
 # Schematic testbenches
 
-namespace eval daysa::bench {}
+namespace eval daysa::bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
 
 # Deck of a bench at a corner, with the cells and parameters it needs.
 # The parameters follow the deck, as signoff places them, so that the last .param wins over the deck's defaults.
 proc daysa::bench::deck {bench corner cells params} {
+    variable root
     if {![file isfile $bench]} {
         error "the bench $bench is missing"
     }
@@ -14,6 +17,11 @@ proc daysa::bench::deck {bench corner cells params} {
     if {[string tolower [string trim [lindex $lines end]]] eq ".end"} {
         set lines [lrange $lines 0 end-1]
     }
+
+    # Point the shared control files at the project, as signoff does with $ROOT
+    set lines [lmap line $lines {
+        expr {[regexp -nocase {^\s*\.include\s} $line] ? [string map [list {$ROOT} $root] $line] : $line}
+    }]
     set header [list "[lindex $lines 0] at $corner" ".temp [daysa::sim::corner $corner temp]" \
         [daysa::sim::corner_models $corner]]
     foreach cell $cells {

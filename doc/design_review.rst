@@ -19,7 +19,7 @@ First review
      - A constant-gm bias without start-up stays off after EN rises. A settle time taken against the run's own end value then reads near 0 us and passes.
      - high
      - The enable testbench takes its reference from a separate EN-high operating point of OUT and of the supply current, and fails when the run ends away from it. A planted fault removes the start-up branch.
-     - ota.test on the OTA schematic: ota-start-tt, ota-start-slow-cold and ota-start-fast-hot run EN up from the EN-low state and judge the end against a separate EN-high operating point; ota-start-caught-tt and ota-start-caught-slow-cold apply a deliberate-bug patch that leaves out the start-up kick, and the same judgement then reports the supply current ending near zero; ota-start-quiet-* show the start-up branch carries under 1 nA once the bias runs. The enable testbench of the whole stage and the fault no_startup are not built yet (lpngd:spec:enable_settle, daysa:fault:no_startup).
+     - ota.test on the OTA schematic: ota-start-tt, ota-start-slow-cold and ota-start-fast-hot run EN up from the EN-low state and judge the end against a separate EN-high operating point; ota-start-caught-tt and ota-start-caught-slow-cold apply a deliberate-bug patch that leaves out the start-up kick, and the same judgement then reports the supply current ending near zero; ota-start-quiet-* show the start-up branch carries under 1 nA once the bias runs. benches/enable.sp on the stage at every corner in the sign-off run takes its reference from an .op with EN high and is void when OUT ends more than 1% off it or the supply current below half of it: 5.49, 6.44 and 4.15 µs at tt, slow_cold and fast_hot on the schematic. The fault no_startup (tests/faults/no_startup.patch leaves the whole start-up branch out) is caught by spec:enable_settle, with the run void at all three corners. enable.test holds the settle measure to hand-made waveforms: a late bump to 1.0101 and 0.9899 of the reference sets the settle time and one to 1.0099 does not, the later of two excursions decides in both orders of size, and OUT ending 1.01% off, a supply current ending at 49% and a stage that stays at zero each void the run, while 0.99% and 51% do not.
    * - DR2
      - Sized as a network alone, the reference crosses at 94.5 kHz instead of 112.5 kHz, because the amplifier adds its own delay.
      - high
@@ -34,17 +34,17 @@ First review
      - With R1 open or CC shorted, the crossing, unity-gain and phase-margin measures fail and void the run, which is not a catch.
      - medium
      - Those measures and the trim search go into the testbench's may_fail, so gain_1k and lg_1k still fail by value.
-     - The ac testbench lists the crossing in its may_fail and prints f_cross_khz only where the crossing is found. Its trim search reads the delay at 1 kHz from the phase of each run and holds no measure that can fail. stage.test: the search-* cases run the testbench on a stand-in that never crosses zero, and trim_code, gd_1k_trim_us and gd_1k_us are still printed. The loop testbench and the faults r1_strap_gain and cc_short_loop are not built yet (lpngd:faults:r1_strap_gain, lpngd:faults:cc_short_loop).
+     - The ac testbench lists the crossing in its may_fail and prints f_cross_khz only where the crossing is found. Its trim search reads the delay at 1 kHz from the phase of each run and holds no measure that can fail. stage.test: the search-* cases run the testbench on a stand-in that never crosses zero, and trim_code, gd_1k_trim_us and gd_1k_us are still printed. benches/loop.sp lists the unity crossing and the phase margin in its may_fail and prints them only where the loop reaches unity. loop.test: loop-below-unity runs it on a stand-in whose loop never reaches unity, and lg_1k_db is still printed, within 0.05 dB of the loop worked by hand. The faults r1_strap_gain and cc_short_loop are not built yet (daysa:fault:r1_strap, daysa:fault:cc_short).
    * - DR5
      - In power-down with IN held at VDD/2, R and R1 still draw 4.1 uA from IN.
      - medium
      - An EN-gated NMOS in series with R1 at VSS, its on-resistance under 1% of R1 at the worst corner and counted in R1.
-     - The switch is in lpngd_net and in its layout, matched by LVS in the sign-off run. kit.test: nmos-on at tt, slow_cold, fast_hot and the slow process at 125 °C. The supply testbench adds the size of the current into IN to that into VDD with EN low. stage.test: supply-counts-in holds that sum on a stand-in with IN sinking and with IN sourcing (2 µA and 3 µA). The sign-off run measures idd_off_ua on the schematic at every corner. The network's settling after EN waits for the enable testbench (lpngd:spec:enable_settle).
+     - The switch is in lpngd_net and in its layout, matched by LVS in the sign-off run. kit.test: nmos-on at tt, slow_cold, fast_hot and the slow process at 125 °C. The supply testbench adds the size of the current into IN to that into VDD with EN low. stage.test: supply-counts-in holds that sum on a stand-in with IN sinking and with IN sourcing (2 µA and 3 µA). The sign-off run measures idd_off_ua on the schematic at every corner. The enable testbench runs 40 µs past the EN edge, and at slow_cold, where the network settles last after R1 reconnects, the stage's schematic settles in 6.44 µs in the sign-off run. stage.test: stage-settle-* hold the settle time to τp·ln(100·(1 − α)/α) worked by hand from R, R1 and C at the code found, within 2.4% at every corner.
    * - DR6
      - The divider current flows through the second-stage load, so a load sized without it starves the output stage at slow_cold.
      - medium
      - The load is sized as the NMOS current plus VOUT/(Rf+Rg) at slow_cold.
-     - DAYSA sizes the load that way (daysa/ota.tcl). ota_size.test: ota-load-slow-cold checks the load against the NMOS current plus the divider current at slow_cold, at least 6 uA in the NMOS and gm6 at its need there. ota.test: the supply prediction against ngspice at every corner and the phase-margin estimate at tt. The loop testbench of the whole stage at slow_cold is not built yet (lpngd:spec:loop_gain).
+     - DAYSA sizes the load that way (daysa/ota.tcl). ota_size.test: ota-load-slow-cold checks the load against the NMOS current plus the divider current at slow_cold, at least 6 uA in the NMOS and gm6 at its need there. ota.test: the supply prediction against ngspice at every corner and the phase-margin estimate at tt. loop.test: loop-stage-slow-cold runs the loop testbench on the stage at slow_cold, 62.1 dB at 1 kHz, a crossing at 1.26 MHz and 63.9° of phase margin, within 3 dB, 15% and 10° of the prediction.
    * - DR7
      - A trim search written with alterparam and reset runs at the corner's temperature and picks the wrong code.
      - medium
@@ -59,7 +59,7 @@ First review
      - The output rise after EN budgeted as tail current over CC is too short by half.
      - low
      - The rise is budgeted as (I7 − VOUT/(Rf+Rg))/(CL+CC).
-     - The sizing report gives the rise rate and the rise time after EN at each corner. ota_size.test: ota-rise-hand works the rate by hand. ota.test: ota-rise-bound-* show OUT reaching 90% after EN within that time at every corner, and ota-slew-* hold the slew, the lesser of It/CC and that rate, to ngspice within 35%. The enable testbench of the whole stage is not built yet (lpngd:spec:enable_settle).
+     - The sizing report gives the rise rate and the rise time after EN at each corner. ota_size.test: ota-rise-hand works the rate by hand. ota.test: ota-rise-bound-* show OUT reaching 90% after EN within that time at every corner, and ota-slew-* hold the slew, the lesser of It/CC and that rate, to ngspice within 35%. The enable testbench prints startup_us, the last time the stage's supply current lies outside 1% of its EN-high value, for the stretch row startup: 1.66, 2.02 and 1.31 µs at tt, slow_cold and fast_hot in the sign-off run.
 
 Second review
 -------------

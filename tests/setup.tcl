@@ -90,3 +90,22 @@ proc once {key command} {
     }
     return $value
 }
+
+# Write a stand-in of the stage lpngd with the given lines inside it, and return its path
+proc stand_in_cell {folder name body} {
+    file mkdir $folder
+    set path [file join $folder $name.spice]
+    set channel [open $path w]
+    puts $channel [join [concat [list "* stand-in of lpngd" \
+        ".subckt lpngd IN OUT SENSE EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS"] $body [list .ends]] \n]
+    close $channel
+    return $path
+}
+
+# Whether the log of a run in a folder matches a pattern
+proc logged {folder pattern} {
+    set channel [open [file join $folder run.log] r]
+    set text [read $channel]
+    close $channel
+    regexp -nocase -- $pattern $text
+}

@@ -75,6 +75,19 @@ proc input_cap {} {
     once input_cap [list daysa::sim::figure [daysa::sim::run [file join $runs input_cap] [join $lines \n]] input_ff]
 }
 
+# R, R1 and C of the drawn network at a corner's passives and temperature, at a trim code
+proc network_by_hand {corner code} {
+    set drawing [stage design drawing]
+    set res [daysa::sim::corner $corner res]
+    set scale [daysa::kit::unit_temp_scale rhigh [daysa::sim::corner $corner temp]]
+    set r [expr {[dict get $drawing r_units] * [daysa::kit::unit_ohm rhigh 1.0 [dict get $drawing r_l] $res] * $scale}]
+    set r1 [expr {[dict get $drawing r1_units] * [daysa::kit::unit_ohm rhigh 1.0 [dict get $drawing r1_l] $res] * $scale \
+        + [dict get $drawing return_on]}]
+    set c [expr {([dict get $drawing c0_units] + $code) * \
+        [daysa::kit::cmim_farad [dict get $drawing cap_side] [daysa::sim::corner $corner cap]]}]
+    list $r $r1 $c
+}
+
 # Compare a prediction or a hand calculation with ngspice by their ratio and print both
 proc within {label unit predicted simulated limit {source predicted}} {
     set apart [relative $predicted $simulated]
@@ -141,18 +154,8 @@ foreach corner $corners {
     } -result {1 1 1 1}
 
     test stage-hand-$label "at $corner the group delay at 10 kHz agrees with a hand calculation within 3%" -body {
-        set design [stage design]
-        set drawing [dict get $design drawing]
-        set res [daysa::sim::corner $corner res]
-        set cap [daysa::sim::corner $corner cap]
-        set scale [daysa::kit::unit_temp_scale rhigh [daysa::sim::corner $corner temp]]
         set code [expr {int([simulated ac $corner trim_code])}]
-
-        # Work the network and the amplifier pole out at the code found
-        set r [expr {[dict get $drawing r_units] * [daysa::kit::unit_ohm rhigh 1.0 [dict get $drawing r_l] $res] * $scale}]
-        set r1 [expr {[dict get $drawing r1_units] * [daysa::kit::unit_ohm rhigh 1.0 [dict get $drawing r1_l] $res] * $scale \
-            + [dict get $drawing return_on]}]
-        set c [expr {([dict get $drawing c0_units] + $code) * [daysa::kit::cmim_farad [dict get $drawing cap_side] $cap]}]
+        lassign [network_by_hand $corner $code] r r1 c
         set tau_amp [dict get [stage ota predicted $corner] tau_amp]
         set omega [expr {2.0 * acos(-1.0) * 1e4}]
         set zero [expr {$r * $c}]
@@ -162,6 +165,17 @@ foreach corner $corners {
         puts [format "R %.2f kOhm, R1 %.2f kOhm, C %.3f pF, tau_amp %.1f ns at code %d" \
             [expr {$r / 1e3}] [expr {$r1 / 1e3}] [expr {$c * 1e12}] [expr {$tau_amp * 1e9}] $code]
         within "delay at 10 kHz at $corner" us $hand [simulated ac $corner gd_10k_us] 0.03 "by hand"
+    } -result 1
+
+    # NGD falls from VDD/2 to alpha VDD/2 with tau_p once R1 reconnects, and OUT follows it
+    test stage-settle-$label "at $corner the settle time after EN agrees with the network's settling by hand within 5%" -body {
+        set code [expr {int([simulated enable $corner trim_code])}]
+        lassign [network_by_hand $corner $code] r r1 c
+        set alpha [expr {$r1 / ($r + $r1)}]
+        set pole [expr {$r * $r1 / ($r + $r1) * $c}]
+        set hand [expr {$pole * log(100.0 * (1.0 - $alpha) / $alpha) * 1e6}]
+        puts [format "tau_p %.3f us at code %d, alpha %.4f" [expr {$pole * 1e6}] $code $alpha]
+        within "settle time at $corner" us $hand [simulated enable $corner settle_us] 0.05 "by hand"
     } -result 1
 
     test stage-measured-$label "at $corner the trimmed delay, crossing and gain meet the limits of the specification" -body {
@@ -189,8 +203,7 @@ test stage-gain-hand {at tt the gain at 1 kHz is alpha times the divider's gain,
 # level 1 switch, because ngspice's own switch keeps its state from before an alter in .ac.
 proc stand_in {name weights {tc1 0.0}} {
     global runs
-    set lines [list "* stand-in of lpngd" ".subckt lpngd IN OUT SENSE EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS" \
-        "RL IN OUT 100k tc1=$tc1" "C0 OUT VSS 5p" "REN EN VSS 1meg"]
+    set lines [list "RL IN OUT 100k tc1=$tc1" "C0 OUT VSS 5p" "REN EN VSS 1meg"]
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "RT$bit TRIM$bit VSS 1meg"
         set weight [lindex $weights $bit]
@@ -198,13 +211,8 @@ proc stand_in {name weights {tc1 0.0}} {
             lappend lines "MS$bit OUT TRIM$bit P$bit VSS trim_switch w=100u l=1u" "CT$bit P$bit VSS ${weight}p" "RP$bit P$bit VSS 1e12"
         }
     }
-    lappend lines ".model trim_switch nmos level=1 vto=1 kp=1e-3" ".ends"
-    file mkdir $runs
-    set path [file join $runs $name.spice]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    lappend lines ".model trim_switch nmos level=1 vto=1 kp=1e-3"
+    stand_in_cell $runs $name $lines
 }
 
 # Run the ac bench on a stand-in at a corner with a target delay
@@ -272,14 +280,8 @@ test search-garbled-target {the bench fails on a target that is not a number} -b
 proc supply_stand_in {name into_in} {
     global root runs
     set in_end [expr {$into_in ? "VSS" : "VDD"}]
-    set lines [list "* supply stand-in of lpngd" ".subckt lpngd IN OUT SENSE EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS" \
-        "RON VDD A 330k" "SON A VSS EN VSS on_switch" "RLEAK VDD VSS 3.3meg" "RIN IN $in_end 1.65meg" \
-        "ROUT OUT VSS 1meg" "RSENSE SENSE VSS 1meg" ".model on_switch sw vt=1 vh=0.1 ron=1 roff=1e12" ".ends"]
-    file mkdir $runs
-    set path [file join $runs $name.spice]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    set path [stand_in_cell $runs $name [list "RON VDD A 330k" "SON A VSS EN VSS on_switch" "RLEAK VDD VSS 3.3meg" \
+        "RIN IN $in_end 1.65meg" "ROUT OUT VSS 1meg" "RSENSE SENSE VSS 1meg" ".model on_switch sw vt=1 vh=0.1 ron=1 roff=1e12"]]
     daysa::sim::figures [daysa::sim::run [file join $runs $name] \
         [daysa::bench::deck [file join $root benches supply.sp] tt [list $path] {}]]
 }

@@ -1,0 +1,124 @@
+# Enable testbench on hand-made waveforms
+
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+set runs [file join $scratch enable]
+file delete -force $runs
+
+# EN-high operating point of the stand-ins, and the bench's EN edge and end in us
+set out_ref 1.65
+set idd_ref 20.0
+set en_us 1.0
+set stop_us 41.0
+
+# Turn points of time in us and a fraction of the reference into PWL pairs after the EN edge
+proc wave {reference unit points} {
+    global en_us
+    set pairs [list 0 0 ${en_us}u 0]
+    foreach {time fraction} $points {
+        lappend pairs ${time}u [format %.9g [expr {$fraction * $reference}]]$unit
+    }
+    join $pairs
+}
+
+# Run the enable bench on a stand-in whose OUT and supply current follow the given waves
+# The sources hold their EN-high values in the .op, so that they give the reference.
+proc enable_run {name out_points idd_points {params {}}} {
+    global root runs out_ref idd_ref
+    set cell [stand_in_cell $runs $name [list \
+        "VOUT OUT VSS dc $out_ref pwl([wave $out_ref {} $out_points])" \
+        "ISUP VDD VSS dc ${idd_ref}u pwl([wave $idd_ref u $idd_points])"]]
+    daysa::bench::run [file join $runs $name] [file join $root benches enable.sp] tt [list $cell] $params
+}
+
+# Settle and start-up times of a run, printed with what was expected
+proc times {name out_points idd_points settle startup} {
+    set figures [enable_run $name $out_points $idd_points]
+    foreach figure {settle_us startup_us} {
+        if {![dict exists $figures $figure]} {
+            error "the enable bench printed no $figure"
+        }
+    }
+    puts [format "%s: settle %.4f us (expected %.4f), start-up %.4f us (expected %.4f)" $name \
+        [dict get $figures settle_us] $settle [dict get $figures startup_us] $startup]
+    list [expr {abs([dict get $figures settle_us] - $settle) < 0.005}] \
+        [expr {abs([dict get $figures startup_us] - $startup) < 0.005}]
+}
+
+# Run a case that must void the bench, and return the reason ngspice gave
+proc voided {name out_points idd_points} {
+    set failed [catch {enable_run $name $out_points $idd_points} message]
+    puts "$name: [expr {$failed ? "void: $message" : "not void"}]"
+    expr {$failed && [string match *enable_end* $message]}
+}
+
+# OUT overshoots 5% at 2 us and falls back to its reference at 6 us, so it enters the band at 5.2 us;
+# the supply current overshoots 10% at 1.5 us and settles at 2.5 us, so it enters the band at 2.4 us
+set out_wave {2 1.05 6 1.0}
+set idd_wave {1.5 1.1 2.5 1.0}
+
+test enable-settle-known {the settle and start-up times of known waves are read from the EN edge} -body {
+    times known $out_wave $idd_wave 4.2 1.4
+} -result {1 1}
+
+# A late bump to 1.0101 leaves the band until 8.00099 us, one to 1.0099 never leaves it
+test enable-settle-just-outside {a late bump just outside 1% sets the settle time} -body {
+    times outside [concat $out_wave {7.9 1.0 8 1.0101 8.1 1.0}] $idd_wave 7.00099 1.4
+} -result {1 1}
+
+test enable-settle-just-inside {a late bump just inside 1% leaves the settle time alone} -body {
+    times inside [concat $out_wave {7.9 1.0 8 1.0099 8.1 1.0}] $idd_wave 4.2 1.4
+} -result {1 1}
+
+test enable-settle-below {a late dip just outside 1% below the reference counts as well} -body {
+    times below [concat $out_wave {7.9 1.0 8 0.9899 8.1 1.0}] $idd_wave 7.00099 1.4
+} -result {1 1}
+
+# The later of two excursions decides, whichever is the larger
+test enable-settle-later-small {a small late excursion after a large early one decides} -body {
+    times later_small [concat $out_wave {6.9 1.0 7 1.2 7.1 1.0 7.9 1.0 8 1.0101 8.1 1.0}] $idd_wave 7.00099 1.4
+} -result {1 1}
+
+test enable-settle-later-large {a large late excursion after a small early one decides} -body {
+    times later_large [concat $out_wave {6.9 1.0 7 1.0101 7.1 1.0 7.9 1.0 8 1.2 8.1 1.0}] $idd_wave 7.095 1.4
+} -result {1 1}
+
+test enable-startup-later {a late step of the supply current sets the start-up time, not OUT's} -body {
+    times startup_late $out_wave [concat $idd_wave {9.9 1.0 10 0.98 10.1 1.0}] 4.2 9.05
+} -result {1 1}
+
+# Ends of the run against the EN-high operating point
+test enable-end-out-outside {OUT ending 1.01% off its reference voids the run} -body {
+    voided end_out_outside {2 1.05 6 1.0101} $idd_wave
+} -result 1
+
+test enable-end-out-inside {OUT ending 0.99% off its reference is settled from 5.99 us} -body {
+    times end_out_inside {2 1.05 6 1.0099} $idd_wave 4.99002 1.4
+} -result {1 1}
+
+test enable-end-supply-low {a supply current ending at 49% of its reference voids the run} -body {
+    voided end_supply_low $out_wave {1.5 1.1 2.5 0.49}
+} -result 1
+
+test enable-end-supply-half {a supply current ending at 51% is not void, and its start-up time runs to the end} -body {
+    times end_supply_half $out_wave {1.5 1.1 2.5 0.51} 4.2 [expr {$stop_us - $en_us}]
+} -result {1 1}
+
+test enable-dead {a stage that stays at zero voids the run} -body {
+    voided dead {} {}
+} -result 1
+
+# Bad input must fail for its own reason, which the run's log gives
+test enable-missing-cell {the bench fails without the stage netlist} -body {
+    set failed [catch {daysa::bench::run [file join $runs missing] [file join $root benches enable.sp] tt {} {}} message]
+    puts "without a netlist: $message"
+    list $failed [logged [file join $runs missing] {unknown subckt: xdut}]
+} -result {1 1}
+
+test enable-garbled-edge {the bench fails on an EN edge that is not a time} -body {
+    set failed [catch {enable_run garbled $out_wave $idd_wave {t_en x1y}} message]
+    puts "EN edge x1y: $message"
+    list $failed [logged [file join $runs garbled] {t_en=\{?x1y}]
+} -result {1 1}
+
+cleanupTests

@@ -167,14 +167,32 @@ The stage `lpngd` joins the three cells. IN drives the network, NGD drives INP o
 | TRIM0 to TRIM3 | input | delay trim code, static, set once at 27 °C |
 | VDD, VSS | supply | 3.3 V ±10%, ground and substrate |
 
-Two testbenches measure it, with IN at VDD/2, SENSE tied to OUT and 5 pF on OUT. signoff runs them on the schematic at every corner, and runs the ac testbench again on 30 mismatch samples.
+Five testbenches measure it, with IN at VDD/2 and 5 pF on OUT. signoff runs them on the schematic at every corner, and runs the ac testbench again on 30 mismatch samples.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| ac.sp | sixteen .ac runs of three points around 1 kHz at 27 °C, one for each code, then .ac from 100 Hz to 10 MHz at the corner's temperature tj | trim_code, gd_1k_trim_us, gd_1k_us, gd_10k_us, gain_1k_db, f_cross_khz |
+| ac.sp | the trim search, then .ac from 100 Hz to 10 MHz at the corner's temperature tj | trim_code, gd_1k_trim_us, gd_1k_us, gd_10k_us, gain_1k_db, f_cross_khz |
 | supply.sp | .op with EN high, then with EN low | idd_on_ua into VDD, idd_off_ua into VDD plus into IN |
+| enable.sp | the trim search, an .op with EN high for the reference, then EN rising at 1 µs from the EN-low operating point, 40 µs after the edge | settle_us, startup_us |
+| loop.sp | .ac twice from 10 Hz to 100 MHz, with a voltage and then a current injected between OUT and SENSE | lg_1k_db, ugf_mhz, pm_deg |
+| noise.sp | the trim search, then .noise from 1 Hz to 100 kHz | vn_out_uv |
 
-The ac testbench sets each code with `alter` on the TRIM sources and switches the temperature with `option temp`. It never calls `reset`, which would put back the corner's temperature. The code nearest the target delay (the parameter gd_target_us, −1.0 by default) is kept, and a code wins over a lower one only when it lies nearer by more than 1 ps, so that rounding decides no tie. The crossing is in the testbench's may_fail and is printed only where the delay crosses zero, so that the gain is still measured on a stage that never crosses. The supply testbench counts the current into VDD and into IN by size, so that a current that returns through IN cannot cancel one drawn from VDD.
+The trim search is one control block, benches/trim_search.inc, which every testbench whose figures depend on C includes. It runs sixteen .ac runs of three points around 1 kHz at 27 °C, one for each code, and then returns to tj. It sets each code with `alter` on the TRIM sources and switches the temperature with `option temp`. It never calls `reset`, which would put back the corner's temperature. The code nearest the target delay (the parameter gd_target_us, −1.0 by default) is kept, and a code wins over a lower one only when it lies nearer by more than 1 ps, so that rounding decides no tie. The crossing is in the ac testbench's may_fail and is printed only where the delay crosses zero, so that the gain is still measured on a stage that never crosses. The supply testbench counts the current into VDD and into IN by size, so that a current that returns through IN cannot cancel one drawn from VDD.
+
+The enable testbench never takes its reference from the end of its own run. OUT and the supply current are referred to their EN-high operating point, from an .op of their own at the corner. settle_us is the last time after the EN edge at which OUT lies outside 1% of that reference, and startup_us the same for the supply current, each interpolated between the two time points around the band's edge. A supply current that is still outside 1% at the end reads as the whole 40 µs. The run is void when OUT ends more than 1% off its reference or the supply current ends below half of it, so a bias that never starts gives no settle time at all. The 40 µs cover the network's own settling after R1 reconnects at EN, about 4.6·τp.
+
+The loop testbench breaks the loop between OUT and SENSE, where the OTA's output and the divider's 300 kOhm are of the same order, so one injection alone would misread the loop. It injects a voltage in series and then a current into SENSE and combines the two as T = (Tv·Ti − 1)/(Tv + Ti + 2) (Middlebrook's double injection). The crossing and the phase margin are in the testbench's may_fail and printed only where the loop reaches unity, so that lg_1k_db is still measured on a loop that never does. The noise testbench integrates the output noise over the band in ngspice (onoise_total).
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| settle_us | 5.49 | 6.44 | 4.15 | at most 10 |
+| startup_us | 1.66 | 2.02 | 1.31 | at most 3 (stretch) |
+| lg_1k_db | 63.6 | 62.1 | 64.8 | at least 40 |
+| ugf_mhz | 1.53 | 1.26 | 1.87 | none (stretch) |
+| pm_deg | 63.3 | 63.9 | 61.7 | at least 60 (stretch) |
+| vn_out_uv | 93.9 | 83.8 | 106.9 | none (stretch) |
+
+These figures are from a `signoff run signoff/lpngd.toml` on the reference target's schematic. slow_cold settles last, because its trimmed network has the longest τp. Once R1 reconnects, NGD falls from VDD/2 to α·VDD/2 with τp, so OUT is within 1% after τp·ln(100·(1 − α)/α). tests/stage.test works that out from R, R1 and C at the code found (τp of 1.18, 1.38 and 0.89 µs) and gets 5.37, 6.29 and 4.05 µs, within 2.4% of the testbench. Most of the output noise is flicker noise. At tt the output density falls from 28.7 µV/√Hz at 1 Hz to 0.27 µV/√Hz at 10 kHz and 0.15 µV/√Hz at 100 kHz, in a run of noise.sp. With the start-up branch left out of the OTA by the deliberate-bug patch tests/faults/no_startup.patch, the bias stays off at every corner and the enable run is void, which the sign-off's fault no_startup counts as a failure of the enable row.
 
 tests/stage.test holds the stage to DAYSA's predictions. In its run, at tt, ngspice finds code 6 with −1.036 µs at 1 kHz and a crossing at 82.7 kHz, against the predicted −1.035 µs and 82.7 kHz, a GBW of 3.37 MHz inside the stage against 3.50 MHz, and 25.7 µA against 26.5 µA. The search finds the predicted code at every corner (6, 2 and 12), its delay at 27 °C equals a separate run at 27 °C at that code, and the delay at 10 kHz lies within 0.7% of a hand calculation from R, R1, C and τamp. gd_10k is −0.995, −1.143 and −0.758 µs at tt, slow_cold and fast_hot. The sizing report gives −0.526 and −1.527 µs untrimmed at fast_hot and slow_cold, both outside the window of −1.4 to −0.65 µs, so the trim is what holds that row.
 
