@@ -110,14 +110,12 @@ test enable-dead {a stage that stays at zero voids the run} -body {
 
 # Bad input must fail for its own reason, which the run's log gives
 test enable-missing-cell {the bench fails without the stage netlist} -body {
-    set failed [catch {daysa::bench::run [file join $runs missing] [file join $root benches enable.sp] tt {} {}} message]
-    puts "without a netlist: $message"
-    list $failed [logged [file join $runs missing] {unknown subckt: xdut}]
+    refused missing enable.sp {} {} {unknown subckt: xdut}
 } -result {1 1}
 
 test enable-garbled-edge {the bench fails on an EN edge that is not a time} -body {
     set failed [catch {enable_run garbled $out_wave $idd_wave {t_en x1y}} message]
-    puts "EN edge x1y: $message"
+    puts "garbled: $message"
     list $failed [logged [file join $runs garbled] {t_en=\{?x1y}]
 } -result {1 1}
 

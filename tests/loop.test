@@ -20,15 +20,15 @@ proc cdiv {a b} {
     list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
 }
 
-# Loop gain of the stand-in by hand: a one-pole gain behind Ro, loaded by the divider and the bench's 5 pF
+# Loop gain of the stand-in by hand: a one-pole gain behind Ro, loaded by the divider and the bench's 5 pF,
+# fed back through the divider's half
 proc loop_by_hand {loop frequency} {
     global pi
     dict with loop {
         set omega [expr {2.0 * $pi * $frequency}]
-        set amplifier [cdiv [list $a0 0.0] [list 1.0 [expr {$frequency / $pole}]]]
+        set amplifier [cdiv [list [expr {0.5 * $a0}] 0.0] [list 1.0 [expr {$frequency / $pole}]]]
         set load [cdiv [list $divider 0.0] [list 1.0 [expr {$omega * $divider * 5e-12}]]]
-        set share [cdiv $load [list [expr {$ro + [lindex $load 0]}] [lindex $load 1]]]
-        cmul [list [expr {0.5 * [lindex $amplifier 0]}] [expr {0.5 * [lindex $amplifier 1]}]] $share
+        cmul $amplifier [cdiv $load [list [expr {$ro + [lindex $load 0]}] [lindex $load 1]]]
     }
 }
 
@@ -110,23 +110,14 @@ test loop-below-unity {a loop that never reaches unity still gives its gain at 1
 
 # Bad input must fail for its own reason, which the run's log gives
 test loop-missing-cell {the bench fails without the stage netlist} -body {
-    set failed [catch {daysa::bench::run [file join $runs missing] [file join $root benches loop.sp] tt {} {}} message]
-    puts "without a netlist: $message"
-    list $failed [logged [file join $runs missing] {unknown subckt: xdut}]
+    refused missing loop.sp {} {} {unknown subckt: xdut}
 } -result {1 1}
 
 test loop-garbled-supply {the bench fails on a supply that is not a number} -body {
-    set cell [stand_in_cell $runs garbled_cell [list "RN OUT VSS 1k"]]
-    set failed [catch {daysa::bench::run [file join $runs garbled] [file join $root benches loop.sp] tt [list $cell] {vdd x1y}} message]
-    puts "supply x1y: $message"
-    list $failed [logged [file join $runs garbled] {vdd=\{?x1y}]
+    refused garbled loop.sp [list [stand_in_cell $runs garbled_cell [list "RN OUT VSS 1k"]]] {vdd x1y} {vdd=\{?x1y}
 } -result {1 1}
 
 # The reference stage against DAYSA's open-loop gain and divider ratio
-proc reference {args} {
-    global runs
-    dict get [once reference [list size_reference [file join $runs sized]]] {*}$args
-}
 
 foreach corner {tt slow_cold fast_hot} {
     test loop-stage-[string map {_ -} $corner] "at $corner the stage's loop gain, crossing and margin agree with DAYSA's prediction" -body {

@@ -32,16 +32,11 @@ foreach ohms {1e3 4e3} {
 
 # Bad input must fail for its own reason, which the run's log gives
 test noise-missing-cell {the bench fails without the stage netlist} -body {
-    set failed [catch {daysa::bench::run [file join $runs missing] [file join $root benches noise.sp] tt {} {}} message]
-    puts "without a netlist: $message"
-    list $failed [logged [file join $runs missing] {unknown subckt: xdut}]
+    refused missing noise.sp {} {} {unknown subckt: xdut}
 } -result {1 1}
 
 test noise-garbled-supply {the bench fails on a supply that is not a number} -body {
-    set cell [stand_in_cell $runs garbled_cell [list "RN OUT VSS 1k"]]
-    set failed [catch {daysa::bench::run [file join $runs garbled] [file join $root benches noise.sp] tt [list $cell] {vdd x1y}} message]
-    puts "supply x1y: $message"
-    list $failed [logged [file join $runs garbled] {vdd=\{?x1y}]
+    refused garbled noise.sp [list [stand_in_cell $runs garbled_cell [list "RN OUT VSS 1k"]]] {vdd x1y} {vdd=\{?x1y}
 } -result {1 1}
 
 cleanupTests

@@ -12,12 +12,6 @@ proc size_cells {program target folder} {
     list [file join $folder cells lpngd_ota.spice] [file join $folder cells lpngd_gain.spice]
 }
 
-# Reference target sized on the command line and in this interpreter, once
-proc reference {args} {
-    global runs
-    dict get [once reference [list size_reference [file join $runs sized]]] {*}$args
-}
-
 # OTA and gain netlists of the reference target
 proc sized_cells {} {
     lrange [reference cells] 1 2

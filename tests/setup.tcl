@@ -109,3 +109,18 @@ proc logged {folder pattern} {
     close $channel
     regexp -nocase -- $pattern $text
 }
+
+# Reference target sized once into the test file's runs folder, or one part of it
+proc reference {args} {
+    global runs
+    dict get [once reference [list size_reference [file join $runs sized]]] {*}$args
+}
+
+# Run a bench that must fail, and whether it failed with its log matching a pattern
+proc refused {name bench cells params pattern} {
+    global root runs
+    set folder [file join $runs $name]
+    set failed [catch {daysa::bench::run $folder [file join $root benches $bench] tt $cells $params} message]
+    puts "$name: $message"
+    list $failed [logged $folder $pattern]
+}

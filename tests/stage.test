@@ -6,17 +6,11 @@ set runs [file join $scratch stage]
 file delete -force $runs
 set corners {tt slow_cold fast_hot}
 
-# Sized stage, once
-proc stage {args} {
-    global runs
-    dict get [once stage [list size_reference [file join $runs sized]]] {*}$args
-}
-
 # Figures of a bench on the sized stage at a corner, once
 proc bench {name corner} {
     global root runs
     once bench,$name,$corner [list daysa::bench::run [file join $runs ${name}_$corner] \
-        [file join $root benches $name.sp] $corner [stage cells] {} {f_cross}]
+        [file join $root benches $name.sp] $corner [reference cells] {} {f_cross}]
 }
 
 # One printed figure of a bench
@@ -32,7 +26,7 @@ proc simulated {name corner figure} {
 proc deck_head {title corner code} {
     set vdd [daysa::sim::corner $corner vdd]
     set lines [list $title [daysa::sim::corner_models $corner] ".temp 27"]
-    foreach cell [stage cells] {
+    foreach cell [reference cells] {
         lappend lines ".include $cell"
     }
     lappend lines "VDD vdd 0 $vdd" "VEN en 0 $vdd" "VIN in 0 dc [expr {$vdd / 2.0}] ac 1"
@@ -56,7 +50,7 @@ proc delay_at_27 {corner code} {
 # GBW of the OTA inside the stage, with SENSE driven from OUT through a servo that passes DC only
 proc stage_gbw {} {
     global runs
-    set lines [concat [deck_head "lpngd open loop" tt [dict get [stage design] code]] [list \
+    set lines [concat [deck_head "lpngd open loop" tt [dict get [reference design] code]] [list \
         "XDUT in out sense en trim0 trim1 trim2 trim3 vdd 0 lpngd" "CL out 0 5p" \
         "RSERVO out held 1g" "CSERVO held 0 1" "ESERVO sense 0 held 0 1" \
         ".control" "ac dec 20 10k 1meg" "let open = vm(out) / vm(xdut.ngd)" \
@@ -67,7 +61,7 @@ proc stage_gbw {} {
 # Capacitance into INP of the OTA at 1 kHz in the closed stage, through a probe between NGD and INP
 proc input_cap {} {
     global runs
-    set lines [concat [deck_head "lpngd_ota input capacitance" tt [dict get [stage design] code]] [list \
+    set lines [concat [deck_head "lpngd_ota input capacitance" tt [dict get [reference design] code]] [list \
         "XNET in ngd en trim0 trim1 trim2 trim3 vdd 0 lpngd_net" "VPROBE ngd inp 0" \
         "XOTA inp fb out en vdd 0 lpngd_ota" "XGAIN out fb 0 lpngd_gain" "CL out 0 5p" \
         ".control" "ac lin 1 1k 1k" "let input_ff = imag(i(vprobe) / v(inp)) / (2 * pi * 1e3) * 1e15" \
@@ -77,7 +71,7 @@ proc input_cap {} {
 
 # R, R1 and C of the drawn network at a corner's passives and temperature, at a trim code
 proc network_by_hand {corner code} {
-    set drawing [stage design drawing]
+    set drawing [reference design drawing]
     set res [daysa::sim::corner $corner res]
     set scale [daysa::kit::unit_temp_scale rhigh [daysa::sim::corner $corner temp]]
     set r [expr {[dict get $drawing r_units] * [daysa::kit::unit_ohm rhigh 1.0 [dict get $drawing r_l] $res] * $scale}]
@@ -98,8 +92,8 @@ proc within {label unit predicted simulated limit {source predicted}} {
 
 # Acceptance at typical
 test stage-accept-tt {at tt the predicted delay, crossing, GBW and supply current lie within 15% of ngspice on the stage} -body {
-    set predicted [stage design predicted]
-    set ota [stage ota predicted tt]
+    set predicted [reference design predicted]
+    set ota [reference ota predicted tt]
     list [within "delay at 1 kHz" us [expr {[dict get $predicted gd_1k] * 1e6}] [simulated ac tt gd_1k_us] 0.15] \
         [within crossing kHz [expr {[dict get $predicted cross] / 1e3}] [simulated ac tt f_cross_khz] 0.15] \
         [within GBW MHz [expr {[dict get $ota gbw] / 1e6}] [stage_gbw] 0.15] \
@@ -107,7 +101,7 @@ test stage-accept-tt {at tt the predicted delay, crossing, GBW and supply curren
 } -result {1 1 1 1}
 
 test stage-input-cap {the OTA's input capacitance in the closed loop, as DAYSA counts it at NGD, lies within 15% of ngspice at 1 kHz} -body {
-    within "OTA input in the closed loop" fF [expr {[stage design amplifier ota_input_cap] * 1e15}] [input_cap] 0.15
+    within "OTA input in the closed loop" fF [expr {[reference design amplifier ota_input_cap] * 1e15}] [input_cap] 0.15
 } -result 1
 
 # Codes, trim delays and the corners
@@ -115,7 +109,7 @@ foreach corner $corners {
     set label [string map {_ -} $corner]
 
     test stage-code-$label "at $corner the trim search finds the code that DAYSA predicts" -body {
-        set predicted [dict get [stage design] corners $corner code]
+        set predicted [dict get [reference design] corners $corner code]
         set found [expr {int([simulated ac $corner trim_code])}]
         puts "code at $corner: predicted $predicted, found $found"
         expr {$predicted == $found}
@@ -142,7 +136,7 @@ foreach corner $corners {
     } -result {1 {}}
 
     test stage-corner-$label "at $corner the report's trimmed delays and crossing lie within 3% of the ac bench" -body {
-        set predicted [dict get [stage design] corners $corner]
+        set predicted [dict get [reference design] corners $corner]
         list [within "delay at 27 C at $corner" us [expr {[dict get $predicted trim gd_1k] * 1e6}] \
                 [simulated ac $corner gd_1k_trim_us] 0.03] \
             [within "delay at 1 kHz at $corner" us [expr {[dict get $predicted trimmed gd_1k] * 1e6}] \
@@ -156,7 +150,7 @@ foreach corner $corners {
     test stage-hand-$label "at $corner the group delay at 10 kHz agrees with a hand calculation within 3%" -body {
         set code [expr {int([simulated ac $corner trim_code])}]
         lassign [network_by_hand $corner $code] r r1 c
-        set tau_amp [dict get [stage ota predicted $corner] tau_amp]
+        set tau_amp [dict get [reference ota predicted $corner] tau_amp]
         set omega [expr {2.0 * acos(-1.0) * 1e4}]
         set zero [expr {$r * $c}]
         set pole [expr {$r * $r1 / ($r + $r1) * $c}]
@@ -189,9 +183,9 @@ foreach corner $corners {
 }
 
 test stage-gain-hand {at tt the gain at 1 kHz is alpha times the divider's gain, within 0.05 dB} -body {
-    set design [stage design]
+    set design [reference design]
     lassign [daysa::network::drawn_ohms [dict get $design drawing]] r r1
-    set gain [stage gain]
+    set gain [reference gain]
     set hand [expr {20.0 * log10($r1 / ($r + $r1) * ([dict get $gain rf] + [dict get $gain rg]) / [dict get $gain rg])}]
     set measured [simulated ac tt gain_1k_db]
     puts [format "gain at 1 kHz: by hand %.4f dB, ngspice %.4f dB" $hand $measured]
