@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DAYSA := $(wildcard daysa/*.tcl) daysa/daysa
 
-TABLES := build/gmid/tt.tsv build/gmid/slow_cold.tsv build/gmid/fast_hot.tsv
+TABLES := build/gmid/tt.tsv build/gmid/slow_cold.tsv build/gmid/fast_hot.tsv build/gmid/mismatch.tsv
 VIEWS := $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_ota.spice $(BUILD)/cells/lpngd_gain.spice \
 	$(BUILD)/cells/lpngd.spice \
 	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params $(BUILD)/sizing.md

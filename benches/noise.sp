@@ -17,12 +17,16 @@ VTRIM3 trim3 0 0
 XDUT in out out en trim0 trim1 trim2 trim3 vdd 0 lpngd
 CL out 0 5p
 
+.include $ROOT/benches/running.inc
 .include $ROOT/benches/trim_search.inc
 
 .control
-* Integrate the output noise over the band
-noise v(out) vin dec 20 1 100k
-let vn_out_uv = onoise_total * 1e6
-print vn_out_uv
+* Measure only a running stage
+if $stage_running = 1
+  * Integrate the output noise over the band
+  noise v(out) vin dec 20 1 100k
+  let vn_out_uv = onoise_total * 1e6
+  print vn_out_uv
+end
 .endc
 .end

@@ -10,13 +10,13 @@ XGAIN out fb 0 lpngd_gain
 CL out 0 5p
 
 .control
-save all @n.xota.xmk.nsg13_hv_nmos[ids] @n.xota.xmsp.nsg13_hv_pmos[ids] @n.xota.xmsn.nsg13_hv_nmos[ids]
+save all @n.xota.xmk.nsg13_hv_nmos[ids] @n.xota.xmsd.nsg13_hv_pmos[ids]
 op
 let idd_on_ua = -i(vdd) * 1e6
 let out_on = v(out)
 let kick_na = abs(@n.xota.xmk.nsg13_hv_nmos[ids]) * 1e9
-let sense_na = (abs(@n.xota.xmsp.nsg13_hv_pmos[ids]) + abs(@n.xota.xmsn.nsg13_hv_nmos[ids])) * 1e9
-print idd_on_ua out_on kick_na sense_na
+let leak_na = abs(@n.xota.xmsd.nsg13_hv_pmos[ids]) * 1e9
+print idd_on_ua out_on kick_na leak_na
 alter ven dc = 0
 op
 let idd_off_ua = -i(vdd) * 1e6

@@ -6,11 +6,13 @@ namespace eval daysa::ota {
     variable plan {
         cc 1e-12
         load_cap 5e-12
-        bias_current 1e-6
+        bias_current 2e-6
         bias_ratio 4
         pair {gm_id 15.0 l 1.0}
         mirror {gm_id 8.0 l 2.0}
         nmos {gm_id 12.0 l 2.0}
+        core_lengths {2.0 4.0 8.0 16.0}
+        spread_target 0.035
         pole_factor 2.2
         nmos_floor 6e-6
         rz_factor 1.5
@@ -20,7 +22,7 @@ namespace eval daysa::ota {
         supply_max 60e-6
         passes 4
         thermal_voltage 0.025852
-        startup {kick_w 1.0 kick_l 1.0 pull_w 0.3 pull_l 20.0 logic_w 1.0 logic_l 0.5 logic_nw 0.5}
+        startup {kick_w 1.0 kick_l 1.0 leak_w 0.3 leak_l 10.0 logic_w 1.0 logic_l 0.5 logic_nw 0.5}
         switch {w 1.0 l 0.5}
     }
 }
@@ -37,7 +39,22 @@ proc daysa::ota::tables {folder} {
     foreach corner {tt slow_cold fast_hot} {
         dict set tables $corner [daysa::tables::load $folder $corner]
     }
+    dict set tables mismatch [daysa::tables::mismatch $folder]
     return $tables
+}
+
+# Table row of a device at a gate voltage, interpolated
+proc daysa::ota::at_vgs {table device length vgs} {
+    set rows [daysa::tables::rows $table $device $length]
+    if {$vgs < [lindex $rows 0 0] || $vgs > [lindex $rows end 0]} {
+        error [format "%s at L = %s um has no row at a VGS of %.3f V" $device $length $vgs]
+    }
+    for {set index 1} {$index < [llength $rows]} {incr index} {
+        if {[lindex $rows $index 0] >= $vgs} {
+            return [daysa::tables::blend [lindex $rows [expr {$index - 1}]] [lindex $rows $index] 0 $vgs]
+        }
+    }
+    return [lindex $rows end]
 }
 
 # Table row of a device at a density, as named quantities
@@ -170,19 +187,35 @@ proc daysa::ota::size {tables alpha gain} {
     set rz [expr {[planned rz_factor] / $gm6}]
     dict set drawing rz_w [daysa::kit::snap [expr {max(0.3, 1.0 / $rz / $per_width)}]]
 
-    # Sense the running bias with twice the core's current, so that the latch flips while the kick holds VBP low
-    dict set drawing sense_w [expr {2.0 * $p_width}]
-
     dict set drawing p_l $p_length
     dict set drawing n_l $n_length
     dict set drawing pair_l $pair_length
-    foreach key {kick_w kick_l pull_w pull_l logic_w logic_l logic_nw} {
+    foreach key {kick_w kick_l leak_w leak_l logic_w logic_l logic_nw} {
         dict set drawing $key [planned startup $key]
     }
     dict set drawing switch_w [planned switch w]
     dict set drawing switch_l [planned switch l]
     set design [dict create drawing $drawing currents $currents beta $beta gm6_min $gm6_min cc $cc \
         rs_target $rs_target alpha $alpha]
+
+    # Lengthen the NMOS bias mirror until the supply spreads little enough over mismatch
+    # Its VGS stays that of the cascodes, so that VBN still equals X1 and the nulling resistor keeps its drive.
+    set cascode_vgs [dict get [point $tt nmos $n_length [expr {[dict get $currents tt] / [dict get $drawing n_w]}]] vgs]
+    set mismatch [dict get $tables mismatch]
+    foreach length [planned core_lengths] {
+        set density [dict get [daysa::tables::named [at_vgs $tt nmos $length $cascode_vgs]] density]
+        dict set design drawing core_w [snap_width [expr {[dict get $currents tt] / $density}]]
+        dict set design drawing core_l $length
+        set spread [spread $tables $design $mismatch]
+        if {[dict get $spread ratio] <= [planned spread_target]} {
+            break
+        }
+    }
+    if {[dict get $spread ratio] > [planned spread_target]} {
+        error [format "the supply current would spread by %.2f%% of its mean over mismatch with the bias mirror at L = %s um, above the %.2f%% that the sizing allows" \
+            [expr {[dict get $spread ratio] * 100.0}] [dict get $design drawing core_l] [expr {[planned spread_target] * 100.0}]]
+    }
+    dict set design spread $spread
     dict set design predicted [predict $tables $design $gain]
 
     # Refuse an OTA that draws more than the specification allows
@@ -194,6 +227,50 @@ proc daysa::ota::size {tables alpha gain} {
         }
     }
     return $design
+}
+
+# Spread of the supply current over mismatch at typical, from the measured Pelgrom coefficients
+# Each device's threshold offset is taken alone through the linearised constant-gm loop and the
+# PMOS mirrors, and the offsets add in power. The loop sets VSG(MP1) - VSG(MP2) = I*RS, so an offset
+# moves the current by that offset over the loop's slope, the drop over RS less 1/(gm/ID) of MP1
+# plus 1/(gm/ID) of MP2.
+proc daysa::ota::spread {tables design mismatch} {
+    set table [dict get $tables tt]
+    set drawing [dict get $design drawing]
+    set bias [dict get $design currents tt]
+    set p_length [dict get $drawing p_l]
+    set g1 [dict get [point $table pmos $p_length [expr {$bias / [dict get $drawing p1_w]}]] gm_id]
+    set g2 [dict get [point $table pmos $p_length [expr {$bias / [dict get $drawing p2_w]}]] gm_id]
+    set gn [dict get [point $table nmos [dict get $drawing core_l] [expr {$bias / [dict get $drawing core_w]}]] gm_id]
+    set drop [expr {$bias * [rs_ohm $drawing tt 27.0]}]
+    set slope [expr {$drop - 1.0 / $g1 + 1.0 / $g2}]
+    set tail [mirrored $design tail_w tt]
+    set load [mirrored $design m7_w tt]
+    set supply [expr {2.0 * $bias + $tail + $load}]
+
+    # Offset of each device in volts for one sigma
+    set sigmas [dict create]
+    foreach {name type width length} [list MP1 pmos p1_w p_l MP2 pmos p2_w p_l MN1 nmos core_w core_l \
+            MN2 nmos core_w core_l M5 pmos tail_w p_l M7 pmos m7_w p_l] {
+        set area [expr {[dict get $drawing $width] * [dict get $drawing $length]}]
+        dict set sigmas $name [expr {[dict get $mismatch $type] / sqrt($area)}]
+    }
+
+    # Supply shift for each offset alone
+    set total 0.0
+    dict for {name sigma} $sigmas {
+        set offset [dict create MP1 0.0 MP2 0.0 MN1 0.0 MN2 0.0 M5 0.0 M7 0.0]
+        dict set offset $name $sigma
+        set error [expr {$gn * ([dict get $offset MN2] - [dict get $offset MN1])}]
+        set second [expr {($error / $g1 + [dict get $offset MP1] - [dict get $offset MP2]) / $slope}]
+        set first [expr {$second + $error}]
+        set shift [expr {$bias * ($first + $second) \
+            + $tail * ($first + $g1 * ([dict get $offset MP1] - [dict get $offset M5])) \
+            + $load * ($first + $g1 * ([dict get $offset MP1] - [dict get $offset M7]))}]
+        set total [expr {$total + $shift ** 2}]
+    }
+    set sigma [expr {sqrt($total)}]
+    return [dict create sigma $sigma mean $supply ratio [expr {$sigma / $supply}] slope $slope]
 }
 
 # Drawn current of a PMOS mirror branch at a corner
@@ -298,7 +375,7 @@ proc daysa::ota::devices {tables design} {
             {M7} "second-stage load" pmos m7_w p_l [dict get $typical load] \
             {MP1} "bias core" pmos p1_w p_l $bias \
             {MP2} "bias core, own well" pmos p2_w p_l $bias \
-            {MN1 MN2} "bias mirror" nmos n_w n_l $bias \
+            {MN1 MN2} "bias mirror" nmos core_w core_l $bias \
             {MN1C MN2C} "bias cascode" nmos n_w n_l $bias] {
         set w [dict get $drawing $width]
         set l [dict get $drawing $length]
@@ -311,14 +388,11 @@ proc daysa::ota::devices {tables design} {
     # Devices that carry no current once the bias runs
     foreach {name role type width length} [list \
             MRZ "nulling resistor, triode" nmos rz_w n_l \
+            MSD "start-up leak, diode" pmos leak_w leak_l \
+            MSG "start-up leak, gate on VNC" pmos leak_w leak_l \
+            MSN "start-up sense, copy of the bias current" nmos n_w n_l \
             MK "start-up kick" nmos kick_w kick_l \
-            MSP "start-up sense source" pmos sense_w p_l \
-            MSN "start-up sense pull-down" nmos pull_w pull_l \
-            MSR "start-up reset" nmos logic_nw logic_l \
-            MKP1 "start-up NOR" pmos logic_w logic_l \
-            MKP2 "start-up NOR" pmos logic_w logic_l \
-            MKN1 "start-up NOR" nmos logic_nw logic_l \
-            MKN2 "start-up NOR" nmos logic_nw logic_l \
+            MKE "start-up kick enable" nmos switch_w switch_l \
             MIP "EN inverter" pmos logic_w logic_l \
             MIN "EN inverter" nmos logic_nw logic_l \
             MOP "power-down switch, VBP" pmos switch_w switch_l \

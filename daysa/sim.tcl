@@ -5,6 +5,7 @@ namespace eval daysa::sim {
         res {typ res_typ bcs res_bcs wcs res_wcs}
         cap {typ cap_typ bcs cap_bcs wcs cap_wcs}
         mos {tt mos_tt ss mos_ss ff mos_ff}
+        mos_mismatch {tt mos_tt_mismatch ss mos_ss_mismatch ff mos_ff_mismatch}
     }
 
     # Corners of the specification
@@ -24,16 +25,17 @@ proc daysa::sim::corner {name key} {
     return [dict get $corners $name $key]
 }
 
-# Model libraries of a named corner, as deck lines
-proc daysa::sim::corner_models {name} {
-    return [models [corner $name process] [corner $name res] [corner $name cap]]
+# Model libraries of a named corner, as deck lines, with the kit's mismatch if asked
+proc daysa::sim::corner_models {name {mismatch no}} {
+    return [models [corner $name process] [corner $name res] [corner $name cap] $mismatch]
 }
 
-# Model libraries of a corner, as deck lines
-proc daysa::sim::models {{process tt} {res typ} {cap typ}} {
+# Model libraries of a corner, as deck lines, with the kit's mismatch if asked
+proc daysa::sim::models {{process tt} {res typ} {cap typ} {mismatch no}} {
     variable libraries
+    set mos [expr {$mismatch ? "mos_mismatch" : "mos"}]
     return [join [list \
-        ".lib cornerMOShv.lib [dict get $libraries mos $process]" \
+        ".lib cornerMOShv.lib [dict get $libraries $mos $process]" \
         ".lib cornerRES.lib [dict get $libraries res $res]" \
         ".lib cornerCAP.lib [dict get $libraries cap $cap]"] \n]
 }
@@ -110,6 +112,10 @@ proc daysa::sim::figures {output} {
     foreach line [split $output \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]
                 && [string is double -strict $value]} {
+            # Refuse what Tcl reads as a number but is none, such as inf or nan
+            if {$value != $value || abs($value) > 1e300} {
+                error "ngspice printed $name = $value, which is not a finite number"
+            }
             dict set figures $name $value
         }
     }

@@ -3,20 +3,22 @@
 namespace eval daysa::tables {
     variable sweep {
         devices {nmos sg13_hv_nmos pmos sg13_hv_pmos}
-        lengths {0.5 1.0 2.0 4.0}
+        lengths {0.5 1.0 2.0 4.0 8.0 16.0}
         width 10.0
         vds 1.0
         vgs_max 2.5
         vgs_step 0.01
+        mismatch {samples 200 width 2.0 length 2.0 vgs 1.2 vds 1.0 seed 1}
     }
     variable columns {device l_um vgs_v id_w_a_per_um gm_id_per_v gds_id_per_v cgg_w_f_per_um vdsat_v}
+    variable mismatch_columns {device w_um l_um samples sigma_v area_v_um}
     variable corners {tt slow_cold fast_hot}
 }
 
 # One setting of the sweep
-proc daysa::tables::swept {key} {
+proc daysa::tables::swept {args} {
     variable sweep
-    return [dict get $sweep $key]
+    return [dict get $sweep {*}$args]
 }
 
 # Instance name of a swept device
@@ -121,7 +123,121 @@ proc daysa::tables::table_text {folder} {
     return [join $lines \n]\n
 }
 
-# Write the tables of every corner, one ngspice process per corner side by side
+# Deck that places the mismatch samples of both devices in one operating point
+# The kit draws the mismatch of each instance anew from the fixed seed, so one .op
+# gives every sample. The gate voltage is saved first, as the scale of the plot.
+proc daysa::tables::mismatch_deck {} {
+    variable sweep
+    set vgs [swept mismatch vgs]
+    set vds [swept mismatch vds]
+    set size "w=[swept mismatch width]u l=[swept mismatch length]u"
+    set lines [list "mismatch samples at tt" \
+        [daysa::sim::corner_models tt yes] \
+        ".temp [daysa::sim::corner tt temp]" \
+        ".options seed=[swept mismatch seed]" \
+        "VG gn 0 $vgs" "EG gp 0 gn 0 -1" "VDN dn 0 $vds" "VDP dp 0 -$vds"]
+
+    # Place the samples and the nominal device of both devices
+    set saves {}
+    foreach device {nmos pmos} {
+        set model [dict get $sweep devices $device]
+        set side [string index $device 0]
+        for {set index 0} {$index < [swept mismatch samples]} {incr index} {
+            lappend lines "X[string range [instance $device $index] 1 end] d$side g$side 0 0 $model $size"
+            lappend saves [vector $device $index ids] [vector $device $index gm]
+        }
+        lappend lines "X[string range [instance $device nominal] 1 end] d$side g$side 0 0 $model $size mm_ok=0"
+        lappend saves [vector $device nominal ids] [vector $device nominal gm]
+    }
+
+    # Solve the operating point and write every vector
+    lappend lines ".control" "save v(gn)"
+    foreach vector $saves {
+        lappend lines "save $vector"
+    }
+    lappend lines "op" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata samples.txt [join $saves]" "echo sweep_done = 1" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Standard deviation of a list
+proc daysa::tables::deviation {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# Mismatch text from the written samples
+proc daysa::tables::mismatch_text {folder} {
+    variable mismatch_columns
+    set path [file join $folder samples.txt]
+    set channel [open $path r]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $rows] != 2} {
+        error "the samples in $path have [llength $rows] lines, not 2"
+    }
+    lassign $rows header values
+    set samples [swept mismatch samples]
+    set expected [expr {1 + 2 * 2 * ($samples + 1)}]
+    if {[llength $header] != $expected || [llength $values] != $expected} {
+        error "the samples in $path have [llength $header] names and [llength $values] values, not $expected"
+    }
+    if {[lindex $header 0] ne "gn" || abs([lindex $values 0] - [swept mismatch vgs]) > 1e-9} {
+        error "the samples in $path are not scaled by the gate voltage [swept mismatch vgs] V"
+    }
+    set found [dict create]
+    foreach name [lrange $header 1 end] value [lrange $values 1 end] {
+        if {![string is double -strict $value]} {
+            error "the samples in $path hold '$value' for $name"
+        }
+        dict set found $name [expr {abs($value)}]
+    }
+
+    # Refer each sample to the gate through its own gm
+    set width [swept mismatch width]
+    set length [swept mismatch length]
+    set lines [list [join $mismatch_columns \t]]
+    foreach device {nmos pmos} {
+        set names [list [vector $device nominal ids] [vector $device nominal gm]]
+        for {set index 0} {$index < $samples} {incr index} {
+            lappend names [vector $device $index ids] [vector $device $index gm]
+        }
+        foreach name $names {
+            if {![dict exists $found $name]} {
+                error "the samples in $path lack $name"
+            }
+            if {[dict get $found $name] <= 0} {
+                error "the samples in $path hold no current or gm for $name"
+            }
+        }
+        set nominal [dict get $found [vector $device nominal ids]]
+        set currents {}
+        set offsets {}
+        for {set index 0} {$index < $samples} {incr index} {
+            set current [dict get $found [vector $device $index ids]]
+            lappend currents $current
+            lappend offsets [expr {($current - $nominal) / [dict get $found [vector $device $index gm]]}]
+        }
+
+        # Check that the kit drew a mismatch for each instance
+        set distinct [llength [lsort -unique -real $currents]]
+        if {$distinct < $samples / 2} {
+            error "only $distinct of the $samples $device samples in $path differ in current, so the kit drew no mismatch per instance"
+        }
+        set sigma [deviation $offsets]
+        lappend lines [join [list $device $width $length $samples [format %.6e $sigma] \
+            [format %.6e [expr {$sigma * sqrt($width * $length)}]]] \t]
+    }
+    return [join $lines \n]\n
+}
+
+# Write the tables of every corner and the mismatch samples, one ngspice process
+# per corner and one for the samples, side by side
 proc daysa::tables::write {folder} {
     variable corners
     set runs [dict create]
@@ -131,25 +247,34 @@ proc daysa::tables::write {folder} {
         puts "daysa: sweeping sg13_hv_nmos and sg13_hv_pmos at $corner"
         dict set runs $corner [daysa::sim::start $run [deck $corner]]
     }
+    set run [file join $folder runs mismatch]
+    file delete -force $run
+    puts "daysa: placing [swept mismatch samples] mismatch samples each of sg13_hv_nmos and sg13_hv_pmos at tt"
+    dict set runs mismatch [daysa::sim::start $run [mismatch_deck]]
 
     # Collect every run before judging any, so that no process is left behind
     set problems {}
     set texts [dict create]
-    dict for {corner pipe} $runs {
-        set run [file join $folder runs $corner]
+    dict for {name pipe} $runs {
+        set run [file join $folder runs $name]
         if {[catch {daysa::sim::finish $run $pipe} output]} {
             lappend problems $output
             continue
         }
         if {[catch {daysa::sim::figure $output sweep_done}]} {
-            lappend problems "the sweep at $corner did not finish"
+            lappend problems "the run $name did not finish"
             continue
         }
-        if {[catch {table_text $run} text]} {
+        if {$name eq "mismatch"} {
+            set failed [catch {mismatch_text $run} text]
+        } else {
+            set failed [catch {table_text $run} text]
+        }
+        if {$failed} {
             lappend problems $text
             continue
         }
-        dict set texts [file join $folder $corner.tsv] $text
+        dict set texts [file join $folder $name.tsv] $text
     }
     if {[llength $problems]} {
         error [join $problems "; "]
@@ -214,6 +339,59 @@ proc daysa::tables::load {folder corner} {
         }
     }
     return $table
+}
+
+# Read and check the mismatch coefficients, as a dict of V*um by device
+proc daysa::tables::mismatch {folder} {
+    variable mismatch_columns
+    set path [file join $folder mismatch.tsv]
+    if {![file isfile $path]} {
+        error "the mismatch table $path is missing; run 'daysa tables' first"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {![llength $lines]} {
+        error "the mismatch table $path is empty"
+    }
+    if {[lindex $lines 0] ne [join $mismatch_columns \t]} {
+        error "the mismatch table $path does not begin with its column names"
+    }
+
+    # Read the coefficient of each device
+    set coefficients [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $mismatch_columns]} {
+            error "line $number of $path has [llength $fields] fields, not [llength $mismatch_columns]"
+        }
+        foreach value [lrange $fields 1 end] {
+            if {![regexp {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value] || abs($value) == Inf} {
+                error "line $number of $path holds '$value', which is not a number"
+            }
+            if {$value <= 0} {
+                error "line $number of $path holds $value, which is not positive"
+            }
+        }
+        set device [lindex $fields 0]
+        if {$device ni {nmos pmos}} {
+            error "line $number of $path names the device '$device'"
+        }
+        if {[dict exists $coefficients $device]} {
+            error "line $number of $path repeats the device $device"
+        }
+        dict set coefficients $device [lindex $fields end]
+    }
+
+    # Check that both devices are there
+    foreach device {nmos pmos} {
+        if {![dict exists $coefficients $device]} {
+            error "the mismatch table $path lacks $device"
+        }
+    }
+    return [dict create nmos [dict get $coefficients nmos] pmos [dict get $coefficients pmos]]
 }
 
 # Rows of one device and length

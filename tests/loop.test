@@ -61,13 +61,15 @@ proc figures_by_hand {loop} {
 }
 
 # Run the loop bench on a stand-in: an inverting one-pole gain at FB, a buffer behind Ro to OUT,
-# and the divider from SENSE of two equal resistors
+# and the divider from SENSE of two equal resistors. The gain compares FB with a level that puts
+# OUT at VDD/2, so that the bench's running check passes.
 proc loop_run {name loop} {
     global root runs pi
     dict with loop {
-        set cell [stand_in_cell $runs $name [list "EA N1 VSS VSS FB $a0" "RP N1 N2 1k" \
+        set cell [stand_in_cell $runs $name [list "EA N1 VSS VREF FB $a0" "RP N1 N2 1k" \
             "CP N2 VSS [expr {1.0 / (2.0 * $pi * 1e3 * $pole)}]" "EB N3 VSS N2 VSS 1" "RO N3 OUT $ro" \
-            "RF SENSE FB [expr {$divider / 2.0}]" "RG FB VSS [expr {$divider / 2.0}]"]]
+            "RF SENSE FB [expr {$divider / 2.0}]" "RG FB VSS [expr {$divider / 2.0}]" \
+            "VREF VREF VSS [expr {1.65 * (($divider + $ro) / ($a0 * $divider) + 0.5)}]" "ISUP VDD VSS 20u"]]
     }
     daysa::bench::run [file join $runs $name] [file join $root benches loop.sp] tt [list $cell] {} {ugf pm}
 }

@@ -5,10 +5,11 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set runs [file join $scratch noise]
 file delete -force $runs
 
-# Integrated noise of a lone resistor from OUT to VSS, whose pole with the bench's 5 pF lies far above 100 kHz
+# Integrated noise of a lone resistor from OUT to VDD/2, whose pole with the bench's 5 pF lies far above 100 kHz
+# The sources that hold OUT at VDD/2 and draw the running supply current add no noise.
 proc resistor_noise {name ohms {params {}}} {
     global root runs
-    set cell [stand_in_cell $runs $name [list "RN OUT VSS $ohms"]]
+    set cell [stand_in_cell $runs $name [list "RN OUT MID $ohms" "VMID MID VSS 1.65" "ISUP VDD VSS 20u"]]
     daysa::bench::run [file join $runs $name] [file join $root benches noise.sp] tt [list $cell] $params
 }
 

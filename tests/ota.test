@@ -188,9 +188,9 @@ test ota-start-faults-garbage {a figure that is not a number does not pass} -bod
 foreach corner {tt slow_cold fast_hot} {
     test ota-start-quiet-$corner "at $corner the start-up branch carries under 1 nA once the bias runs" -body {
         set kick [simulated supply $corner kick_na]
-        set sense [simulated supply $corner sense_na]
-        puts [format "start-up at %s with EN high: kick %.3g nA, sense %.3g nA, limit 1 nA" $corner $kick $sense]
-        expr {$kick < 1.0 && $sense < 1.0}
+        set leak [simulated supply $corner leak_na]
+        puts [format "start-up at %s with EN high: kick %.3g nA, leak %.3g nA, limit 1 nA" $corner $kick $leak]
+        expr {$kick < 1.0 && $leak < 1.0}
     } -result 1
 
     test ota-rise-bound-$corner "at $corner OUT reaches 90% after EN within the predicted rise" -body {

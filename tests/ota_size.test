@@ -29,11 +29,12 @@ test ota-gbw-planned {the predicted GBW at tt is the planned 3.5 MHz within 1%} 
     expr {[relative $gbw 3.5e6] < 0.01}
 } -result 1
 
-test ota-bias-typical {the bias solved at tt returns the planned 1 uA within 1%} -body {
+test ota-bias-typical {the bias solved at tt returns the planned current within 1%} -body {
     lassign [stage reference] network gain ota
     set bias [dict get $ota currents tt]
-    puts [format "bias at tt %.4f uA" [expr {$bias * 1e6}]]
-    expr {[relative $bias 1e-6] < 0.01}
+    set planned [daysa::ota::planned bias_current]
+    puts [format "bias at tt %.4f uA, planned %.4f uA" [expr {$bias * 1e6}] [expr {$planned * 1e6}]]
+    expr {[relative $bias $planned] < 0.01}
 } -result 1
 
 test ota-bias-corners {the bias current is lowest at slow_cold and highest at fast_hot} -body {
@@ -55,6 +56,62 @@ test ota-load-slow-cold {the load carries the NMOS current plus VOUT/(Rf+Rg) at 
     list [expr {abs([dict get $cold load] - [dict get $cold second] - $divider) < 1e-12}] \
         [expr {[dict get $cold second] >= 6e-6}] [expr {[dict get $cold gm6] >= 0.99 * [dict get $ota gm6_min]}]
 } -result {1 1 1}
+
+# Size the OTA of the reference with the spread target set for the case
+proc reference_with_spread {target} {
+    global tables
+    lassign [stage reference] network gain
+    set saved [daysa::ota::planned spread_target]
+    dict set daysa::ota::plan spread_target $target
+    set failed [catch {daysa::ota::size $tables [dict get $gain alpha] $gain} result]
+    dict set daysa::ota::plan spread_target $saved
+    list $failed $result
+}
+
+# Predicted spread of the reference OTA with its bias mirror at one length
+proc spread_at {length} {
+    global tables
+    lassign [stage reference] network gain ota
+    set table [dict get $tables tt]
+    set bias [dict get $ota currents tt]
+    set vgs [dict get [daysa::ota::point $table nmos [dict get $ota drawing n_l] [expr {$bias / [dict get $ota drawing n_w]}]] vgs]
+    set density [dict get [daysa::tables::named [daysa::ota::at_vgs $table nmos $length $vgs]] density]
+    dict set ota drawing core_l $length
+    dict set ota drawing core_w [daysa::ota::snap_width [expr {$bias / $density}]]
+    dict get [daysa::ota::spread $tables $ota [dict get $tables mismatch]] ratio
+}
+
+test spread-falls {the predicted spread falls as the bias mirror lengthens} -body {
+    set ratios [lmap length [daysa::ota::planned core_lengths] {spread_at $length}]
+    puts "spread at L = [daysa::ota::planned core_lengths] um: [lmap ratio $ratios {format %.4f $ratio}]"
+    set falling 1
+    foreach shorter [lrange $ratios 0 end-1] longer [lrange $ratios 1 end] {
+        set falling [expr {$falling && $longer < $shorter}]
+    }
+    set falling
+} -result 1
+
+test spread-shortest-length {the bias mirror takes the shortest length whose spread meets the target} -body {
+    set at8 [spread_at 8.0]
+    set just_met [lindex [reference_with_spread [expr {$at8 * 1.001}]] 1]
+    set just_missed [lindex [reference_with_spread [expr {$at8 * 0.999}]] 1]
+    puts [format "spread at L = 8 um %.5f: a target 0.1%% above takes L = %s um, 0.1%% below takes L = %s um" \
+        $at8 [dict get $just_met drawing core_l] [dict get $just_missed drawing core_l]]
+    list [dict get $just_met drawing core_l] [dict get $just_missed drawing core_l]
+} -result {8.0 16.0}
+
+test spread-unmet {a target below the spread of the longest bias mirror is refused with the figure} -body {
+    set longest [spread_at 16.0]
+    lassign [reference_with_spread [expr {$longest * 0.999}]] failed message
+    puts "refused: $message"
+    list $failed [string match "the supply current would spread by *% of its mean over mismatch with the bias mirror at L = 16.0 um*" $message]
+} -result {1 1}
+
+test spread-missing-coefficient {a mismatch measurement without the pmos coefficient is refused} -body {
+    lassign [stage reference] network gain ota
+    set mismatch [dict remove [dict get $tables mismatch] pmos]
+    catch {daysa::ota::spread $tables $ota $mismatch}
+} -result 1
 
 test ota-supply-limit-past {an OTA over the supply limit at fast_hot is refused, naming the corner} -body {
     lassign [reference_with_limit 40e-6] failed message

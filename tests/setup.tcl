@@ -13,8 +13,8 @@ file mkdir $scratch
 
 # Write the gm/ID tables where daysa size reads them by default, once
 set tables [file join $root build gmid]
-foreach corner {tt slow_cold fast_hot} {
-    if {![file isfile [file join $tables $corner.tsv]]} {
+foreach name {tt slow_cold fast_hot mismatch} {
+    if {![file isfile [file join $tables $name.tsv]]} {
         puts "setup: writing the gm/ID tables"
         daysa::tables::write $tables
         break
@@ -123,4 +123,32 @@ proc refused {name bench cells params pattern} {
     set failed [catch {daysa::bench::run $folder [file join $root benches $bench] tt $cells $params} message]
     puts "$name: $message"
     list $failed [logged $folder $pattern]
+}
+
+# Names of the figures in the log of a run beyond those of the running check
+proc bench_figures {folder} {
+    set channel [open [file join $folder run.log] r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\S+} $line -> name] && $name ni {out_dc idd_dc_ua}} {
+            lappend names $name
+        }
+    }
+    lsort -unique $names
+}
+
+# Run a bench on a stage that the running check must stop, and whether it
+# failed, whether its log matches each pattern, and the bench figures it printed
+proc not_running {name bench corner cells patterns} {
+    global root runs
+    set folder [file join $runs $name]
+    set failed [catch {daysa::bench::run $folder [file join $root benches $bench] $corner $cells {}} message]
+    puts "$name: [expr {$failed ? "refused: $message" : "measured"}]"
+    set result [list $failed]
+    foreach pattern $patterns {
+        lappend result [logged $folder $pattern]
+    }
+    lappend result [bench_figures $folder]
 }

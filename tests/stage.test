@@ -195,9 +195,10 @@ test stage-gain-hand {at tt the gain at 1 kHz is alpha times the divider's gain,
 # Stand-in of the stage for the bench's own logic: an RC low-pass whose C follows the code.
 # Each bit adds its weight in pF to the 10 pF at OUT (5 pF of it the bench's load), through a
 # level 1 switch, because ngspice's own switch keeps its state from before an alter in .ac.
+# OUT follows IN at VDD/2, and a 20 uA sink draws the running supply current.
 proc stand_in {name weights {tc1 0.0}} {
     global runs
-    set lines [list "RL IN OUT 100k tc1=$tc1" "C0 OUT VSS 5p" "REN EN VSS 1meg"]
+    set lines [list "RL IN OUT 100k tc1=$tc1" "C0 OUT VSS 5p" "REN EN VSS 1meg" "ISUP VDD VSS 20u"]
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "RT$bit TRIM$bit VSS 1meg"
         set weight [lindex $weights $bit]
@@ -250,15 +251,15 @@ test search-tie {among codes of equal delay the lowest is taken} -body {
     list [dict get $upper code] [dict get $lower code]
 } -result {8 0}
 
-test search-temperature {at slow_cold the search runs 16 times at 27 C and the response once at -40 C} -body {
+test search-temperature {at slow_cold the running check runs at 27 C and -40 C, the search 16 times at 27 C and the response once at -40 C} -body {
     set found [search cold {1 2 4 8} 1.72 slow_cold 2e-3]
     set temperatures [dict get $found temperatures]
     set expected [expr {[dict get $found trim] * (1.0 + 2e-3 * (-40 - 27))}]
     puts [format "analyses at %s; 27 C delay %.4f us, -40 C delay %.4f us against %.4f us" \
         [lsort -unique $temperatures] [dict get $found trim] [dict get $found delay] $expected]
-    list [llength $temperatures] [llength [lsearch -all -exact [lrange $temperatures 0 15] 27]] [lindex $temperatures end] \
-        [dict get $found code] [expr {[relative [dict get $found delay] $expected] < 0.005}]
-} -result {17 16 -40 7 1}
+    list [llength $temperatures] [lrange $temperatures 0 1] [llength [lsearch -all -exact [lrange $temperatures 2 17] 27]] \
+        [lindex $temperatures end] [dict get $found code] [expr {[relative [dict get $found delay] $expected] < 0.005}]
+} -result {19 {27 -40} 16 -40 7 1}
 
 test search-missing-cell {the bench fails without the stage netlist} -body {
     catch {daysa::sim::run [file join $runs missing] [daysa::bench::deck [file join $root benches ac.sp] tt {} {}]}
@@ -270,12 +271,14 @@ test search-garbled-target {the bench fails on a target that is not a number} -b
         [daysa::bench::deck [file join $root benches ac.sp] tt [list $cell] {gd_target_us x1y}]}
 } -result 1
 
-# Stand-in of the supply: 10 uA into VDD while EN is high, 1 uA always, and 1 uA through IN
+# Stand-in of the supply: 20 uA into VDD while EN is high, 1 uA always, and 1 uA through IN
+# OUT sits at VDD/2 from a source, which draws nothing from VDD.
 proc supply_stand_in {name into_in} {
     global root runs
     set in_end [expr {$into_in ? "VSS" : "VDD"}]
-    set path [stand_in_cell $runs $name [list "RON VDD A 330k" "SON A VSS EN VSS on_switch" "RLEAK VDD VSS 3.3meg" \
-        "RIN IN $in_end 1.65meg" "ROUT OUT VSS 1meg" "RSENSE SENSE VSS 1meg" ".model on_switch sw vt=1 vh=0.1 ron=1 roff=1e12"]]
+    set path [stand_in_cell $runs $name [list "RON VDD A 165k" "SON A VSS EN VSS on_switch" "RLEAK VDD VSS 3.3meg" \
+        "RIN IN $in_end 1.65meg" "ROUT OUT MID 1meg" "VMID MID VSS 1.65" "RSENSE SENSE MID 1meg" \
+        ".model on_switch sw vt=1 vh=0.1 ron=1 roff=1e12"]]
     daysa::sim::figures [daysa::sim::run [file join $runs $name] \
         [daysa::bench::deck [file join $root benches supply.sp] tt [list $path] {}]]
 }
@@ -286,7 +289,7 @@ test supply-counts-in {with EN low the supply bench adds the size of the current
     set out_of [supply_stand_in supply_out_of 0]
     puts [format "IN sinking: on %.3f uA, off %.3f uA; IN sourcing: on %.3f uA, off %.3f uA" \
         [dict get $into idd_on_ua] [dict get $into idd_off_ua] [dict get $out_of idd_on_ua] [dict get $out_of idd_off_ua]]
-    list [expr {abs([dict get $into idd_on_ua] - 11.0) < 0.05}] [expr {abs([dict get $into idd_off_ua] - 2.0) < 0.01}] \
+    list [expr {abs([dict get $into idd_on_ua] - 21.0) < 0.05}] [expr {abs([dict get $into idd_off_ua] - 2.0) < 0.01}] \
         [expr {abs([dict get $out_of idd_off_ua] - 3.0) < 0.01}]
 } -result {1 1 1}
 

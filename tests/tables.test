@@ -39,8 +39,8 @@ proc files_under {folder} {
 }
 
 # Write the tables through a logging ngspice
-# The wrapper logs its folder, which is the corner, before and after the real ngspice.
-test tables-parallel-runs {daysa tables starts exactly three ngspice processes, all before any of them ends} -setup {
+# The wrapper logs its folder, which is the corner or mismatch, before and after the real ngspice.
+test tables-parallel-runs {daysa tables starts exactly four ngspice processes, all before any of them ends} -setup {
     set real [lindex [auto_execok ngspice] 0]
     if {$real eq {}} {
         error "ngspice is not on PATH"
@@ -48,11 +48,11 @@ test tables-parallel-runs {daysa tables starts exactly three ngspice processes, 
     set wrapper [file join $runs wrapper]
     set log [file join $wrapper ngspice.log]
     set script [write_text [file join $wrapper ngspice] [join [list "#!/bin/sh" \
-        "corner=\$(basename \"\$(pwd -P)\")" \
-        "echo \"start \$corner \$\$\" >> '$log'" \
+        "run=\$(basename \"\$(pwd -P)\")" \
+        "echo \"start \$run \$\$\" >> '$log'" \
         "'$real' \"\$@\"" \
         "status=\$?" \
-        "echo \"end \$corner \$\$\" >> '$log'" \
+        "echo \"end \$run \$\$\" >> '$log'" \
         "exit \$status"] \n]\n]
     file attributes $script -permissions 0755
     set saved_path $env(PATH)
@@ -73,10 +73,10 @@ test tables-parallel-runs {daysa tables starts exactly three ngspice processes, 
     list [llength $starts] [llength $ends] \
         [expr {$first_end == [llength $starts]}] \
         [lsort [lmap event $starts {lindex $event 1}]] \
-        [lmap corner {tt slow_cold fast_hot} {file isfile [file join $gmid $corner.tsv]}]
+        [lmap name {tt slow_cold fast_hot mismatch} {file isfile [file join $gmid $name.tsv]}]
 } -cleanup {
     set env(PATH) $saved_path
-} -result {3 3 1 {fast_hot slow_cold tt} {1 1 1}}
+} -result {4 4 1 {fast_hot mismatch slow_cold tt} {1 1 1 1}}
 
 # Operating point of one device by .op, as gm/ID and ID/W
 proc device_op {name process temp device length vgs} {
@@ -247,13 +247,13 @@ proc refusal {folder corner pattern} {
     list $failed [regexp -- $pattern $message] [string match *[file join $folder $corner.tsv]* $message]
 }
 
-test tables-load-written {the written tables load, each with every length of both devices} -body {
+test tables-load-written {the written tables load, each with all six lengths of both devices} -body {
     lmap corner {tt slow_cold fast_hot} {
         set table [daysa::tables::load $gmid $corner]
         puts "$corner: [lsort [dict keys $table]]"
         llength [dict keys $table]
     }
-} -result {8 8 8}
+} -result {12 12 12}
 
 test tables-refuse-missing-file {a missing table is refused} -body {
     set empty [file join $runs missing]
@@ -308,6 +308,207 @@ test tables-refuse-nan-last {a nan on the last line of a written table is refuse
     }]
     refusal $folder nan_last {holds 'nan', which is not a number}
 } -result {1 1 1}
+
+# Bias of the mismatch samples
+set bias {width 2.0 length 2.0 vgs 1.2 samples 200}
+
+# One mismatch parameter of the kit, in V*um or per um
+proc kit_mismatch {name} {
+    global env
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moshv_mismatch.lib]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp -- "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" [string trim $line] -> value]} {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "the kit sets $name to '$value' in $path"
+            }
+            return $value
+        }
+    }
+    error "the kit sets no $name in $path"
+}
+
+# gm/ID of a device at the bias, from the written tt table
+proc table_gm_id {device} {
+    global gmid bias
+    foreach row [daysa::tables::rows [daysa::tables::load $gmid tt] $device [dict get $bias length]] {
+        if {abs([lindex $row 0] - [dict get $bias vgs]) < 1e-6} {
+            return [lindex $row 2]
+        }
+    }
+    error "the tt table in $gmid holds no $device row at VGS = [dict get $bias vgs] V"
+}
+
+# Fields of a device's row in the written mismatch table
+proc mismatch_row {device} {
+    global gmid
+    foreach line [split [string trim [read_text [file join $gmid mismatch.tsv]]] \n] {
+        set fields [split $line \t]
+        if {[lindex $fields 0] eq $device} {
+            return $fields
+        }
+    }
+    error "the mismatch table in $gmid holds no $device row"
+}
+
+# Compare each measured coefficient with the kit's parameters
+# The hand figure adds the threshold term and the mobility term referred to the gate
+# through gm/ID. The kit's width and length mismatch is left out of it, and it adds
+# about 2% at this size.
+test tables-mismatch-kit {the measured Pelgrom coefficient of each device lies within 15% of the kit's delvto and factuo at the bias} -body {
+    set measured [daysa::tables::mismatch $gmid]
+    lmap device {nmos pmos} {
+        set delvto [kit_mismatch sg13g2_hv_${device}_delvto_mm]
+        set factuo [kit_mismatch sg13g2_hv_${device}_factuo_mm]
+        set gm_id [table_gm_id $device]
+        set hand [expr {sqrt($delvto ** 2 + ($factuo / $gm_id) ** 2)}]
+        set coefficient [dict get $measured $device]
+        lassign [mismatch_row $device] - width length samples sigma
+        puts [format "%s: W = %s um, L = %s um, %s samples, sigma %.3f mV; measured %.3f mV*um, by hand %.3f mV*um (delvto %.2f mV*um, factuo %.4f um, gm/ID %.3f /V), %+.1f%%" \
+            $device $width $length $samples [expr {$sigma * 1e3}] [expr {$coefficient * 1e3}] [expr {$hand * 1e3}] \
+            [expr {$delvto * 1e3}] $factuo $gm_id [expr {($coefficient / $hand - 1.0) * 100}]]
+        list [expr {$width == [dict get $bias width]}] [expr {$length == [dict get $bias length]}] \
+            [expr {$samples == [dict get $bias samples]}] [expr {[relative $coefficient $hand] < 0.15}]
+    }
+} -result {{1 1 1 1} {1 1 1 1}}
+
+test tables-mismatch-order {the measured nmos coefficient is greater than the pmos one} -body {
+    set measured [daysa::tables::mismatch $gmid]
+    puts [format "nmos %.3f mV*um, pmos %.3f mV*um" [expr {[dict get $measured nmos] * 1e3}] [expr {[dict get $measured pmos] * 1e3}]]
+    expr {[dict get $measured nmos] > [dict get $measured pmos]}
+} -result 1
+
+test tables-mismatch-seed {a second run of the mismatch deck writes the same table, so its seed is fixed} -body {
+    set run [file join $runs mismatch_again]
+    daysa::sim::run $run [daysa::tables::mismatch_deck]
+    set again [daysa::tables::mismatch_text $run]
+    puts "second run:\n[string trim $again]"
+    expr {$again eq [read_text [file join $gmid mismatch.tsv]]}
+} -result 1
+
+# Give every nmos sample the nominal current
+# This is what a kit that drew one mismatch for all instances, or none, would give.
+test tables-mismatch-same-currents {samples that all carry the nominal current are refused} -body {
+    set written [split [string trim [read_text [file join $gmid runs mismatch samples.txt]]] \n]
+    lassign $written header values
+    set nominal [lindex $values [lsearch -exact $header {@n.xnmosnominal.nsg13_hv_nmos[ids]}]]
+    set changed 0
+    set index 0
+    foreach name $header {
+        if {[regexp {^@n\.xnmos[0-9]+\.nsg13_hv_nmos\[ids\]$} $name]} {
+            lset values $index $nominal
+            incr changed
+        }
+        incr index
+    }
+    set folder [file join $runs same_currents]
+    write_text [file join $folder samples.txt] "$header\n$values\n"
+    set failed [catch {daysa::tables::mismatch_text $folder} message]
+    puts "$changed samples set to $nominal A: $message"
+    list $changed $failed [regexp -- {only 1 of the 200 nmos samples .* differ in current} $message]
+} -result {200 1 1}
+
+# Write a mismatch table from rows of fields into its own folder
+proc mismatch_case {name rows} {
+    global runs
+    set lines [lmap row $rows {join $row \t}]
+    set text [expr {[llength $lines] ? "[join $lines \n]\n" : ""}]
+    write_text [file join $runs mismatch_cases $name mismatch.tsv] $text
+    return [file join $runs mismatch_cases $name]
+}
+
+# Load a mismatch table and print the refusal
+proc mismatch_refusal {folder pattern} {
+    set failed [catch {daysa::tables::mismatch $folder} message]
+    puts "[file tail $folder]: $message"
+    list $failed [regexp -- $pattern $message] [string match *[file join $folder mismatch.tsv]* $message]
+}
+
+test tables-mismatch-well-formed {a well-formed mismatch table loads as the coefficient of each device} -body {
+    set folder [mismatch_case well_formed {
+        {device w_um l_um samples sigma_v area_v_um}
+        {pmos 2.0 2.0 200 2.4e-03 4.8e-03}
+        {nmos 2.0 2.0 200 3.7e-03 7.4e-03}
+    }]
+    set coefficients [daysa::tables::mismatch $folder]
+    puts "well_formed: $coefficients"
+    set coefficients
+} -result {nmos 7.4e-03 pmos 4.8e-03}
+
+test tables-mismatch-refuse-missing {a missing mismatch table is refused} -body {
+    set folder [file join $runs mismatch_cases missing]
+    file mkdir $folder
+    mismatch_refusal $folder {is missing}
+} -result {1 1 1}
+
+foreach {name rows pattern} {
+    empty {} {is empty}
+    header {
+        {device w_um l_um samples sigma_v pelgrom_v_um}
+        {nmos 2.0 2.0 200 3.7e-03 7.4e-03}
+        {pmos 2.0 2.0 200 2.4e-03 4.8e-03}
+    } {does not begin with its column names}
+    no_pmos {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nmos 2.0 2.0 200 3.7e-03 7.4e-03}
+    } {lacks pmos}
+    no_rows {
+        {device w_um l_um samples sigma_v area_v_um}
+    } {lacks nmos}
+    abc {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nmos 2.0 2.0 200 abc 7.4e-03}
+        {pmos 2.0 2.0 200 2.4e-03 4.8e-03}
+    } {line 2 of .* holds 'abc', which is not a number}
+    nan {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nmos 2.0 2.0 200 3.7e-03 7.4e-03}
+        {pmos 2.0 2.0 200 2.4e-03 nan}
+    } {line 3 of .* holds 'nan', which is not a number}
+    infinite {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nmos 2.0 2.0 200 3.7e-03 1e999}
+        {pmos 2.0 2.0 200 2.4e-03 4.8e-03}
+    } {line 2 of .* holds '1e999', which is not a number}
+    zero {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nmos 2.0 2.0 200 3.7e-03 7.4e-03}
+        {pmos 2.0 2.0 200 2.4e-03 0.0}
+    } {line 3 of .* holds 0.0, which is not positive}
+    negative {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nmos 2.0 2.0 200 -3.7e-03 -7.4e-03}
+        {pmos 2.0 2.0 200 2.4e-03 4.8e-03}
+    } {line 2 of .* holds -3.7e-03, which is not positive}
+    no_samples {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nmos 2.0 2.0 0 3.7e-03 7.4e-03}
+        {pmos 2.0 2.0 200 2.4e-03 4.8e-03}
+    } {line 2 of .* holds 0, which is not positive}
+    short_line {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nmos 2.0 2.0 200 7.4e-03}
+        {pmos 2.0 2.0 200 2.4e-03 4.8e-03}
+    } {line 2 of .* has 5 fields, not 6}
+    long_line {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nmos 2.0 2.0 200 3.7e-03 7.4e-03}
+        {pmos 2.0 2.0 200 2.4e-03 4.8e-03 4.8e-03}
+    } {line 3 of .* has 7 fields, not 6}
+    device {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nfet 2.0 2.0 200 3.7e-03 7.4e-03}
+        {pmos 2.0 2.0 200 2.4e-03 4.8e-03}
+    } {line 2 of .* names the device 'nfet'}
+    repeated {
+        {device w_um l_um samples sigma_v area_v_um}
+        {nmos 2.0 2.0 200 3.7e-03 7.4e-03}
+        {nmos 2.0 2.0 200 2.4e-03 4.8e-03}
+    } {line 3 of .* repeats the device nmos}
+} {
+    test tables-mismatch-refuse-$name "a garbled mismatch table is refused ($name)" -body {
+        mismatch_refusal [mismatch_case $name $rows] $pattern
+    } -result {1 1 1}
+}
 
 # Size against a folder without tables
 test tables-size-missing {daysa size with -g on an empty folder names the missing table and writes nothing} -body {
