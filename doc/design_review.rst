@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the stage was reviewed before design work started, a second reading of the plan and the specification added two cases, and a review of the network solve added four more when DAYSA came to choose R. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
+The plan of the stage was reviewed before design work started, a second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, and a review of the layout plan, the own rule check and the GBW choice added eight. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
 
 First review
 ------------
@@ -19,17 +19,17 @@ First review
      - A constant-gm bias without start-up stays off after EN rises. A settle time taken against the run's own end value then reads near 0 us and passes.
      - high
      - The enable testbench takes its reference from a separate EN-high operating point of OUT and of the supply current, and fails when the run ends away from it. A planted fault removes the start-up branch.
-     - ota.test on the OTA schematic: ota-start-tt, ota-start-slow-cold and ota-start-fast-hot run EN up from the EN-low state and judge the end against a separate EN-high operating point; ota-start-caught-tt and ota-start-caught-slow-cold apply a deliberate-bug patch that leaves out the start-up kick, and the same judgement then reports the supply current ending near zero; ota-start-quiet-* show the start-up branch carries under 1 nA once the bias runs. benches/enable.sp on the stage at every corner in the sign-off run takes its reference from an .op with EN high and is void when OUT ends more than 1% off it or the supply current below half of it: 5.49, 6.44 and 4.15 µs at tt, slow_cold and fast_hot on the schematic. The fault no_startup (tests/faults/no_startup.patch leaves the whole start-up branch out) is caught by spec:enable_settle, with the run void at all three corners. enable.test holds the settle measure to hand-made waveforms: a late bump to 1.0101 and 0.9899 of the reference sets the settle time and one to 1.0099 does not, the later of two excursions decides in both orders of size, and OUT ending 1.01% off, a supply current ending at 49% and a stage that stays at zero each void the run, while 0.99% and 51% do not.
+     - ota.test on the OTA schematic: ota-start-tt, ota-start-slow-cold and ota-start-fast-hot run EN up from the EN-low state and judge the end against a separate EN-high operating point; ota-start-caught-tt and ota-start-caught-slow-cold apply a deliberate-bug patch that leaves out the start-up kick, and the same judgement then reports the supply current ending near zero; ota-start-quiet-* show the start-up branch (kick and leak) carries under 1 nA once the bias runs. benches/enable.sp on the stage at every corner in the sign-off run takes its reference from an .op with EN high and is void when OUT ends more than 1% off it or the supply current below half of it: 5.49, 6.43 and 4.15 µs at tt, slow_cold and fast_hot on the schematic. The fault no_startup (tests/faults/no_startup.patch leaves the whole start-up branch out) is caught by spec:enable_settle, with the run void at all three corners. enable.test holds the settle measure to hand-made waveforms: a late bump to 1.0101 and 0.9899 of the reference sets the settle time and one to 1.0099 does not, the later of two excursions decides in both orders of size, and OUT ending 1.01% off, a supply current ending at 49% and a stage that stays at zero each void the run, while 0.99% and 51% do not.
    * - DR2
      - Sized as a network alone, the reference crosses at 94.5 kHz instead of 112.5 kHz, because the amplifier adds its own delay.
      - high
      - DAYSA solves the network for the whole stage. The network's DC delay is the target minus τamp, and the crossing is where the group delay of the whole stage, the amplifier's pole included, is zero. A target out of reach is refused and nothing is written.
-     - network.test: closed-stage-root, closed-amplifier-lowers (112.5 kHz to 94.5 kHz), solve-meets-target, predicted-within-limit. target.test: refusals 1% past the highest and lowest reach with acceptances 1% inside, a missing key, a garbled number, a missing file. ota.test: ota-tau-amp-tt holds τamp to the closed-loop group delay of the OTA schematic at 10 kHz (88.1 ns predicted, 87.9 ns in ngspice). Once the OTA is sized, the network is solved again with that OTA's GBW and input capacitance. stage.test on the stage schematic: stage-accept-tt (at tt, −1.035 µs and 82.7 kHz predicted against −1.036 µs and 82.7 kHz, GBW 3.50 against 3.37 MHz, supply 26.5 against 25.7 µA), stage-hand-* (the delay at 10 kHz worked by hand from R, R1, C at the code found and τamp, within 0.7% at every corner).
+     - network.test: closed-stage-root, closed-amplifier-lowers (112.5 kHz to 94.5 kHz), solve-meets-target, predicted-within-limit. target.test: refusals 1% past the highest and lowest reach with acceptances 1% inside, a missing key, a garbled number, a missing file. ota.test: ota-tau-amp-tt holds τamp to the closed-loop group delay of the OTA schematic at 10 kHz (88.2 ns predicted, 86.1 ns in ngspice). Once the OTA is sized, the network is solved again with that OTA's GBW and input capacitance. stage.test on the stage schematic: stage-accept-tt (at tt, −1.035 µs and 82.7 kHz predicted against −1.037 µs and 82.95 kHz, GBW 3.50 against 3.43 MHz, supply 28.5 against 28.3 µA), stage-hand-* (the delay at 10 kHz worked by hand from R, R1, C at the code found and τamp, within 0.7% at every corner).
    * - DR3
      - Fast passives trimmed at 27 °C need more C than the planned range, so the code pins at its end and the delay at 125 °C has almost no margin.
      - high
      - Four trim bits, with the range planned from the capacitance needed at every pairing of the resistor and capacitor corners, τamp and NGD parasitics included, and 10% guard beyond each end.
-     - network.test: trim-code for all nine pairings (codes 1 to 14), trim-code-sense, trim-range-guard. The ac testbench prints trim_code. stage.test: stage-code-* find the predicted code at tt, slow_cold and fast_hot (6, 2 and 12), and stage-measured-* hold gd_10k inside its window at every corner (−0.995, −1.143 and −0.758 µs). The sign-off run measures gd_10k on the schematic at every corner.
+     - network.test: trim-code for all nine pairings (codes 1 to 14), trim-code-sense, trim-range-guard. The ac testbench prints trim_code. stage.test: stage-code-* find the predicted code at tt, slow_cold and fast_hot (6, 2 and 12), and stage-measured-* hold gd_10k inside its window at every corner (−0.997, −1.146 and −0.759 µs). The sign-off run measures gd_10k on the schematic at every corner.
    * - DR4
      - With R1 open or CC shorted, the crossing, unity-gain and phase-margin measures fail and void the run, which is not a catch.
      - medium
@@ -39,17 +39,17 @@ First review
      - In power-down with IN held at VDD/2, R and R1 still draw 4.1 uA from IN.
      - medium
      - An EN-gated NMOS in series with R1 at VSS, its on-resistance under 1% of R1 at the worst corner and counted in R1.
-     - The switch is in lpngd_net and in its layout, matched by LVS in the sign-off run. kit.test: nmos-on at tt, slow_cold, fast_hot and the slow process at 125 °C. The supply testbench adds the size of the current into IN to that into VDD with EN low. stage.test: supply-counts-in holds that sum on a stand-in with IN sinking and with IN sourcing (2 µA and 3 µA). The sign-off run measures idd_off_ua on the schematic at every corner. The enable testbench runs 40 µs past the EN edge, and at slow_cold, where the network settles last after R1 reconnects, the stage's schematic settles in 6.44 µs in the sign-off run. stage.test: stage-settle-* hold the settle time to τp·ln(100·(1 − α)/α) worked by hand from R, R1 and C at the code found, within 2.4% at every corner.
+     - The switch is in lpngd_net and in its layout, matched by LVS in the sign-off run. kit.test: nmos-on at tt, slow_cold, fast_hot and the slow process at 125 °C. The supply testbench adds the size of the current into IN to that into VDD with EN low. stage.test: supply-counts-in holds that sum on a stand-in with IN sinking and with IN sourcing (2 µA and 3 µA). The sign-off run measures idd_off_ua on the schematic at every corner. The enable testbench runs 40 µs past the EN edge, and at slow_cold, where the network settles last after R1 reconnects, the stage's schematic settles in 6.43 µs in the sign-off run. stage.test: stage-settle-* hold the settle time to τp·ln(100·(1 − α)/α) worked by hand from R, R1 and C at the code found, within 2.4% at every corner.
    * - DR6
      - The divider current flows through the second-stage load, so a load sized without it starves the output stage at slow_cold.
      - medium
      - The load is sized as the NMOS current plus VOUT/(Rf+Rg) at slow_cold.
-     - DAYSA sizes the load that way (daysa/ota.tcl). ota_size.test: ota-load-slow-cold checks the load against the NMOS current plus the divider current at slow_cold, at least 6 uA in the NMOS and gm6 at its need there. ota.test: the supply prediction against ngspice at every corner and the phase-margin estimate at tt. loop.test: loop-stage-slow-cold runs the loop testbench on the stage at slow_cold, 62.1 dB at 1 kHz, a crossing at 1.26 MHz and 63.9° of phase margin, within 3 dB, 15% and 10° of the prediction.
+     - DAYSA sizes the load that way (daysa/ota.tcl). ota_size.test: ota-load-slow-cold checks the load against the NMOS current plus the divider current at slow_cold, at least 6 uA in the NMOS and gm6 at its need there. ota.test: the supply prediction against ngspice at every corner and the phase-margin estimate at tt. loop.test: loop-stage-slow-cold runs the loop testbench on the stage at slow_cold, 62.3 dB at 1 kHz, a crossing at 1.30 MHz and 65.0° of phase margin, within 3 dB, 15% and 10° of the prediction.
    * - DR7
      - A trim search written with alterparam and reset runs at the corner's temperature and picks the wrong code.
      - medium
      - The code is set with alter on the TRIM sources and never with reset, and the testbench prints the 27 °C delay at the chosen code.
-     - The ac testbench searches at 27 °C with option temp, sets the code with alter on the TRIM sources, never calls reset, and then returns to tj. stage.test: stage-trim-* hold gd_1k_trim_us to a separate run at 27 °C at the code found, within 0.2% at every corner, with neither neighbouring code nearer the target. search-temperature runs the testbench at slow_cold on a stand-in whose resistor has a temperature coefficient, and finds 16 analyses at 27 °C and the last at −40 °C. search-nearest-below, search-nearest-above and search-tie hold the nearest code and the lower code on a tie.
+     - The ac testbench searches at 27 °C with option temp, sets the code with alter on the TRIM sources, never calls reset, and then returns to tj. stage.test: stage-trim-* hold gd_1k_trim_us to a separate run at 27 °C at the code found, within 0.2% at every corner, with neither neighbouring code nearer the target. search-temperature runs the testbench at slow_cold on a stand-in whose resistor has a temperature coefficient, and finds the running check's two operating points at 27 °C and −40 °C, then 16 analyses at 27 °C and the last at −40 °C. search-nearest-below, search-nearest-above and search-tie hold the nearest code and the lower code on a tie.
    * - DR8
      - A 0.5 um rhigh sized from the sheet value simulates 19% high.
      - low
@@ -113,3 +113,57 @@ Review of the R choice
      - low
      - The lower end is tested on the choosing procedure with a fit test that the test supplies.
      - reach.test: choose-lower-end, choose-below-range, choose-upper-end, with choose-above, choose-below, choose-nearer-below, choose-nearer-above and choose-tie for the nearest-value rule.
+
+Review of the layout, the own rule check and the GBW choice
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - LVS of lpngd_ota with the pair in a VDD well puts five bulks on the wrong net, and moving the schematic to such a layout halves the bias and the GBW.
+     - high
+     - Every well is tied to the bulk net of its devices: the pair's well to TAIL with dummies wholly on TAIL, MP2 in a well of its own on RS, the rest on VDD.
+     - The OTA schematic already has the pair on TAIL and MP2 on RS (ota.test: ota-netlist-form). The layout and its LVS with device sizes are not built yet (daysa:layout:ota, the OTA layout issue).
+   * - R4.2
+     - The project's LU.b rule measures an N+ area's farthest point from a tie and the kit's nearest, so a test that expects both to agree on an area 19.5 to 24.5 µm away fails by construction.
+     - medium
+     - The project's rule measures the farthest point. The two are compared only on areas wholly within or wholly beyond 20 µm, with N+ and tie derived as the kit derives them and an absent layer read as empty.
+     - Not built yet (daysa:rules:lu_b, the issue of the project's own rule check).
+   * - R4.3
+     - −0.6 µs at 220 kHz with gbw_mhz 8 meets only the 60 µA refusal, at 59.7 µA predicted at fast_hot and 59.5° of phase margin.
+     - medium
+     - A given GBW is held to the same bound as a raised one and refused past it with the figure.
+     - Not built yet: the GBW chosen per target comes with its own issue, which holds the refusal test of that target.
+   * - R4.4
+     - A bound stated as a fixed 7 to 9 MHz of GBW is wrong at the reference gain, where 5 MHz already predicts 54.4 µA at fast_hot.
+     - low
+     - The bound is a current (45 µA at fast_hot) and a phase margin, so its GBW follows the gain.
+     - Not built yet: the stepping tests with the bound just below and above each limit come with the issue of the GBW chosen per target.
+   * - S1
+     - VDD ramping from 0 in 10 µs with EN tied high sets the start-up latch before the bias runs, and OUT stays at 0 V.
+     - high
+     - The start-up has no memory. A leak from VBP, gated by VNC, charges KICK while the core carries no current, and a copy of the NMOS bias current discharges it, so with EN high the zero-current state is no DC solution.
+     - benches/enable.sp ramps VDD from 0 in 10 µs with EN tied to it and IN at half of it, at every corner in the sign-off run, held by the project's row enable_ramp to 10 µs: 2.95, 3.68 and 1.97 µs after the ramp at tt, slow_cold and fast_hot. startup.test: startup-ramp-* run ramps of 1, 10 and 100 µs and EN low for 100 ns, 1 µs and 20 ns at every corner (at most 5.96 µs after a ramp and 4.79 µs after EN returns), and startup-nodeset-* start the .op from a .nodeset of the dead bias and land within 0.1% of the running supply current and OUT at every corner. ota.test: ota-start-quiet-* hold the kick and the leak under 1 nA once the bias runs (0.02 nA at fast_hot), and ota-start-caught-* leave the kick out and see the bias stay off. The fault no_startup leaves the whole start-up out and is caught by spec:enable_settle.
+   * - S2
+     - In slow_cold mismatch sample 133 of seed 20261225 the trim search's .op converges to the dead bias, and the run signs gd_10k −1.644 µs and f_cross 50.6 kHz without an error.
+     - high
+     - Every testbench checks at 27 °C and at the corner that OUT lies within 10% of VDD/2 and the supply current is at least 11 µA, between the dead bias and the running stage's lowest over mismatch. Otherwise no trim code is chosen, nothing is measured and a failing measure voids the run.
+     - benches/running.inc, included by every testbench of the stage. running.test: OUT at 1 ± 0.099 of VDD/2 is measured and 1 ± 0.101 refused on both sides, a supply of 11.1 µA measured and 10.9 µA refused, a stand-in failing only at 27 °C and one failing only at −40 °C refused, an .op that cannot be solved, one solved at 27 °C only, an undriven OUT and an infinite OUT or supply refused, and a dead stand-in on the ac testbench prints no trim code. startup.test: startup-sample-133 reruns that sample with `signoff sim ... --seed 20261225` and accepts it only running or void (in its run it is running), and startup-judge-cases hold that judgement to hand-written logs.
+   * - S3
+     - Over 300 mismatch samples at tt the supply current spreads from 16.5 to 36.5 µA, σ 15% of the mean.
+     - medium
+     - The NMOS bias mirror is lengthened until the predicted spread is at most 3.5%, and the bias runs at 2 µA a branch. DAYSA predicts σ from Pelgrom coefficients that it measures on the kit's mismatch model.
+     - The project's row idd_match holds σ/mean of the supply current over the sign-off's 30 samples to at most 5% (2.81%). tables.test: tables-mismatch-kit holds the measured coefficients (7.40 and 4.76 mV·µm) within 15% of the kit's parameters worked by hand. ota_size.test: spread-falls, spread-shortest-length (a target 0.1% above and below the prediction at L = 8 µm), spread-unmet, spread-missing-coefficient. startup.test: startup-spread-predicted holds the predicted 3.14% within a factor of 1.5 of a 30-sample run (2.81%). `signoff sim signoff/lpngd.toml supply --corner tt --samples 300 --schematic` gives σ/mean 3.15% over 300 samples, with the supply current from 25.7 to 30.4 µA. The GBW bound that keeps 25% below the 60 µA limit comes with the issue of the GBW chosen per target.
+   * - S4
+     - idd_powerdown at tt prints 1.5e-5 µA, which the sign-off takes for a figure without its unit prefix and does not judge.
+     - low
+     - The supply testbench lists idd_off_ua in as_printed.
+     - signoff/lpngd.toml. The sign-off run judges idd_off_ua at tt (1.6e-5 µA) against the 1 µA limit.
+

@@ -79,7 +79,9 @@ Resistor units are sized from the kit model, not from the sheet value: the model
 
 ## gm/ID tables
 
-`daysa tables` sweeps VGS of sg13_hv_nmos and sg13_hv_pmos from 0 to 2.5 V in 10 mV steps, at W = 10 µm and L = 0.5, 1, 2 and 4 µm, with |VDS| = 1.0 V and VSB = 0. Each corner is one ngspice process with one model load, on one thread in its own folder, and the three corners run side by side. The tables go to build/gmid/CORNER.tsv, one row per device, length and VGS, with magnitudes for the PMOS device.
+`daysa tables` sweeps VGS of sg13_hv_nmos and sg13_hv_pmos from 0 to 2.5 V in 10 mV steps, at W = 10 µm and L = 0.5, 1, 2, 4, 8 and 16 µm, with |VDS| = 1.0 V and VSB = 0. Each corner is one ngspice process with one model load, on one thread in its own folder, and the three corners run side by side with a fourth process that measures mismatch. The tables go to build/gmid/CORNER.tsv, one row per device, length and VGS, with magnitudes for the PMOS device.
+
+The mismatch run places 200 devices of each type at W = L = 2 µm in the kit's tt mismatch library, each drawing its own offsets, with |VGS| = 1.2 V and |VDS| = 1.0 V, beside one device without mismatch. Each device's offset is its current's departure from that device over its own gm, and the standard deviation of the offsets times √(W·L) is the device's Pelgrom coefficient. It goes to build/gmid/mismatch.tsv (columns device, w_um, l_um, samples, sigma_v and area_v_um). In its run the coefficients are 7.40 mV·µm for sg13_hv_nmos and 4.76 mV·µm for sg13_hv_pmos, within 4% of the kit's threshold and mobility mismatch parameters worked by hand.
 
 | Column | Quantity |
 |---|---|
@@ -100,9 +102,11 @@ Resistor units are sized from the kit model, not from the sheet value: the model
 
 The OTA is a two-stage Miller amplifier. A PMOS input pair, each side split into two devices for a common centroid and placed in its own well on the tail node, drives an NMOS mirror. The second stage is an NMOS common source with a PMOS current-source load. CC is a cap_cmim with its bottom plate on OUT, in series with an NMOS in triode (Rz) whose gate sits on the bias cascode line. The PMOS pair takes an input near VDD/4, where NGD sits.
 
-The bias is a constant-gm cell. Its PMOS side mirrors 1:4, the wide device with its source resistor in rppd in a well of its own, so that both devices see no body effect, as in the tables. Its NMOS side is a cascoded mirror of stacked diodes. The bias current therefore follows only the source resistor and the devices, and the input gm, with it the GBW, follows that resistor and CC. A start-up latch turns on a kick device that pulls the PMOS gate line down when EN rises, and the latch turns it off as soon as the bias drives its sense node high. Once the bias runs, the start-up draws no current.
+The bias is a constant-gm cell. Its PMOS side mirrors 1:4, the wide device with its source resistor in rppd in a well of its own, so that both devices see no body effect, as in the tables. Its NMOS side is a cascoded mirror of stacked diodes. The bias current therefore follows only the source resistor and the devices, and the input gm, with it the GBW, follows that resistor and CC. The NMOS mirror (MN1, MN2) is long, because its mismatch would otherwise set most of the spread of the supply current.
 
-When EN is low, an inverter drives ENB high, a PMOS switch ties VBP to VDD, NMOS switches tie VBN, VNC, the mirror gate and the second-stage gate to VSS, and the start-up latch is held reset with its kick off. OUT then falls to VSS through Rf and Rg.
+The start-up has no memory, so with EN high the zero-current state is no DC solution. A leak of two PMOS devices in a well on VDD, a diode from VBP and a device whose gate is the cascode line VNC, charges the kick node KICK while the core carries no current, because VBP then sits near VDD and VNC near VSS. KICK turns on the kick device MK, which pulls VBP down through the enable switch MKE. A copy of the NMOS bias current (MSN, on VBN) discharges KICK, so the kick ends only when current flows through the NMOS side of the core, not when the kick itself has pulled VBP down. Once the bias runs, VBP − VNC is 0.2 to 1.2 V over the corners against two thresholds raised by the body effect, so the leak is off. The kick device and the leak then carry under 0.1 nA together.
+
+When EN is low, an inverter drives ENB high, a PMOS switch ties VBP to VDD, NMOS switches tie VBN, VNC, the mirror gate and the second-stage gate to VSS, and MKE holds the kick off. OUT then falls to VSS through Rf and Rg. KICK is charged by the leak in power-down, so the kick acts as soon as EN returns.
 
 | Port of lpngd_ota | Function |
 |---|---|
@@ -121,13 +125,15 @@ When EN is low, an inverter drives ENB high, a PMOS switch ties VBP to VDD, NMOS
 DAYSA sizes the OTA in these steps:
 
 1. CC is a square cap_cmim unit of 1 pF, and gm1 = 2π·GBW·CC at the planned GBW of 3.5 MHz. The input pair runs at gm/ID = 15 with L = 1 µm, which sets the tail current and, from ID/W, the pair's width.
-2. The bias core runs at gm/ID = 8 with L = 2 µm and 1 µA a branch. The source resistor is the difference of VSG between the two densities, read from the table, over the bias current. The bias current is then solved at each corner from that corner's table and the resistor at its corner and temperature.
+2. The bias core runs at gm/ID = 8 with L = 2 µm and 2 µA a branch. The source resistor is the difference of VSG between the two densities, read from the table, over the bias current. The bias current is then solved at each corner from that corner's table and the resistor at its corner and temperature.
 3. The second-stage NMOS needs gm6 = 2.2·2π·β·GBW·CL with CL = 5 pF and β = Rg/(Rf+Rg), which puts the output pole 2.2 times above the loop crossing. It is sized at gm/ID = 12 at slow_cold, where the bias current is lowest, with at least 6 µA. The PMOS load carries that current plus VOUT/(Rf+Rg) at slow_cold, and is scaled to typical by the ratio of the bias currents.
-4. The mirror load and the NMOS bias devices run at the second stage's current density, so that the mirror's drain sits at the second stage's gate voltage.
+4. The mirror load and the NMOS bias cascodes run at the second stage's current density, so that the mirror's drain sits at the second stage's gate voltage. The NMOS bias mirror takes the shortest of L = 2, 4, 8 and 16 µm at which the predicted spread of the supply current over mismatch is at most 3.5% of its mean, with the width that gives it the cascodes' VGS, so that VBN still equals the second stage's gate voltage. DAYSA refuses a target that no length brings under 3.5%.
 5. Rz is 1.5/gm6. Its width takes the triode conductance as the slope factor n times gm at the same overdrive, with n read from the weak-inversion peak of gm/ID.
 6. Rf and Rg are equal rppd units sized from the kit model, and Rf + Rg is 300 kOhm. Their counts are the pair with the gain nearest 1/α and at most 32 units, the fewer units on a tie, repeated while a unit would be longer than 80 µm and the repeat stays within 32 units. The reference target's gain of 1.96 is drawn as 15 units of Rf over 16 of Rg, a gain of 1.9375.
 
-The sizing report lists every device with its width, length, current and gm/ID, and predicts at each corner the bias, tail and load currents, the supply current (bias, tail and load only), the GBW, the DC gain, the loop crossing with the output pole counted, the output pole, a phase-margin estimate, the output slew and τamp = 1/(2π·β·GBW). For the reference target, the report that `make` writes predicts 3.50 MHz of GBW and a supply current of 26.5 µA at tt, 18.4 µA at slow_cold and 41.2 µA at fast_hot. DAYSA refuses a target whose OTA would draw more than the 60 µA of the active supply row at any corner.
+The sizing report lists every device with its width, length, current and gm/ID, and predicts at each corner the bias, tail and load currents, the supply current (bias, tail and load only), the GBW, the DC gain, the loop crossing with the output pole counted, the output pole, a phase-margin estimate, the output slew and τamp = 1/(2π·β·GBW). For the reference target, the report that `make` writes predicts 3.50 MHz of GBW and a supply current of 28.5 µA at tt, 19.8 µA at slow_cold and 44.3 µA at fast_hot. DAYSA refuses a target whose OTA would draw more than the 60 µA of the active supply row at any corner.
+
+The report also predicts the spread of the supply current over mismatch at tt. The threshold offsets of MP1, MP2, MN1, MN2, M5 and M7, each the measured Pelgrom coefficient over √(W·L), are carried one at a time through the linearised loop and the PMOS mirrors and added in power. The loop sets VSG(MP1) − VSG(MP2) = I·RS, so an offset moves the bias current by that offset over I·RS − 1/(gm/ID of MP1) + 1/(gm/ID of MP2), 83.2 mV for the reference. An offset of the NMOS mirror enters as its current error over gm/ID of MP1. For the reference, the report predicts σ = 0.895 µA, 3.14% of 28.5 µA, with the mirror at 16.86 µm / 16 µm. tests/startup.test holds that prediction to a 30-sample run at tt (2.81%), and ota_size.test shows the prediction falling from 11.1% at L = 2 µm to 3.1% at L = 16 µm.
 
 The testbenches in benches/ run the OTA with its divider and a 5 pF load, with INP at α·VDD/2:
 
@@ -135,11 +141,11 @@ The testbenches in benches/ run the OTA with its divider and a 5 pF load, with I
 |---|---|---|
 | ota_open.sp | .op, then .ac with a DC servo from FB to INN, which is held at AC ground | bias_ua, tail_ua, load_ua, gm6_us, rz_kohm, a0_db, gbw_mhz (gain times frequency at 100 kHz), ugf_mhz, pm_unity_deg, loop_cross_mhz and pm_deg (at the loop crossing of the drawn gain) |
 | ota_closed.sp | .ac of the OTA in its drawn gain | tau_amp_ns, the group delay at 10 kHz |
-| ota_supply.sp | .op with EN high, then with EN low | idd_on_ua, kick_na and sense_na (the start-up branch), idd_off_ua |
+| ota_supply.sp | .op with EN high, then with EN low | idd_on_ua, kick_na and leak_na (the start-up branch), idd_off_ua |
 | ota_enable.sp | EN rises at 1 µs from the EN-low state | idd_start_ua, idd_ratio and out_error_pct at the end against the EN-high operating point, rise_90_us |
 | ota_slew.sp | INP steps from VSS to its working level | slew_v_per_us |
 
-tests/ota.test holds the predictions to these benches on the reference target. In its run, ngspice gives 3.27 MHz of GBW (|A|·f at 100 kHz) and 25.7 µA at tt against the predicted 3.50 MHz and 26.5 µA, a phase margin of 67.2° at the loop crossing against the estimated 67.4°, and an amplifier delay of 87.9 ns against the predicted 88.1 ns. The bias starts from zero current at all three corners, and the start-up branch then carries under 1 nA.
+tests/ota.test holds the predictions to these benches on the reference target. In its run, ngspice gives 3.34 MHz of GBW (|A|·f at 100 kHz) and 28.3 µA at tt against the predicted 3.50 MHz and 28.5 µA, a phase margin of 68.5° at the loop crossing against the estimated 67.4°, and an amplifier delay of 86.1 ns against the predicted 88.2 ns. The bias starts from zero current at all three corners, and the start-up branch then carries under 1 nA (0.02 nA at fast_hot, where it carries most).
 
 ## Delay trim
 
@@ -167,34 +173,56 @@ The stage `lpngd` joins the three cells. IN drives the network, NGD drives INP o
 | TRIM0 to TRIM3 | input | delay trim code, static, set once at 27 °C |
 | VDD, VSS | supply | 3.3 V ±10%, ground and substrate |
 
-Five testbenches measure it, with IN at VDD/2 and 5 pF on OUT. signoff runs them on the schematic at every corner, and runs the ac testbench again on 30 mismatch samples.
+Five testbenches measure it, with IN at VDD/2 and 5 pF on OUT. signoff runs them on the schematic at every corner, and runs the ac and supply testbenches again on 30 mismatch samples.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
 | ac.sp | the trim search, then .ac from 100 Hz to 10 MHz at the corner's temperature tj | trim_code, gd_1k_trim_us, gd_1k_us, gd_10k_us, gain_1k_db, f_cross_khz |
 | supply.sp | .op with EN high, then with EN low | idd_on_ua into VDD, idd_off_ua into VDD plus into IN |
-| enable.sp | the trim search, an .op with EN high for the reference, then EN rising at 1 µs from the EN-low operating point, 40 µs after the edge | settle_us, startup_us |
+| enable.sp | the trim search and an .op with EN high for the reference, then EN rising at 1 µs from the EN-low operating point (40 µs after the edge), VDD ramping from 0 in 10 µs with EN tied to VDD and IN at half of it (30 µs after the ramp), and EN low for 1 µs from the running stage (35 µs after EN returns) | settle_us, startup_us, settle_ramp_us, settle_restart_us |
 | loop.sp | .ac twice from 10 Hz to 100 MHz, with a voltage and then a current injected between OUT and SENSE | lg_1k_db, ugf_mhz, pm_deg |
 | noise.sp | the trim search, then .noise from 1 Hz to 100 kHz | vn_out_uv |
 
 The trim search is one control block, benches/trim_search.inc, which every testbench whose figures depend on C includes. It runs sixteen .ac runs of three points around 1 kHz at 27 °C, one for each code, and then returns to tj. It sets each code with `alter` on the TRIM sources and switches the temperature with `option temp`. It never calls `reset`, which would put back the corner's temperature. The code nearest the target delay (the parameter gd_target_us, −1.0 by default) is kept, and a code wins over a lower one only when it lies nearer by more than 1 ps, so that rounding decides no tie. The crossing is in the ac testbench's may_fail and is printed only where the delay crosses zero, so that the gain is still measured on a stage that never crosses. The supply testbench counts the current into VDD and into IN by size, so that a current that returns through IN cannot cancel one drawn from VDD.
 
-The enable testbench never takes its reference from the end of its own run. OUT and the supply current are referred to their EN-high operating point, from an .op of their own at the corner. settle_us is the last time after the EN edge at which OUT lies outside 1% of that reference, and startup_us the same for the supply current, each interpolated between the two time points around the band's edge. A supply current that is still outside 1% at the end reads as the whole 40 µs. The run is void when OUT ends more than 1% off its reference or the supply current ends below half of it, so a bias that never starts gives no settle time at all. The 40 µs cover the network's own settling after R1 reconnects at EN, about 4.6·τp.
+Every testbench first checks that the stage is running, in benches/running.inc. An .op can converge to a bias caught at zero current without an error, and such a stage then feeds nonsense delays to the trim search. At 27 °C, where the trim is searched, and at the corner's temperature, OUT must lie within 10% of VDD/2 and the current into VDD must be at least 11 µA, which lies between the dead bias (2 to 7 µA) and the running stage's lowest over mismatch. Otherwise nothing is measured, no trim code is chosen, and a measure past the end of a short transient fails, which voids the run. A value that is missing or not finite fails the check.
+
+The enable testbench never takes its reference from the end of its own run. OUT and the supply current are referred to their EN-high operating point, from an .op of their own at the corner. settle_us is the last time after the EN edge at which OUT lies outside 1% of that reference, and startup_us the same for the supply current, each interpolated between the two time points around the band's edge. A supply current that is still outside 1% at the end reads as the whole 40 µs. The run is void when OUT ends more than 1% off its reference or the supply current ends below half of it, so a bias that never starts gives no settle time at all. The 40 µs cover the network's own settling after R1 reconnects at EN, about 4.6·τp. settle_ramp_us is the last time OUT lies outside 1% of the reference after the end of the ramp, and settle_restart_us the same after EN returns, both 0 when OUT has settled before. Either run ending away from the reference voids the testbench as well. The ramp row enable_ramp is one of the project's own in signoff/lpngd.toml and holds settle_ramp_us to the enable row's 10 µs.
 
 The loop testbench breaks the loop between OUT and SENSE, where the OTA's output and the divider's 300 kOhm are of the same order, so one injection alone would misread the loop. It injects a voltage in series and then a current into SENSE and combines the two as T = (Tv·Ti − 1)/(Tv + Ti + 2) (Middlebrook's double injection). The crossing and the phase margin are in the testbench's may_fail and printed only where the loop reaches unity, so that lg_1k_db is still measured on a loop that never does. The noise testbench integrates the output noise over the band in ngspice (onoise_total).
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| settle_us | 5.49 | 6.44 | 4.15 | at most 10 |
-| startup_us | 1.66 | 2.02 | 1.31 | at most 3 (stretch) |
-| lg_1k_db | 63.6 | 62.1 | 64.8 | at least 40 |
-| ugf_mhz | 1.53 | 1.26 | 1.87 | none (stretch) |
-| pm_deg | 63.3 | 63.9 | 61.7 | at least 60 (stretch) |
-| vn_out_uv | 93.9 | 83.8 | 106.9 | none (stretch) |
+| settle_us | 5.49 | 6.43 | 4.15 | at most 10 |
+| startup_us | 1.55 | 1.77 | 1.39 | at most 3 (stretch) |
+| settle_ramp_us | 2.95 | 3.68 | 1.97 | at most 10 (the project's row enable_ramp) |
+| settle_restart_us | 4.24 | 4.79 | 3.40 | none |
+| idd_on_ua | 28.34 | 19.57 | 44.35 | at most 60 |
+| lg_1k_db | 63.8 | 62.3 | 64.9 | at least 40 |
+| ugf_mhz | 1.58 | 1.30 | 1.92 | none (stretch) |
+| pm_deg | 64.4 | 65.0 | 62.7 | at least 60 (stretch) |
+| vn_out_uv | 93.6 | 83.5 | 106.7 | none (stretch) |
 
-These figures are from a `signoff run signoff/lpngd.toml` on the reference target's schematic. slow_cold settles last, because its trimmed network has the longest τp. Once R1 reconnects, NGD falls from VDD/2 to α·VDD/2 with τp, so OUT is within 1% after τp·ln(100·(1 − α)/α). tests/stage.test works that out from R, R1 and C at the code found (τp of 1.18, 1.38 and 0.89 µs) and gets 5.37, 6.29 and 4.05 µs, within 2.4% of the testbench. Most of the output noise is flicker noise. At tt the output density falls from 28.7 µV/√Hz at 1 Hz to 0.27 µV/√Hz at 10 kHz and 0.15 µV/√Hz at 100 kHz, in a run of noise.sp. With the start-up branch left out of the OTA by the deliberate-bug patch tests/faults/no_startup.patch, the bias stays off at every corner and the enable run is void, which the sign-off's fault no_startup counts as a failure of the enable row.
+Over the 30 mismatch samples of the sign-off run the supply current at tt spreads by σ = 2.81% of its mean, which the project's row idd_match holds to at most 5%.
 
-tests/stage.test holds the stage to DAYSA's predictions. In its run, at tt, ngspice finds code 6 with −1.036 µs at 1 kHz and a crossing at 82.7 kHz, against the predicted −1.035 µs and 82.7 kHz, a GBW of 3.37 MHz inside the stage against 3.50 MHz, and 25.7 µA against 26.5 µA. The search finds the predicted code at every corner (6, 2 and 12), its delay at 27 °C equals a separate run at 27 °C at that code, and the delay at 10 kHz lies within 0.7% of a hand calculation from R, R1, C and τamp. gd_10k is −0.995, −1.143 and −0.758 µs at tt, slow_cold and fast_hot. The sizing report gives −0.526 and −1.527 µs untrimmed at fast_hot and slow_cold, both outside the window of −1.4 to −0.65 µs, so the trim is what holds that row.
+These figures are from a `signoff run signoff/lpngd.toml` on the reference target's schematic. slow_cold settles last, because its trimmed network has the longest τp. Once R1 reconnects, NGD falls from VDD/2 to α·VDD/2 with τp, so OUT is within 1% after τp·ln(100·(1 − α)/α). tests/stage.test works that out from R, R1 and C at the code found (τp of 1.18, 1.38 and 0.89 µs) and gets 5.37, 6.29 and 4.05 µs, within 2.4% of the testbench. After the supply ramp, IN and with it NGD have followed VDD, so OUT settles sooner than after EN. Most of the output noise is flicker noise. At tt the output density falls from 28.7 µV/√Hz at 1 Hz to 0.27 µV/√Hz at 10 kHz and 0.15 µV/√Hz at 100 kHz, in a run of noise.sp. With the start-up branch left out of the OTA by the deliberate-bug patch tests/faults/no_startup.patch, the .op still finds the running state, but after EN rises the bias stays off at every corner and the enable run is void, which the sign-off's fault no_startup counts as a failure of the enable row.
+
+tests/stage.test holds the stage to DAYSA's predictions. In its run, at tt, ngspice finds code 6 with −1.037 µs at 1 kHz and a crossing at 82.95 kHz, against the predicted −1.035 µs and 82.7 kHz, a GBW of 3.43 MHz inside the stage against 3.50 MHz, and 28.3 µA against 28.5 µA. The search finds the predicted code at every corner (6, 2 and 12), its delay at 27 °C equals a separate run at 27 °C at that code, and the delay at 10 kHz lies within 0.7% of a hand calculation from R, R1, C and τamp. gd_10k is −0.997, −1.146 and −0.759 µs at tt, slow_cold and fast_hot. The sizing report gives −0.526 and −1.527 µs untrimmed at fast_hot and slow_cold, both outside the window of −1.4 to −0.65 µs, so the trim is what holds that row.
+
+tests/startup.test runs the stage from every start it must survive. In its run the enable testbench, with its ramp and EN-low time set for each case, gives:
+
+| Case | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VDD ramp of 1 µs, settled after its end (µs) | 5.02 | 5.96 | 3.68 |
+| VDD ramp of 10 µs | 2.95 | 3.68 | 1.97 |
+| VDD ramp of 100 µs | 0.24 | 0.49 | 0.00 |
+| EN low for 1 µs, settled after EN returns (µs) | 4.24 | 4.79 | 3.40 |
+| EN low for 100 ns | 1.68 | 1.73 | 1.53 |
+| EN low for 20 ns | 0.28 | 0.62 | 0.36 |
+
+An .op of the supply testbench started from a .nodeset of the dead bias (VBP and RS at VDD, the NMOS gate lines, OUT and KICK at VSS) lands on the running operating point at every corner, within 0.1% of the supply current and of OUT. The slow_cold mismatch sample 133 of seed 20261225, whose trim search once ran on a dead bias, is rerun with `signoff sim signoff/lpngd.toml ac --corner slow_cold --samples 133 --seed 20261225 --schematic`. The test accepts that sample only as a running stage (every trim code between −3 and 0 µs and gd_10k in its window) or as a run refused by the running check. In its run the sample is running.
+
+Like every row, enable_ramp and idd_match cannot pass before the stage is laid out and extracted, and the sign-off's lock admits no open row of the project's own. Both therefore stand in signoff/pending with a reason that starts with 'tool:', and tests/startup.test holds the schematic to them.
 
 ## The network cell
 
