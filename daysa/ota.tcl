@@ -200,11 +200,9 @@ proc daysa::ota::size {tables alpha gain} {
 
     # Lengthen the NMOS bias mirror until the supply spreads little enough over mismatch
     # Its VGS stays that of the cascodes, so that VBN still equals X1 and the nulling resistor keeps its drive.
-    set cascode_vgs [dict get [point $tt nmos $n_length [expr {[dict get $currents tt] / [dict get $drawing n_w]}]] vgs]
     set mismatch [dict get $tables mismatch]
     foreach length [planned core_lengths] {
-        set density [dict get [daysa::tables::named [at_vgs $tt nmos $length $cascode_vgs]] density]
-        dict set design drawing core_w [snap_width [expr {[dict get $currents tt] / $density}]]
+        dict set design drawing core_w [core_width $tt $design $length]
         dict set design drawing core_l $length
         set spread [spread $tables $design $mismatch]
         if {[dict get $spread ratio] <= [planned spread_target]} {
@@ -227,6 +225,14 @@ proc daysa::ota::size {tables alpha gain} {
         }
     }
     return $design
+}
+
+# Width of the NMOS bias mirror at a length, at which it carries the typical bias at the cascodes' VGS
+proc daysa::ota::core_width {table design length} {
+    set bias [dict get $design currents tt]
+    set cascode_vgs [dict get [point $table nmos [dict get $design drawing n_l] [expr {$bias / [dict get $design drawing n_w]}]] vgs]
+    set density [dict get [daysa::tables::named [at_vgs $table nmos $length $cascode_vgs]] density]
+    return [snap_width [expr {$bias / $density}]]
 }
 
 # Spread of the supply current over mismatch at typical, from the measured Pelgrom coefficients

@@ -106,12 +106,22 @@ proc daysa::sim::run {folder deck {may_fail {}}} {
     return [finish $folder [start $folder $deck] $may_fail]
 }
 
+# Names and values of the lines printed as name = value, in order
+proc daysa::sim::printed {output} {
+    set pairs {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            lappend pairs $name $value
+        }
+    }
+    return $pairs
+}
+
 # Figures printed as name = number
 proc daysa::sim::figures {output} {
     set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]
-                && [string is double -strict $value]} {
+    foreach {name value} [printed $output] {
+        if {[string is double -strict $value]} {
             # Refuse what Tcl reads as a number but is none, such as inf or nan
             if {$value != $value || abs($value) > 1e300} {
                 error "ngspice printed $name = $value, which is not a finite number"

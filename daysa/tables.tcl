@@ -283,25 +283,24 @@ proc daysa::tables::write {folder} {
     return [dict keys $texts]
 }
 
-# Read and check the table of a corner
-proc daysa::tables::load {folder corner} {
-    variable columns
-    set path [file join $folder $corner.tsv]
+# Records of a table file after its column names, as line numbers and fields
+# Every field after the device must be a finite number, and the device nmos or pmos.
+proc daysa::tables::records {path noun columns} {
     if {![file isfile $path]} {
-        error "the gm/ID table $path is missing; run 'daysa tables' first"
+        error "the $noun $path is missing; run 'daysa tables' first"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     if {![llength $lines]} {
-        error "the gm/ID table $path is empty"
+        error "the $noun $path is empty"
     }
     if {[lindex $lines 0] ne [join $columns \t]} {
-        error "the gm/ID table $path does not begin with its column names"
+        error "the $noun $path does not begin with its column names"
     }
 
-    # Gather the rows of each device and length
-    set table [dict create]
+    # Check each line's fields
+    set records {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -309,17 +308,29 @@ proc daysa::tables::load {folder corner} {
         if {[llength $fields] != [llength $columns]} {
             error "line $number of $path has [llength $fields] fields, not [llength $columns]"
         }
-        set values [lrange $fields 1 end]
-        foreach value $values {
-            if {![regexp {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value]} {
+        foreach value [lrange $fields 1 end] {
+            if {![regexp {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value] || abs($value) == Inf} {
                 error "line $number of $path holds '$value', which is not a number"
             }
         }
-        lassign $fields device length
-        if {$device ni {nmos pmos}} {
-            error "line $number of $path names the device '$device'"
+        if {[lindex $fields 0] ni {nmos pmos}} {
+            error "line $number of $path names the device '[lindex $fields 0]'"
         }
-        dict lappend table $device,[format %.2f $length] [lrange $values 1 end]
+        lappend records $number $fields
+    }
+    return $records
+}
+
+# Read and check the table of a corner
+proc daysa::tables::load {folder corner} {
+    variable columns
+    set path [file join $folder $corner.tsv]
+
+    # Gather the rows of each device and length
+    set table [dict create]
+    foreach {number fields} [records $path "gm/ID table" $columns] {
+        lassign $fields device length
+        dict lappend table $device,[format %.2f $length] [lrange $fields 2 end]
     }
 
     # Check that every length of both devices is there and rises in VGS
@@ -345,40 +356,16 @@ proc daysa::tables::load {folder corner} {
 proc daysa::tables::mismatch {folder} {
     variable mismatch_columns
     set path [file join $folder mismatch.tsv]
-    if {![file isfile $path]} {
-        error "the mismatch table $path is missing; run 'daysa tables' first"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {![llength $lines]} {
-        error "the mismatch table $path is empty"
-    }
-    if {[lindex $lines 0] ne [join $mismatch_columns \t]} {
-        error "the mismatch table $path does not begin with its column names"
-    }
 
     # Read the coefficient of each device
     set coefficients [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $mismatch_columns]} {
-            error "line $number of $path has [llength $fields] fields, not [llength $mismatch_columns]"
-        }
+    foreach {number fields} [records $path "mismatch table" $mismatch_columns] {
         foreach value [lrange $fields 1 end] {
-            if {![regexp {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value] || abs($value) == Inf} {
-                error "line $number of $path holds '$value', which is not a number"
-            }
             if {$value <= 0} {
                 error "line $number of $path holds $value, which is not positive"
             }
         }
         set device [lindex $fields 0]
-        if {$device ni {nmos pmos}} {
-            error "line $number of $path names the device '$device'"
-        }
         if {[dict exists $coefficients $device]} {
             error "line $number of $path repeats the device $device"
         }

@@ -72,12 +72,8 @@ proc reference_with_spread {target} {
 proc spread_at {length} {
     global tables
     lassign [stage reference] network gain ota
-    set table [dict get $tables tt]
-    set bias [dict get $ota currents tt]
-    set vgs [dict get [daysa::ota::point $table nmos [dict get $ota drawing n_l] [expr {$bias / [dict get $ota drawing n_w]}]] vgs]
-    set density [dict get [daysa::tables::named [daysa::ota::at_vgs $table nmos $length $vgs]] density]
+    dict set ota drawing core_w [daysa::ota::core_width [dict get $tables tt] $ota $length]
     dict set ota drawing core_l $length
-    dict set ota drawing core_w [daysa::ota::snap_width [expr {$bias / $density}]]
     dict get [daysa::ota::spread $tables $ota [dict get $tables mismatch]] ratio
 }
 

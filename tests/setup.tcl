@@ -130,13 +130,8 @@ proc bench_figures {folder} {
     set channel [open [file join $folder run.log] r]
     set text [read $channel]
     close $channel
-    set names {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\S+} $line -> name] && $name ni {out_dc idd_dc_ua}} {
-            lappend names $name
-        }
-    }
-    lsort -unique $names
+    set names [dict keys [dict remove [daysa::sim::printed $text] out_dc idd_dc_ua]]
+    lsort $names
 }
 
 # Run a bench on a stage that the running check must stop, and whether it
