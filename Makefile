@@ -2,10 +2,11 @@
 
 TARGET ?= targets/reference.tcl
 # Read the build folder's name only for the goals that build the target
-ifneq ($(filter-out clean test cells tables,$(or $(MAKECMDGOALS),all)),)
-NAME := $(shell tclsh daysa/daysa name $(TARGET))
-ifeq ($(NAME),)
-$(error no build folder for $(TARGET), because DAYSA cannot read its name)
+ifneq ($(filter-out clean test audit cells tables,$(or $(MAKECMDGOALS),all)),)
+# A refused target stops make with DAYSA's own words and nothing else
+NAME := $(shell tclsh daysa/daysa name $(TARGET) 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(NAME))
 endif
 endif
 BUILD := build/$(NAME)
@@ -14,11 +15,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DAYSA := $(wildcard daysa/*.tcl) daysa/daysa
 
 TABLES := build/gmid/tt.tsv build/gmid/slow_cold.tsv build/gmid/fast_hot.tsv build/gmid/mismatch.tsv
-VIEWS := $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_ota.spice $(BUILD)/cells/lpngd_gain.spice \
-	$(BUILD)/cells/lpngd.spice \
-	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params $(BUILD)/sizing.md
+# The report comes first, so that make names it when a sizing is refused
+VIEWS := $(BUILD)/sizing.md $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_ota.spice \
+	$(BUILD)/cells/lpngd_gain.spice $(BUILD)/cells/lpngd.spice \
+	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params
 
-.PHONY: all size layout cells tables test signoff clean
+.PHONY: all size layout cells tables test audit signoff clean
 
 all: layout
 
@@ -37,7 +39,7 @@ $(VIEWS) &: $(TARGET) $(DAYSA) $(TABLES)
 	tclsh daysa/daysa size $(TARGET) -o $(BUILD) -g build/gmid
 
 # Draw the network cell and add the layers Magic leaves out
-$(BUILD)/gds/lpngd_net.gds: $(BUILD)/layout/lpngd_net.params layout/lpngd_net.tcl layout/gds_layers.py
+$(BUILD)/gds/lpngd_net.gds: $(BUILD)/sizing.md $(BUILD)/layout/lpngd_net.params layout/lpngd_net.tcl layout/gds_layers.py
 	mkdir -p $(BUILD)/magic $(BUILD)/gds
 	LAYOUT_PARAMS=$(BUILD)/layout/lpngd_net.params LAYOUT_OUT=$(BUILD)/magic \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lpngd_net.tcl < /dev/null
@@ -52,6 +54,10 @@ cells:
 
 test:
 	tclsh tests/all.tcl
+
+# Run the suite on a copy with each wrong change of tests/faults/audit; every one must fail it
+audit: $(TABLES)
+	tclsh tests/audit.tcl
 
 signoff: all
 	signoff run signoff/lpngd.toml

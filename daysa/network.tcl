@@ -454,6 +454,26 @@ proc daysa::network::cap_needed {design res cap ta cp} {
     return [expr {$actual / $scale}]
 }
 
+# Side of the square cap_cmim unit for a trim step, one grid above the nearest,
+# refused outside the sides that the kit allows
+proc daysa::network::unit_side {step} {
+    set side [daysa::kit::snap [expr {[daysa::kit::cmim_side $step] + $daysa::kit::grid}]]
+    set cmim $daysa::kit::cmim
+    if {$side < [dict get $cmim side_min] || $side > [dict get $cmim side_max]} {
+        error [format "a trim step of %.3f pF needs a cap_cmim side of %.2f um, outside %.1f to %.1f um" \
+            [expr {$step * 1e12}] $side [dict get $cmim side_min] [dict get $cmim side_max]]
+    }
+    return $side
+}
+
+# Refuse a capacitor array above the capacitance that the area allows
+proc daysa::network::check_array {r total} {
+    if {$total > [planned mim_max]} {
+        error [format "at R = %.0f kOhm the capacitor array needs %.2f pF, above the %.1f pF that the area allows" \
+            [expr {$r / 1e3}] [expr {$total * 1e12}] [expr {[planned mim_max] * 1e12}]]
+    }
+}
+
 # Plan the capacitor array and its trim groups
 proc daysa::network::plan_trim {design} {
     set ta [dict get $design ta]
@@ -485,12 +505,7 @@ proc daysa::network::plan_trim {design} {
     # at or below the low end and the top of the range at or above the high end
     set steps [expr {(1 << [planned bits]) - 1}]
     set fixed [expr {int(floor($steps * $low / ($high - $low)))}]
-    set side [expr {[daysa::kit::snap [daysa::kit::cmim_side [expr {$high / ($fixed + $steps)}]]] + $daysa::kit::grid}]
-    set cmim $daysa::kit::cmim
-    if {$side < [dict get $cmim side_min] || $side > [dict get $cmim side_max]} {
-        error [format "a trim step of %.3f pF needs a cap_cmim side of %.2f um, outside %.1f to %.1f um" \
-            [expr {$high / ($fixed + $steps) * 1e12}] $side [dict get $cmim side_min] [dict get $cmim side_max]]
-    }
+    set side [unit_side [expr {$high / ($fixed + $steps)}]]
 
     set groups {}
     set switch_widths {}
@@ -600,17 +615,14 @@ proc daysa::network::size_at {target r} {
     dict set design cp [expr {[network_cap [dict get $design drawing]] + [amplifier ota_input_cap]}]
     set total [expr {([dict get $trim c0_units] + (1 << [planned bits]) - 1) * \
         [daysa::kit::cmim_farad [dict get $trim cap_side]]}]
-    if {$total > [planned mim_max]} {
-        error [format "at R = %.0f kOhm the capacitor array needs %.1f pF, above the %.1f pF that the area allows" \
-            [expr {$r / 1e3}] [expr {$total * 1e12}] [expr {[planned mim_max] * 1e12}]]
-    }
+    check_array $r $total
 
     # Predict the code of every corner pairing at 27 C, the crossing at that code, and the stage at the typical code
     set codes {}
     set crossings {}
     foreach res {typ bcs wcs} {
-        set ta [sized_tau $design trim_tau $res]
         foreach cap {typ bcs wcs} {
+            set ta [pairing_tau $design $res $cap]
             set code [trim_code $design $res $cap $ta]
             dict set codes $res,$cap $code
             dict set crossings $res,$cap [dict get [figures $design $code $res $cap 27.0 $ta] cross]
@@ -620,7 +632,7 @@ proc daysa::network::size_at {target r} {
     dict set design crossings $crossings
     set code [dict get $codes typ,typ]
     dict set design code $code
-    dict set design predicted [figures $design $code typ typ 27.0 [sized_tau $design trim_tau typ]]
+    dict set design predicted [figures $design $code typ typ 27.0 [pairing_tau $design typ typ]]
 
     # Trim each corner of the specification at 27 C and measure it at its own temperature,
     # and at the typical code for the untrimmed figures
@@ -631,7 +643,7 @@ proc daysa::network::size_at {target r} {
         set ta [sized_tau $design corner_tau $corner]
         set found [dict get $codes $res,$cap]
         dict set design corners $corner [dict create code $found \
-            trim [figures $design $found $res $cap 27.0 [sized_tau $design trim_tau $res]] \
+            trim [figures $design $found $res $cap 27.0 [pairing_tau $design $res $cap]] \
             trimmed [figures $design $found $res $cap $temp $ta] \
             untrimmed [figures $design $code $res $cap $temp $ta]]
     }
@@ -646,6 +658,18 @@ proc daysa::network::sized_tau {design kind key} {
         return [dict get $amplifier $kind $key]
     }
     return [dict get $design ta]
+}
+
+# Amplifier delay at 27 C for a corner pairing: the resistor corner's, because the bias
+# resistor sets the GBW, scaled to CC at the pairing's own capacitor corner
+proc daysa::network::pairing_tau {design res cap} {
+    variable amplifier
+    set ta [sized_tau $design trim_tau $res]
+    if {[dict exists $amplifier cc $cap] && [dict exists $amplifier trim_cap $res]} {
+        set assumed [dict get $amplifier trim_cap $res]
+        set ta [expr {$ta * [dict get $amplifier cc $cap] / [dict get $amplifier cc $assumed]}]
+    }
+    return $ta
 }
 
 # Check a sized design against its target
@@ -773,15 +797,18 @@ proc daysa::network::nowhere {target {said {}}} {
             set distance 2e3
         }
         if {$best eq {} || $distance < [lindex $best 0]} {
-            set best [list $distance $message]
+            set best [list $distance $message $r]
         }
     }
+    lassign $best distance message r
+    set end [format "%.0f kOhm" [expr {$r / 1e3}]]
     set words [format "the target fits at no R from %.0f to %.0f kOhm on a %.0f kOhm grid" \
         [expr {[planned r_min] / 1e3}] [expr {[planned r_max] / 1e3}] [expr {[planned r_step_fine] / 1e3}]]
-    if {[lindex $best 1] eq $said} {
-        return "$words, and this R is the nearer end of that range"
+    if {$message eq $said} {
+        return "$words, and the given $end is the end of that range that comes nearer a fit"
     }
-    return "$words; at the nearer end, [lindex $best 1]"
+    regsub "^at R = $end " $message {} message
+    return "$words; of its two ends $end comes nearer a fit, and there $message"
 }
 
 # Run a command with the figures of a sized OTA, or with the plan's where none is given

@@ -422,8 +422,15 @@ proc daysa::ota::amplifier {design} {
     set sized [dict create gbw [dict get $typical gbw] \
         ota_input_cap [expr {$overlap + [dict get $typical input_cap] / (1.0 + [dict get $design beta] * $open)}]]
     foreach corner {tt slow_cold fast_hot} {
-        dict set sized trim_tau [daysa::sim::corner $corner res] [dict get $design predicted $corner tau_trim]
+        set res [daysa::sim::corner $corner res]
+        dict set sized trim_tau $res [dict get $design predicted $corner tau_trim]
+        dict set sized trim_cap $res [daysa::sim::corner $corner cap]
         dict set sized corner_tau $corner [dict get $design predicted $corner tau_amp]
+    }
+
+    # CC at each capacitor corner, for the pairings of the trim
+    foreach cap {typ bcs wcs} {
+        dict set sized cc $cap [daysa::kit::cmim_farad [dict get $design drawing cc_side] $cap]
     }
     return $sized
 }

@@ -20,12 +20,11 @@ proc daysa::target::load {path} {
     set text [string trimleft [read $channel] \uFEFF]
     close $channel
 
-    # Drop comment lines
+    # Drop comments, whole lines and the ends of lines after #
     set body {}
     foreach line [split $text \n] {
-        if {![regexp {^\s*#} $line]} {
-            append body $line \n
-        }
+        regsub {#.*$} $line {} line
+        append body $line \n
     }
     if {[catch {llength $body} count] || $count % 2} {
         error "target file '$path' is not a dict of keys and values"

@@ -43,14 +43,27 @@ proc simulated_cross {name alpha resistance capacitance parasitic} {
     return $figure
 }
 
-# Crossing where the network's own delay equals minus a constant amplifier delay, in Hz
+# Frequency in Hz where the network's own delay, from DAYSA's gd_network, cancels a
+# constant amplifier delay; bisected on a log scale from 1 kHz to 10 MHz
 proc constant_delay_cross {tau_zero tau_pole tau_amplifier} {
-    set quadratic [expr {$tau_amplifier * $tau_zero ** 2 * $tau_pole ** 2}]
-    set linear [expr {$tau_amplifier * ($tau_zero ** 2 + $tau_pole ** 2) + \
-        $tau_pole * $tau_zero * ($tau_zero - $tau_pole)}]
-    set constant [expr {$tau_amplifier + $tau_pole - $tau_zero}]
-    set square [expr {(-$linear + sqrt($linear ** 2 - 4.0 * $quadratic * $constant)) / (2.0 * $quadratic)}]
-    return [expr {sqrt($square) / (2.0 * acos(-1.0))}]
+    set low 1e3
+    set high 1e7
+    set pi [expr {acos(-1.0)}]
+    foreach end {low high} {
+        set delay($end) [expr {[daysa::network::gd_network [expr {2.0 * $pi * [set $end]}] $tau_zero $tau_pole] + $tau_amplifier}]
+    }
+    if {$delay(low) >= 0 || $delay(high) <= 0} {
+        error "the constant-delay form does not cross between 1 kHz and 10 MHz"
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[daysa::network::gd_network [expr {2.0 * $pi * $middle}] $tau_zero $tau_pole] + $tau_amplifier < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
 }
 
 # Capacitor of a case as DAYSA solves it
@@ -66,16 +79,19 @@ test cross-gain-five {at gain 5 the predicted stage crossing matches the one-pol
     expr {[relative $predicted $simulated] < 0.05}
 } -result 1
 
-test cross-constant-delay-misses {at gain 5 the old constant-delay form lies more than 5% from the same ngspice crossing} -body {
+test cross-constant-delay-misses {at gain 5 DAYSA's crossing lies within 5% of ngspice, where a constant amplifier delay would lie more than 5% away} -body {
     set alpha 0.2
     set capacitance [case_capacitance -0.2e-6 $alpha 200e3 0.15e-12]
     set shunt [expr {$alpha * 200e3 / (1.0 - $alpha)}]
+    set tau_amplifier [daysa::network::tau_amp $alpha]
     lassign [daysa::network::taus 200e3 $shunt $capacitance 0.15e-12] tau_zero tau_pole
-    set old [constant_delay_cross $tau_zero $tau_pole [daysa::network::tau_amp $alpha]]
+    set constant [constant_delay_cross $tau_zero $tau_pole $tau_amplifier]
+    set stage [daysa::network::cross_stage $tau_zero $tau_pole $tau_amplifier]
     set simulated [simulated_cross gain_five $alpha 200e3 $capacitance 0.15e-12]
-    puts [format "constant-delay form %.1f kHz, ngspice %.1f kHz" [expr {$old / 1e3}] [expr {$simulated / 1e3}]]
-    expr {[relative $old $simulated] > 0.05}
-} -result 1
+    puts [format "cross_stage %.1f kHz, constant-delay form %.1f kHz, ngspice %.1f kHz" \
+        [expr {$stage / 1e3}] [expr {$constant / 1e3}] [expr {$simulated / 1e3}]]
+    list [expr {[relative $stage $simulated] < 0.05}] [expr {[relative $constant $simulated] > 0.05}]
+} -result {1 1}
 
 test cross-gain-two {at gain 2 the predicted stage crossing matches the one-pole amplifier in ngspice within 5%} -body {
     set capacitance [case_capacitance -1e-6 0.5 200e3 0.15e-12]

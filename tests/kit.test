@@ -86,12 +86,15 @@ foreach {corner process vdd temp} {tt tt 3.3 27 slow_cold ss 2.97 -40 fast_hot f
     } -result 1
 }
 
-test sim-garbled {a deck that ngspice cannot read fails the run} -body {
-    catch {daysa::sim::run [file join $runs garbled] "garbled\nXR a 0 0 nodevice w=1u\n.end"}
-} -result 1
+test sim-garbled {a deck that ngspice cannot read fails the run, and its log names the unknown device} -body {
+    set folder [file join $runs garbled]
+    set failed [catch {daysa::sim::run $folder "garbled\nXR a 0 0 nodevice w=1u\n.end"} message]
+    puts "refused: $message"
+    list $failed [string match "ngspice failed in *" $message] [logged $folder {unknown subckt: xr a 0 0 nodevice}]
+} -result {1 1 1}
 
-test sim-missing-figure {a figure that was never printed fails} -body {
-    catch {daysa::sim::figure "other = 1.0\n" resistance}
-} -result 1
+test sim-missing-figure {a figure that was never printed fails, naming it} -body {
+    list [catch {daysa::sim::figure "other = 1.0\n" resistance} message] $message
+} -result {1 {ngspice printed no figure 'resistance'}}
 
 cleanupTests

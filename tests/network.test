@@ -42,8 +42,15 @@ test closed-stage-large-amplifier {with tau_amp a large share of the delay the r
 
 test closed-stage-none {a stage without negative delay at DC has no crossing} -body {
     lassign [daysa::network::taus 200e3 200e3 10e-12 0.0] tz tp
-    catch {daysa::network::cross_stage $tz $tp 1.1e-6}
-} -result 1
+    list [catch {daysa::network::cross_stage $tz $tp 1.1e-6} message] $message
+} -result {1 {the stage has no negative group delay at DC}}
+
+test closed-stage-just-negative {a stage just short of zero delay at DC still crosses, and one at exactly zero is refused} -body {
+    lassign [daysa::network::taus 200e3 200e3 10e-12 0.0] tz tp
+    set ta [expr {$tz - $tp}]
+    list [expr {[daysa::network::cross_stage $tz $tp [expr {$ta * 0.999}]] > 0}] \
+        [catch {daysa::network::cross_stage $tz $tp $ta}]
+} -result {1 1}
 
 test closed-amplifier-lowers {tau_amp of 91 ns moves the crossing from 112.5 kHz down to 94.5 kHz} -body {
     lassign [daysa::network::taus 200e3 200e3 10e-12 0.0] tz tp
@@ -94,6 +101,84 @@ test trim-range-guard {the array spans the needed range with 10% beyond each end
     set high [expr {([dict get $drawing c0_units] + 15) * $unit}]
     list [expr {$low <= [dict get $trim need_low] / 1.1}] [expr {$high >= [dict get $trim need_high] * 1.1}]
 } -result {1 1}
+
+# Refusals just past each limit
+proc accepted {changed} {
+    global design
+    set failed [catch {daysa::network::accept [dict merge $design $changed]} message]
+    if {$failed} {
+        puts "refused: $message"
+        return 0
+    }
+    return 1
+}
+
+# Design with one pairing's code set, keeping its crossing
+proc with_code {pairing code} {
+    global design
+    set codes [dict get $design codes]
+    dict set codes $pairing $code
+    dict create codes $codes
+}
+
+test accept-code-ends {a code of 0 or 15 at any pairing is refused, and 1 and 14 are accepted} -body {
+    list [accepted [with_code bcs,wcs 0]] [accepted [with_code bcs,wcs 1]] \
+        [accepted [with_code wcs,bcs 14]] [accepted [with_code wcs,bcs 15]]
+} -result {0 1 1 0}
+
+test accept-code-end-message {a code at an end of the range is refused with its pairing and code} -body {
+    set changed [dict merge $design [with_code typ,wcs 15]]
+    catch {daysa::network::accept $changed} message
+    string match "at R = 200 kOhm the trim code at the pairing typ,wcs is 15, on an end of the range" $message
+} -result 1
+
+# Prediction with the delay at 1 kHz or the crossing set to a share of the target
+proc predicted_at {key share} {
+    global design
+    set target [dict get $design [expr {$key eq "gd_1k" ? "delay" : "cross"}]]
+    set predicted [dict get $design predicted]
+    dict set predicted $key [expr {$target * $share}]
+    dict create predicted $predicted
+}
+
+test accept-miss-delay {a predicted delay 14.9% off the target either way is accepted, and 15.1% off is refused} -body {
+    lmap share {0.849 0.851 1.149 1.151} {accepted [predicted_at gd_1k $share]}
+} -result {0 1 1 0}
+
+test accept-miss-cross {a predicted crossing 14.9% off the target either way is accepted, and 15.1% off is refused} -body {
+    lmap share {0.849 0.851 1.149 1.151} {accepted [predicted_at cross $share]}
+} -result {0 1 1 0}
+
+test accept-miss-message {a missed delay is refused with the predicted figure and the miss} -body {
+    catch {daysa::network::accept [dict merge $design [predicted_at gd_1k 1.151]]} message
+    string match "at R = 200 kOhm the predicted delay -1.151 us misses the target by 15%" $message
+} -result 1
+
+test array-limit {a capacitor array of 30.00 pF is accepted, and 30.01 pF is refused with its figure} -body {
+    set inside [catch {daysa::network::check_array 200e3 30.00e-12}]
+    set past [catch {daysa::network::check_array 200e3 30.01e-12} message]
+    puts "refused: $message"
+    list $inside $past [string match "*needs 30.01 pF, above the 30.0 pF*" $message]
+} -result {0 1 1}
+
+# Trim step whose unit lands on a given side
+proc step_for {side} {
+    daysa::kit::cmim_farad [expr {$side - $daysa::kit::grid}]
+}
+
+test cmim-side-limits {a unit side of 2.00 and of 30.00 um is drawn, and 1.99 and 30.01 um are refused} -body {
+    set results {}
+    foreach side {1.99 2.00 30.00 30.01} {
+        if {[catch {daysa::network::unit_side [step_for $side]} drawn]} {
+            puts "side $side um: $drawn"
+            lappend results refused
+        } else {
+            puts [format "side %s um: drawn at %.2f um" $side $drawn]
+            lappend results [format %.2f $drawn]
+        }
+    }
+    set results
+} -result {refused 2.00 30.00 refused}
 
 # Nearest pick, in both orders and on a tie
 test nearest-order {the nearest value wins in either order} -body {

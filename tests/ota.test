@@ -101,6 +101,15 @@ foreach corner {tt slow_cold fast_hot} {
     } -result {1 1}
 }
 
+# Supply current at every corner
+# A bias branch left out moves the prediction by about 7%, the tail by about 10%.
+foreach corner {tt slow_cold fast_hot} {
+    test ota-supply-[string map {_ -} $corner] "at $corner the predicted supply current lies within 3% of ngspice" -body {
+        within "supply current" $corner uA [expr {[predicted $corner supply] * 1e6}] \
+            [simulated supply $corner idd_on_ua] 0.03
+    } -result 1
+}
+
 # Reported figures that signoff does not simulate again
 test ota-phase-margin-tt {at tt the phase margin estimate lies within 10 degrees of the margin at the loop crossing} -body {
     near "phase margin" tt deg [predicted tt phase_margin] [simulated open tt pm_deg] 10.0
@@ -115,6 +124,44 @@ foreach corner {tt slow_cold fast_hot} {
         within slew $corner V/us [expr {[predicted $corner slew] / 1e6}] [simulated slew $corner slew_v_per_us] 0.35
     } -result 1
 }
+
+# Report columns against ngspice
+test ota-report-supply {the supply current in each corner's column of the reported Predicted OTA table lies within 3% of ngspice at that corner} -body {
+    reference ota
+    set rows [report_table [file join $runs sized sizing.md] "Predicted OTA"]
+    lmap corner {tt slow_cold fast_hot} {
+        within "reported supply current" $corner uA [reported $rows "Supply current (uA)" $corner] \
+            [simulated supply $corner idd_on_ua] 0.03
+    }
+} -result {1 1 1}
+
+# Report reading on reports written by the test
+test ota-report-table-faults {a missing report, section, table, header, row or column, a row wider than its header and a cell that is no number each raise an error naming it} -body {
+    set folder [file join $runs report_cases]
+    file mkdir $folder
+    set header "| Figure | tt | slow_cold | fast_hot |\n|---|---|---|---|\n"
+    set failures {}
+    foreach {name text} [list \
+            section "## OTA\n\n$header| Supply current (uA) | 1 | 2 | 3 |\n" \
+            table "## Predicted OTA\n\nNo table.\n" \
+            header "## Predicted OTA\n\n| Supply current (uA) | 1 | 2 | 3 |\n" \
+            cells "## Predicted OTA\n\n| Figure | tt | slow_cold |\n|---|---|---|\n| Supply current (uA) | 1 | 2 | 3 |\n" \
+            row "## Predicted OTA\n\n$header| GBW (MHz) | 1 | 2 | 3 |\n## Supply\n\n| Supply current (uA) | 1 | 2 | 3 |\n" \
+            column "## Predicted OTA\n\n| Figure | tt | slow_cold | fast |\n|---|---|---|---|\n| Supply current (uA) | 1 | 2 | 3 |\n" \
+            number "## Predicted OTA\n\n$header| Supply current (uA) | 1 | 2 | none |\n" \
+            whole "## Predicted OTA\n\n$header| Supply current (uA) | 1 | 2 | 3 |\n"] {
+        set path [file join $folder $name.md]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        set failed [catch {reported [report_table $path "Predicted OTA"] "Supply current (uA)" fast_hot} message]
+        puts "$name: [expr {$failed ? $message : "read $message"}]"
+        lappend failures $failed
+    }
+    set failed [catch {report_table [file join $folder none.md] "Predicted OTA"} message]
+    puts "report: [string map [list $folder report_cases] $message]"
+    lappend failures $failed
+} -result {1 1 1 1 1 1 1 0 1}
 
 # Start-up and power-down at every corner
 foreach corner {tt slow_cold fast_hot} {

@@ -121,9 +121,14 @@ test ota-supply-limit-inside {the same OTA under a limit just above its fast_hot
     lindex [reference_with_limit [expr {$highest * 1.001}]] 0
 } -result 0
 
+# A refused target shows as a mismatch, not an error
 test ota-slew-tail {where the tail is the lesser, the slew is It/CC} -body {
-    lassign [daysa::ota::size_stage [daysa::target::load [file join $root tests cases shallow_100.tcl]] \
-        [file join $root build gmid]] network gain ota
+    set target [daysa::target::load [file join $root tests cases shallow_100.tcl]]
+    if {[catch {daysa::ota::size_stage $target [file join $root build gmid]} sized]} {
+        puts "refused: $sized"
+        return "refused: $sized"
+    }
+    lassign $sized network gain ota
     set typical [dict get $ota predicted tt]
     set tail_rate [expr {[dict get $typical tail] / [dict get $ota cc]}]
     puts [format "tail %.3f V/us, load %.3f V/us, slew %.3f V/us" \
@@ -150,14 +155,17 @@ test ota-slew-load {where the load is the lesser, the slew is the rise rate} -bo
     list [expr {$tail_rate > [dict get $typical rise_rate]}] [expr {[dict get $typical slew] == [dict get $typical rise_rate]}]
 } -result {1 1}
 
-test ota-rise-hand {the rise rate after EN matches (I7 - VOUT/(Rf+Rg))/(CL+CC) worked by hand at tt} -body {
+test ota-rise-hand {the rise rate after EN matches (I7 - VOUT/(Rf+Rg))/(CL+CC) worked by hand at tt, and the rise time VOUT over that rate} -body {
     lassign [stage reference] network gain ota
     set typical [dict get $ota predicted tt]
+    set vout 1.65
     set load [expr {[dict get $ota currents tt] * [dict get $ota drawing m7_w] / [dict get $ota drawing p1_w]}]
-    set rate [expr {($load - 1.65 / [daysa::gain::divider_ohm $gain]) / (5e-12 + [daysa::kit::cmim_farad [dict get $ota drawing cc_side]])}]
+    set rate [expr {($load - $vout / [daysa::gain::divider_ohm $gain]) / (5e-12 + [daysa::kit::cmim_farad [dict get $ota drawing cc_side]])}]
+    set rise [expr {$vout / $rate}]
     puts [format "rise rate %.4f V/us by hand, %.4f V/us predicted" [expr {$rate / 1e6}] [expr {[dict get $typical rise_rate] / 1e6}]]
-    expr {[relative [dict get $typical rise_rate] $rate] < 1e-6}
-} -result 1
+    puts [format "rise to %.2f V %.4f us by hand, %.4f us predicted" $vout [expr {$rise * 1e6}] [expr {[dict get $typical rise] * 1e6}]]
+    list [expr {[relative [dict get $typical rise_rate] $rate] < 1e-6}] [expr {[relative [dict get $typical rise] $rise] < 1e-6}]
+} -result {1 1}
 
 # Slope factor from rows with the peak placed first or last
 foreach {name rows} {

@@ -21,6 +21,20 @@ proc size_case {name} {
     list $code [file isfile [file join $out sizing.md]] $output
 }
 
+# Report that a case's sizing wrote, or nothing where it wrote none
+proc report {name} {
+    global cases
+    set path [file join $cases out_$name sizing.md]
+    if {![file isfile $path]} {
+        puts "no report from $name"
+        return {}
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Size a case in this interpreter
 proc design {name} {
     daysa::network::size [daysa::target::load [case $name]]
@@ -34,7 +48,9 @@ proc stage {name} {
 
 # Every gain at which C dips below its limit
 test split-shallow {-0.1 us at 130 kHz at 200 kOhm sizes past the range where C dips below 2 pF, near gain 1.3 and 4 pF} -body {
-    set design [design shallow]
+    if {[catch {design shallow} design]} {
+        return "refused: $design"
+    }
     set gain [expr {1.0 / [dict get $design alpha]}]
     set c [expr {[dict get $design c] * 1e12}]
     puts [format "gain %.3f, C %.3f pF" $gain $c]
@@ -97,7 +113,9 @@ test roots-both-orders {the lowest gain is taken whichever root is found first} 
 
 # Codes that are never chosen
 test unchosen-code {-0.1 us at 130 kHz at 100 kOhm sizes, though code 0 of the bcs pairing has no crossing} -body {
-    set design [design shallow_100]
+    if {[catch {design shallow_100} design]} {
+        return "refused: $design"
+    }
     set unchosen [daysa::network::figures $design 0 bcs bcs]
     puts [format "code 0 at bcs: delay at DC %.1f ns; chosen code %d" \
         [expr {[dict get $unchosen gd_dc] * 1e9}] [dict get $design codes bcs,bcs]]
@@ -134,13 +152,13 @@ test r1-max-alpha {at 200 kOhm the highest alpha of the survey puts R1 at its la
 } -result {1 r1}
 
 test r1-limit-chosen {-0.5 us at 55 kHz sizes without r_kohm at 190 kOhm, and names the rule in its report} -body {
-    set design [design r1_limit]
+    if {[catch {design r1_limit} design]} {
+        return "refused: $design"
+    }
     set at_200 [catch {daysa::network::size_at [daysa::target::load [case r1_limit]] 200e3} message]
     puts "at 200 kOhm: $message"
     lassign [size_case r1_limit] code wrote
-    set channel [open [file join $cases out_r1_limit sizing.md] r]
-    set report [read $channel]
-    close $channel
+    set report [report r1_limit]
     list [dict get $design r] [dict get $design r_rule] $at_200 [string match "*rhigh units*" $message] \
         $code [regexp {\| R \| 190 kOhm, chosen: the value nearest 200 kOhm} $report]
 } -result {190000.0 chosen 1 1 0 1}
@@ -151,9 +169,7 @@ test r1-limit-chosen-sized {-0.5 us at 57.5 kHz sizes with the sized OTA without
     set at_200 [catch {daysa::network::with_amplifier [dict get $design amplifier] daysa::network::size_at $target 200e3} message]
     puts "at 200 kOhm: $message"
     lassign [size_case r1_limit_sized] code wrote
-    set channel [open [file join $cases out_r1_limit_sized sizing.md] r]
-    set report [read $channel]
-    close $channel
+    set report [report r1_limit_sized]
     list [dict get $design r] [dict get $design r_rule] $at_200 [string match "*rhigh units*" $message] \
         $code [regexp {\| R \| 190 kOhm, chosen: the value nearest 200 kOhm} $report]
 } -result {190000.0 chosen 1 1 0 1}
@@ -166,7 +182,7 @@ test r1-nowhere {-0.5 us at 52 kHz is refused as fitting at no R, naming the R1 
 # Ends of the R range
 test past-top {-4 us at 26.7 kHz is refused without r_kohm, with the reach from 27.1 kHz at 500 kOhm} -body {
     lassign [size_case past_top] code wrote output
-    list $code $wrote [string match "*fits at no R*at R = 500 kOhm*reaches from 27.09 kHz*" $output]
+    list $code $wrote [string match "*fits at no R*of its two ends 500 kOhm comes nearer a fit, and there a crossing of 26.70 kHz is out of reach*reaches from 27.09 kHz*" $output]
 } -result {1 0 1}
 
 test inside-top {-4 us at 27.4 kHz sizes without r_kohm, at 500 kOhm} -body {
@@ -231,11 +247,11 @@ test run-words {neighbours on the grid are joined into runs} -body {
 } -result {{50 to 70, 100, 200 to 210} {171 to 173, 180}}
 
 test off-grid-target {-1 us at 40.98 kHz fits only from 254 to 259 kOhm and sizes there without r_kohm} -body {
-    set design [design off_grid]
+    if {[catch {design off_grid} design]} {
+        return "refused: $design"
+    }
     lassign [size_case off_grid] code wrote
-    set channel [open [file join $cases out_off_grid sizing.md] r]
-    set report [read $channel]
-    close $channel
+    set report [report off_grid]
     list [dict get $design r] [expr {[dict get $design r_step] == 1e3}] $code [regexp {\| R \| 254 kOhm, chosen: the value nearest 200 kOhm on a 1 kOhm grid.*because no value of the 10 kOhm grid fits} $report]
 } -result {254000.0 1 0 1}
 
@@ -247,9 +263,7 @@ test off-grid-target-sized {-0.8 us at 45.25 kHz fits with the sized OTA only be
     puts [format "fits at %s kOhm on a %.0f kOhm grid; chosen %.0f kOhm" \
         [daysa::network::run_words $values $step] [expr {$step / 1e3}] [expr {$r / 1e3}]]
     lassign [size_case off_grid_sized] code wrote
-    set channel [open [file join $cases out_off_grid_sized sizing.md] r]
-    set report [read $channel]
-    close $channel
+    set report [report off_grid_sized]
     set drawn 0
     set named [regexp {\| R \| ([0-9]+) kOhm, chosen: the value nearest 200 kOhm on a 1 kOhm grid.*because no value of the 10 kOhm grid fits} \
         $report -> drawn]
@@ -269,7 +283,7 @@ test nowhere-once {a given R that is the nearer end of the range is not describe
     set path [write_target $cases nowhere_500 "delay_us -0.5\ncross_khz 52\nr_kohm 500\n"]
     lassign [daysa_run size $path -o [file join $cases out_nowhere_500]] code output
     puts $output
-    list $code [regexp -all {out of reach} $output] [string match "*this R is the nearer end*" $output]
+    list $code [regexp -all {out of reach} $output] [string match "*and the given 500 kOhm is the end of that range that comes nearer a fit" [string trim $output]]
 } -result {1 1 1}
 
 # Reach messages over a grid of targets

@@ -31,6 +31,8 @@ proc runner {} {
 
 set passing {test good {passes} -body {expr 1} -result 1}
 set failing {test bad {fails} -body {expr 1} -result 2}
+set erring {test broken {errors} -body {error "no such figure"} -result 1}
+set reading {test reads {reads a file} -body {open [file join [file dirname [info script]] missing.md] r} -result 1}
 
 test runner-pass {passing cases pass the suite} -body {
     project "" [dict create a.test $passing]
@@ -46,6 +48,26 @@ test runner-listed-miss {a listed failing case is printed and does not fail the 
     project "daysa:miss:bad  a listed miss\n" [dict create a.test $passing b.test $failing]
     runner
 } -result {0 {1 passed, 0 failed}}
+
+test runner-listed-error {a listed case that fails with an error fails the suite} -body {
+    project "daysa:miss:broken  a listed miss\n" [dict create a.test $passing b.test $erring]
+    runner
+} -result {1 {1 passed, 1 failed}}
+
+test runner-listed-missing-file {a listed case that fails on a missing file fails the suite} -body {
+    project "daysa:miss:reads  a listed miss\n" [dict create a.test $passing b.test $reading]
+    runner
+} -result {1 {1 passed, 1 failed}}
+
+test runner-listed-unknown {a listed name that no test holds fails the suite} -body {
+    project "daysa:miss:gone  a listed miss\n" [dict create a.test $passing]
+    runner
+} -result {1 {1 passed, 1 failed}}
+
+test runner-listed-beside-error {a listed miss on its assertion passes beside it, and an unlisted error fails} -body {
+    project "daysa:miss:bad  a listed miss\n" [dict create a.test $failing b.test $erring]
+    runner
+} -result {1 {0 passed, 1 failed}}
 
 test runner-listed-passes {a listed case that passes fails the suite} -body {
     project "daysa:miss:good  no longer a miss\n" [dict create a.test $passing]

@@ -147,3 +147,71 @@ proc not_running {name bench corner cells patterns} {
     }
     lappend result [bench_figures $folder]
 }
+
+# Table under a heading of a sizing report, as a dict of rows by their first cell, each
+# a dict of cells by column name; the table must open with a header row | Figure | ...
+proc report_table {path heading} {
+    if {![file isfile $path]} {
+        error "no sizing report was written at $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set start [lsearch -exact $lines "## $heading"]
+    if {$start < 0} {
+        error "the sizing report has no section '## $heading'"
+    }
+
+    # Read the first table of the section, up to the next heading
+    set header {}
+    set rows [dict create]
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[string match #* $line]} {
+            break
+        }
+        if {![string match |*| [string trim $line]]} {
+            if {$header ne {}} {
+                break
+            }
+            continue
+        }
+        set cells [lmap cell [split [string range [string trim $line] 1 end-1] |] {string trim $cell}]
+        if {$header eq {}} {
+            if {[lindex $cells 0] ne "Figure"} {
+                error "the table of '## $heading' opens with | [join $cells { | }] |, not a header row | Figure | ..."
+            }
+            set header $cells
+            continue
+        }
+        if {[regexp {^-+$} [lindex $cells 0]]} {
+            continue
+        }
+        if {[llength $cells] != [llength $header]} {
+            error "the row '[lindex $cells 0]' of '## $heading' has [llength $cells] cells for [llength $header] columns"
+        }
+        set row [dict create]
+        foreach column $header cell $cells {
+            dict set row $column $cell
+        }
+        dict set rows [lindex $cells 0] $row
+    }
+    if {$header eq {}} {
+        error "the section '## $heading' of the sizing report holds no table"
+    }
+    return $rows
+}
+
+# One number of a report table, by its row and column, which must be there
+proc reported {rows row column} {
+    if {![dict exists $rows $row]} {
+        error "the report table has no row '$row'"
+    }
+    if {![dict exists $rows $row $column]} {
+        error "the report table has no column '$column'"
+    }
+    set value [dict get $rows $row $column]
+    if {![string is double -strict $value]} {
+        error "the report gives '$row' at $column as '$value', which is not a number"
+    }
+    return $value
+}

@@ -22,10 +22,10 @@ proc simulated {name corner figure} {
     dict get $figures $figure
 }
 
-# Head of a deck on the sized cells at 27 C, with a corner's models and supply and the trim at a code
-proc deck_head {title corner code} {
+# Head of a deck on the sized cells at a temperature, 27 C unless given, with a corner's models and supply and the trim at a code
+proc deck_head {title corner code {temp 27}} {
     set vdd [daysa::sim::corner $corner vdd]
-    set lines [list $title [daysa::sim::corner_models $corner] ".temp 27"]
+    set lines [list $title [daysa::sim::corner_models $corner] ".temp $temp"]
     foreach cell [reference cells] {
         lappend lines ".include $cell"
     }
@@ -88,6 +88,74 @@ proc within {label unit predicted simulated limit {source predicted}} {
     puts [format "%s: %s %.4g %s, ngspice %.4g %s, %.2f%% apart, limit %.0f%%" \
         $label $source $predicted $unit $simulated $unit [expr {100.0 * $apart}] [expr {100.0 * $limit}]]
     expr {$apart < $limit}
+}
+
+# Table under a heading of the reference's sizing report
+proc reference_table {heading} {
+    global runs
+    reference design
+    report_table [file join $runs sized sizing.md] $heading
+}
+
+# Figures of the stage at a corner's models, supply and own temperature with the trim fixed at a code,
+# and OUT at the running check's temperatures; the running check voids the run of a stage that is not running
+proc run_at_code {corner code} {
+    global root runs
+    set vdd [daysa::sim::corner $corner vdd]
+    set temp [daysa::sim::corner $corner temp]
+    set lines [concat [deck_head "lpngd at $corner with code $code" $corner $code $temp] [list \
+        "XDUT in out out en trim0 trim1 trim2 trim3 vdd 0 lpngd" "CL out 0 5p" \
+        ".csparam vdd_value=$vdd" ".csparam tj_value=$temp" ".include [file join $root benches running.inc]" \
+        ".control" "if \$stage_running = 1" "ac dec 200 100 10meg" "let gd = -deriv(cph(v(out))) / (2 * pi)" \
+        "meas ac gd_10k find gd at=10k" "meas ac f_cross when gd=0 rise=1" \
+        "let gd_10k_us = gd_10k * 1e6" "let f_cross_khz = f_cross / 1e3" "print gd_10k_us f_cross_khz" \
+        "end" ".endc" ".end"]]
+    set output [daysa::sim::run [file join $runs at_${corner}_$code] [join $lines \n]]
+    set levels {}
+    foreach {name value} [daysa::sim::printed $output] {
+        if {$name eq "out_dc"} {
+            lappend levels $value
+        }
+    }
+    if {[llength $levels] != 2} {
+        error "the running check printed OUT [llength $levels] times at $corner, not at 27 C and $temp C"
+    }
+    dict create gd_10k_us [daysa::sim::figure $output gd_10k_us] f_cross_khz [daysa::sim::figure $output f_cross_khz] \
+        out_dc $levels
+}
+
+# Figures of the stage at a corner with the trim fixed at a code, once
+proc at_code {corner code} {
+    once at,$corner,$code [list run_at_code $corner $code]
+}
+
+# Code that the ac bench's trim search finds at a pairing of resistor and capacitor corners: the bench at
+# the corner of the resistors, whose process and supply set the amplifier delay DAYSA predicts with, and
+# the capacitor library of the pairing
+proc search_pairing {res cap} {
+    global root runs
+    set corner {}
+    dict for {name settings} $daysa::sim::corners {
+        if {[dict get $settings res] eq $res} {
+            set corner $name
+        }
+    }
+    if {$corner eq {}} {
+        error "no corner of the specification has $res resistors"
+    }
+    set deck [daysa::bench::deck [file join $root benches ac.sp] $corner [reference cells] {}]
+    set models [daysa::sim::corner_models $corner]
+    if {[string first $models $deck] < 0} {
+        error "the ac deck at $corner holds no model lines of its corner"
+    }
+    set deck [string map [list $models [daysa::sim::models [daysa::sim::corner $corner process] $res $cap]] $deck]
+    set output [daysa::sim::run [file join $runs pairing_${res}_$cap] $deck {f_cross}]
+    expr {int([daysa::sim::figure $output trim_code])}
+}
+
+# Code found at a pairing, once
+proc pairing_code {res cap} {
+    once pairing,$res,$cap [list search_pairing $res $cap]
 }
 
 # Acceptance at typical
@@ -182,6 +250,52 @@ foreach corner $corners {
     } -result {1 1 1 1 1}
 }
 
+# The report's corner table, read by the names of its columns
+test stage-report-corners {under each corner's heading the report's corner table gives the code that the ac bench's trim search finds and the group delay at 10 kHz within 3% of the bench} -body {
+    set rows [reference_table "Predicted stage at each corner"]
+    set result {}
+    foreach corner $corners {
+        set code [reported $rows "Trim code" $corner]
+        set found [expr {int([simulated ac $corner trim_code])}]
+        puts "report's code at $corner: $code, found $found"
+        lappend result [expr {$code == $found}] \
+            [within "report's delay at 10 kHz at $corner" us [reported $rows "Group delay at 10 kHz (us)" $corner] \
+                [simulated ac $corner gd_10k_us] 0.03]
+    }
+    return $result
+} -result {1 1 1 1 1 1}
+
+# Untrimmed corners at the typical code
+foreach corner {slow_cold fast_hot} {
+    set label [string map {_ -} $corner]
+
+    test stage-untrimmed-$label "at $corner the untrimmed delay at 10 kHz and crossing, in the design and in the report, lie within 3% of ngspice at the typical code and the corner's temperature" -body {
+        set code [reference design code]
+        set measured [at_code $corner $code]
+        puts [format "at %s with code %d: OUT %.4f V at 27 C and %.4f V at %s C, VDD/2 %.3f V" $corner $code \
+            {*}[dict get $measured out_dc] [daysa::sim::corner $corner temp] [expr {[daysa::sim::corner $corner vdd] / 2.0}]]
+        set predicted [dict get [reference design] corners $corner untrimmed]
+        set rows [reference_table "Predicted stage at each corner"]
+        set delay [dict get $measured gd_10k_us]
+        set cross [dict get $measured f_cross_khz]
+        list [within "untrimmed delay at 10 kHz at $corner" us [expr {[dict get $predicted gd_10k] * 1e6}] $delay 0.03] \
+            [within "untrimmed crossing at $corner" kHz [expr {[dict get $predicted cross] / 1e3}] $cross 0.03] \
+            [within "report's untrimmed delay at 10 kHz at $corner" us \
+                [reported $rows "Untrimmed group delay at 10 kHz (us)" $corner] $delay 0.03] \
+            [within "report's untrimmed crossing at $corner" kHz [reported $rows "Untrimmed crossing (kHz)" $corner] $cross 0.03]
+    } -result {1 1 1 1}
+}
+
+# Mixed corner pairings, searched at 27 C with the amplifier delay of the resistor corner
+foreach {res cap} {bcs wcs wcs bcs typ bcs typ wcs bcs typ wcs typ} {
+    test stage-pairing-$res-$cap "with $res resistors and $cap capacitors the trim search finds the code that DAYSA predicts" -body {
+        set predicted [dict get [reference design] codes $res,$cap]
+        set found [pairing_code $res $cap]
+        puts "code with $res resistors and $cap capacitors: predicted $predicted, found $found"
+        expr {$predicted == $found}
+    } -result 1
+}
+
 test stage-gain-hand {at tt the gain at 1 kHz is alpha times the divider's gain, within 0.05 dB} -body {
     set design [reference design]
     lassign [daysa::network::drawn_ohms [dict get $design drawing]] r r1
@@ -261,15 +375,22 @@ test search-temperature {at slow_cold the running check runs at 27 C and -40 C, 
         [lindex $temperatures end] [dict get $found code] [expr {[relative [dict get $found delay] $expected] < 0.005}]
 } -result {19 {27 -40} 16 -40 7 1}
 
-test search-missing-cell {the bench fails without the stage netlist} -body {
-    catch {daysa::sim::run [file join $runs missing] [daysa::bench::deck [file join $root benches ac.sp] tt {} {}]}
-} -result 1
+test search-missing-cell {without the stage netlist ngspice fails the bench on the unknown subcircuit lpngd} -body {
+    set folder [file join $runs missing]
+    set failed [catch {daysa::sim::run $folder [daysa::bench::deck [file join $root benches ac.sp] tt {} {}]} message]
+    puts "missing cell: $message"
+    list $failed [string match "ngspice failed in $folder: *" $message] [logged $folder {unknown subckt: xdut [^\n]* lpngd\n}]
+} -result {1 1 1}
 
-test search-garbled-target {the bench fails on a target that is not a number} -body {
+test search-garbled-target {on a target that is not a number ngspice fails the bench on the undefined parameter} -body {
+    set folder [file join $runs garbled]
     set cell [stand_in garbled {1 2 4 8}]
-    catch {daysa::sim::run [file join $runs garbled] \
-        [daysa::bench::deck [file join $root benches ac.sp] tt [list $cell] {gd_target_us x1y}]}
-} -result 1
+    set failed [catch {daysa::sim::run $folder \
+        [daysa::bench::deck [file join $root benches ac.sp] tt [list $cell] {gd_target_us x1y}]} message]
+    puts "garbled target: $message"
+    list $failed [string match "ngspice failed in $folder: *" $message] [logged $folder {undefined parameter \[x1y\]}] \
+        [logged $folder {\.param gd_target_us=\{x1y\}}]
+} -result {1 1 1 1}
 
 # Stand-in of the supply: 20 uA into VDD while EN is high, 1 uA always, and 1 uA through IN
 # OUT sits at VDD/2 from a source, which draws nothing from VDD.

@@ -112,6 +112,9 @@ proc signoff_samples {name bench corner count args} {
     global root runs
     set folder [file join $runs $name]
     puts "startup: signoff sim $bench at $corner, $count samples $args"
+
+    # The sign-off reads the reference's netlists from its build folder
+    exec make --no-print-directory -C $root size >@ stdout 2>@ stderr
     set here [pwd]
     cd $root
     set failed [catch {exec signoff sim signoff/lpngd.toml $bench --corner $corner --samples $count --schematic \

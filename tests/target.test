@@ -70,6 +70,27 @@ test byte-order-mark {a byte-order mark before the first key is dropped} -body {
     dict get [daysa::target::load [case bom]] delay_us
 } -result -1.0
 
+test comments {a target may hold whole comment lines and comments after a value} -body {
+    set path [write_target $cases commented "# sensor channel 3\nname commented # build folder\n  # delay of the stage\ndelay_us -1.0 # us\ncross_khz 85#kHz\n"]
+    set target [daysa::target::load $path]
+    list [dict get $target name] [dict get $target delay_us] [dict get $target cross_khz]
+} -result {commented -1.0 85.0}
+
+test refuse-comment-value {a key whose value is only a comment is refused} -body {
+    refused [write_target $cases comment_value "delay_us -1.0\ncross_khz # 85\n"]
+} -result {1 0 1}
+
+test refuse-cross-zero {a crossing of 0 kHz or below is refused, and one just above 0 is read} -body {
+    set results {}
+    foreach {name value} {cross_zero 0 cross_negative -1 cross_negative_zero -0.0} {
+        lassign [refused [write_target $cases $name "delay_us -1.0\ncross_khz $value\n"]] code wrote said
+        lappend results $code $wrote
+    }
+    set path [write_target $cases cross_small "delay_us -1.0\ncross_khz 0.001\n"]
+    catch {daysa::target::load [write_target $cases cross_zero_load "delay_us -1.0\ncross_khz 0\n"]} message
+    list {*}$results [dict get [daysa::target::load $path] cross_khz] [string match "*: cross_khz must be positive" $message]
+} -result {1 0 1 0 1 0 0.001 1}
+
 test refuse-positive-delay {a positive delay is refused} -body {
     refused [case positive]
 } -result {1 0 1}
@@ -168,6 +189,62 @@ test build-folder-missing-name {make refuses a target whose name key has no valu
     set before [lsort [glob -nocomplain -directory [file join $root build] *]]
     list [make_size name_missing] [expr {[lsort [glob -nocomplain -directory [file join $root build] *]] eq $before}]
 } -result {1 1}
+
+test make-refusal-one-line {make stops on a refused target with DAYSA's refusal as its only line} -body {
+    set failed [catch {exec make --no-print-directory -C $root size TARGET=[case positive] 2>@1} output]
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    puts [join $lines \n]
+    list $failed [llength $lines] [string match "*daysa: refused: target file '*positive.tcl': delay_us must be negative*" [lindex $lines 0]]
+} -result {1 1 1}
+
+test make-refusal-sizing {make on a target that DAYSA reads but cannot size writes no build folder, prints the refusal and names the report as the goal that failed} -body {
+    file delete -force [file join $root build r1_nowhere]
+    set failed [catch {exec make --no-print-directory -C $root TARGET=[case r1_nowhere] 2>@1} output]
+    puts $output
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    list $failed [file exists [file join $root build r1_nowhere]] [regexp -line {^daysa: refused: the target fits at no R} $output] \
+        [regexp {^make(\[\d+\])?: \*\*\* \[Makefile:\d+: build/r1_nowhere/sizing\.md\] Error 1$} [lindex $lines end]]
+} -result {1 0 1 1}
+
+# Earlier sizing in the folder of a refused target
+proc earlier_case {folder options} {
+    global cases
+    set path [write_target $cases earlier_case "name earlier_case\ndelay_us -1.0\ncross_khz 85\nr_kohm 200\n"]
+    lassign [daysa_run size $path {*}$options] code
+    if {$code} {
+        error "the first sizing of earlier_case was refused"
+    }
+    set report [file join $folder sizing.md]
+    set before [list [file mtime $report] [file size $report]]
+    write_target $cases earlier_case "name earlier_case\ndelay_us -0.5 # past the R1 units at every R\ncross_khz 52\n"
+    lassign [daysa_run size $path {*}$options] code output
+    puts $output
+    set after [list [file mtime $report] [file size $report]]
+    list $code [expr {$before eq $after}] \
+        [string match "*daysa: refused: *\ndaysa: $folder still holds an earlier sizing, written * and left unchanged; it is not a sizing of $path" $output]
+}
+
+test refuse-earlier-given-folder {a refused target leaves the earlier sizing in the folder of -o as it was and says so} -body {
+    earlier_case [file join $cases out_earlier] [list -o [file join $cases out_earlier]]
+} -result {1 1 1}
+
+test refuse-earlier-build-folder {a refused target leaves the earlier sizing in build/NAME as it was and says so} -body {
+    set folder [file join build earlier_case]
+    file delete -force [file join $root $folder]
+    set here [pwd]
+    cd $root
+    try {
+        earlier_case $folder {}
+    } finally {
+        cd $here
+        file delete -force [file join $root $folder]
+    }
+} -result {1 1 1}
+
+test refuse-no-earlier {a refused target into an empty folder names no earlier sizing} -body {
+    lassign [daysa_run size [case r1_nowhere] -o [file join $cases out_no_earlier]] code output
+    list $code [file exists [file join $cases out_no_earlier]] [string match "*earlier sizing*" $output]
+} -result {1 0 0}
 
 test name-command {daysa name prints the name, or the file's name where none is given} -body {
     list [lindex [daysa_run name [case named]] 1] [lindex [daysa_run name [case sensor]] 1] \
