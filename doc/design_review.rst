@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the stage was reviewed before design work started, a second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, and a review of the layout plan, the own rule check and the GBW choice added eight. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
+The plan of the stage was reviewed before design work started, a second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, and an audit of the test suite added twelve. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
 
 First review
 ------------
@@ -166,4 +166,79 @@ Review of the layout, the own rule check and the GBW choice
      - low
      - The supply testbench lists idd_off_ua in as_printed.
      - signoff/lpngd.toml. The sign-off run judges idd_off_ua at tt (1.6e-5 µA) against the 1 µA limit.
+
+Audit of the test suite
+-----------------------
+
+The audit applied small wrong changes to copies of DAYSA and ran `make test` on each. The wrong changes that passed are kept as deliberate-bug patches in tests/faults/audit/, and `make audit` runs the whole suite on a copy with each of them, where every one must fail it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The slow_cold and fast_hot columns of the report's corner table, or of its Predicted OTA table, swapped.
+     - medium
+     - The report's tables are read by their column names and held to the testbenches at each corner.
+     - stage.test: stage-report-corners (trim code equal, gd_10k within 3%). ota.test: ota-report-supply (supply current within 3%). ota-report-table-faults refuses a missing report, section, table, header, row or column, a row wider than its header and a cell that is no number. Patches corner_columns_swapped and ota_columns_swapped.
+   * - T2
+     - The untrimmed figures computed at the trimmed code (fast_hot reads −0.757 µs at 10 kHz instead of −0.526 µs).
+     - medium
+     - The untrimmed figures are held to ngspice at the typical code and the corner's temperature.
+     - stage.test: stage-untrimmed-slow-cold and stage-untrimmed-fast-hot hold the design's and the report's untrimmed delay at 10 kHz and crossing within 3% (−1.527 against −1.529 µs, −0.526 against −0.528 µs). Patch untrimmed_at_trimmed_code.
+   * - T3
+     - The predicted rise after EN doubled. ota-rise-bound only holds the measured 0.140 µs under the predicted 0.617 µs.
+     - low
+     - The rise time is worked by hand as VOUT over the rise rate.
+     - ota_size.test: ota-rise-hand (0.6172 µs by hand and predicted). Patch rise_doubled.
+   * - T4
+     - A trim code at the top end of the range accepted.
+     - medium
+     - None needed in DAYSA. The refusal gets its cases at both ends.
+     - network.test: accept-code-ends (0 and 15 refused, 1 and 14 accepted) and accept-code-end-message. Patch code_top_accepted.
+   * - T5
+     - The 15% miss limit of the prediction doubled.
+     - medium
+     - None needed in DAYSA. The limit gets its cases on both sides.
+     - network.test: accept-miss-delay and accept-miss-cross (14.9% off accepted and 15.1% off refused, above and below), accept-miss-message. Patch miss_limit_doubled.
+   * - T6
+     - The C of a mixed corner pairing taken at the resistor corner (six of the nine codes change). Only the three corners of the specification were held to ngspice.
+     - medium
+     - The trim search runs in ngspice at the six mixed pairings.
+     - stage.test: stage-pairing-* (bcs,wcs 9, wcs,bcs 4, typ,bcs 7, typ,wcs 4, bcs,typ 10, wcs,typ 3, each found by ngspice). Patch mixed_pairing_cap_at_res.
+   * - T7
+     - With bcs resistors and wcs capacitors DAYSA predicted code 8 where the trim search finds 9, because CC of the OTA follows the capacitor corner while the prediction took τamp of the bcs corner, with bcs capacitors.
+     - medium
+     - Each pairing's τamp is that of its resistor corner scaled to CC at the pairing's capacitor corner. The committed netlists do not change.
+     - stage.test: stage-pairing-bcs-wcs.
+   * - T8
+     - The tail current or one bias branch left out of the predicted supply current passes, because ota-accept-* allow 15%.
+     - medium
+     - The predicted supply current is held to ngspice within 3% at every corner.
+     - ota.test: ota-supply-* (28.5 against 28.3 µA, 19.8 against 19.6 µA, 44.3 against 44.4 µA). Patches tail_left_out and bias_branch_left_out.
+   * - T9
+     - Five tests pass on any error (search-missing-cell, search-garbled-target, sim-garbled, sim-missing-figure, closed-stage-none), and cross-constant-delay-misses tests a formula of its own.
+     - medium
+     - Each checks the error it expects. The constant-delay crossing is bisected on DAYSA's gd_network, and the test also holds cross_stage within 5% of ngspice.
+     - stage.test, kit.test, network.test and cross.test under the same names.
+   * - T10
+     - The runner counts a listed miss that fails with an error, or on a missing file, as a miss.
+     - medium
+     - A listed miss counts only where its own result differs from the one it expects. An error in it, or a listed name that no test holds, fails the suite. The listed tests catch a refusal and show it as their result.
+     - runner.test: runner-listed-miss, runner-listed-error, runner-listed-missing-file, runner-listed-unknown, runner-listed-beside-error.
+   * - T11
+     - A trim step whose unit lands exactly on the cap_cmim side limit of 30.00 µm is refused, because the side is snapped and then raised by one grid step, which leaves 30.000000000000004.
+     - low
+     - The side is raised before it is snapped.
+     - network.test: cmim-side-limits (1.99 and 30.01 µm refused, 2.00 and 30.00 µm drawn), array-limit (30.00 pF accepted, 30.01 pF refused).
+   * - T12
+     - `signoff run signoff/lpngd.toml -D target=NAME` ran LVS and every testbench on the reference's committed netlists, not on the target's.
+     - medium
+     - The sign-off reads the schematic from build/NAME/cells/. The README says what each check judges on another target.
+     - A run with -D target=sensor7: lvs passes, and the spec check simulates sensor7 (f_cross 59.6 kHz at slow_cold). The trim search of the testbenches still aims at −1 µs, so the delay rows judge another target as if trimmed for −1 µs. That is stated in the README and stays open.
 

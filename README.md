@@ -15,7 +15,7 @@ make        # sizes targets/reference.tcl and draws its layout into build/refere
 make test   # runs the tcltest suite and ends with a line "N passed, N failed"
 ```
 
-`signoff run signoff/lpngd.toml` then judges the reference target. Only a last line of SIGNOFF PASS means the stage is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, so the stage is not signed off yet. .ci/run runs all three steps and prints the open items.
+`signoff run signoff/lpngd.toml` then judges the reference target. Only a last line of SIGNOFF PASS means the stage is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, so the stage is not signed off yet. .ci/run runs all three steps and prints the open items, with the count of passed and failed tests as its last line.
 
 | Tool | Used for |
 |---|---|
@@ -37,6 +37,8 @@ delay_us  -1.5
 cross_khz 60.0
 ```
 
+A target file may hold comments, as whole lines or after a value, each starting with #.
+
 | Key | Meaning | Required |
 |---|---|---|
 | name | name of the build folder; letters, digits and _ | no, the file's name by default |
@@ -44,7 +46,7 @@ cross_khz 60.0
 | cross_khz | frequency where the group delay of the stage crosses zero | yes |
 | r_kohm | series resistor R of the network, from 50 to 500 kOhm | no, DAYSA chooses R where it is left out |
 
-Run `make TARGET=targets/sensor7.tcl` to size the target and draw it into build/sensor7/, or `tclsh daysa/daysa size targets/sensor7.tcl` to size it alone. You will find the netlists in build/sensor7/cells/, the layout parameters in build/sensor7/layout/, the GDS in build/sensor7/gds/ and the sizing report in build/sensor7/sizing.md.
+Run `make TARGET=targets/sensor7.tcl` to size the target and draw it into build/sensor7/, or `tclsh daysa/daysa size targets/sensor7.tcl` to size it alone. You will find the netlists in build/sensor7/cells/, the layout parameters in build/sensor7/layout/, the GDS in build/sensor7/gds/ and the sizing report in build/sensor7/sizing.md. `daysa size` writes into another folder with `-o FOLDER`, for example `tclsh daysa/daysa size targets/sensor7.tcl -o build/trial` to compare a change of the target with the views that you already have.
 
 `daysa size` reads the gm/ID tables from build/gmid/, or from the folder that `-g` names. `make` writes them when they are missing or older than DAYSA, and `tclsh daysa/daysa tables` writes them by hand. A missing or damaged table is refused, and nothing is sized from it.
 
@@ -52,7 +54,7 @@ Each key is given once, and its value is a decimal number, so 060 reads as 60, w
 
 Where r_kohm is left out, DAYSA takes the R nearest 200 kOhm, on a 10 kOhm grid from 50 to 500 kOhm, at which the target sizes with every limit below met and every corner pairing on a trim code from 1 to 14. Of two values equally near, the lower is taken. Near the end of what a delay can reach, a target may fit over only a few kOhm between two values of that grid, so where none of them fits, DAYSA looks on a 1 kOhm grid in the same way. The sizing report names the R and says whether it was given or chosen, and on which grid. The example above sizes at 210 kOhm, because at 200 kOhm a crossing of 60 kHz would need more than 16 pF. Give r_kohm where the impedance level matters to you, for example for noise or area.
 
-DAYSA refuses a target that it cannot build, with a message that names the limit that binds, a non-zero exit and no file written. The limits at one R are:
+DAYSA refuses a target that it cannot build, with a message that names the limit that binds, a non-zero exit and no file written. Where the folder that it would have written (build/NAME/, or the folder of `-o`) still holds an earlier sizing, the refusal says so and gives the time that sizing was written, so that you do not read the old sizing.md as the new one. DAYSA leaves that earlier sizing as it was. `make` stops on a target file that DAYSA refuses with the refusal as its only line. On a target that DAYSA reads but cannot size, make ends with its usual line, which names the sizing report that it could not write. The limits at one R are:
 
 | Limit | Value |
 |---|---|
@@ -61,7 +63,22 @@ DAYSA refuses a target that it cannot build, with a message that names the limit
 | Solved C | 2 to 16 pF |
 | Capacitor array with the trim groups | 30 pF |
 
-Together they bound the crossing that a given delay can reach at a given R, and a refusal gives that reach with the limit at each end. Where you gave r_kohm and the target fits at other values of R, the message lists them and the r_kohm to write. Where the target fits at no R from 50 to 500 kOhm on the 1 kOhm grid, the message says so and gives the reach at the nearer end of that range. DAYSA also refuses a target whose predicted delay or crossing misses it by more than 15%, where a corner would need a trim code at an end of the range, or where the stage at a chosen code has no negative delay at DC.
+Together they bound the crossing that a given delay can reach at a given R, and a refusal gives that reach with the limit at each end. Where you gave r_kohm and the target fits at other values of R, the message lists them and the r_kohm to write. Where the target fits at no R from 50 to 500 kOhm on the 1 kOhm grid, the message says so, names the end of that range that comes nearer a fit (50 or 500 kOhm), and gives what stops the target at that R, for example the reach of the delay there. DAYSA also refuses a target whose predicted delay or crossing misses it by more than 15%, where a corner would need a trim code at an end of the range, or where the stage at a chosen code has no negative delay at DC.
+
+### Signing off your own target
+
+After `make TARGET=targets/sensor7.tcl`, `signoff run signoff/lpngd.toml -D target=sensor7` judges the views in build/sensor7/. The checks then judge these:
+
+| Check | What it judges with -D target=NAME |
+|---|---|
+| drc, pex | build/NAME/gds/, your target's layout |
+| lvs | your layout against build/NAME/cells/, your target's netlists |
+| spec | your target's schematic at every corner and over mismatch, against the specification's limits |
+| rebuilt | whether cells/ equals build/NAME/cells/; it fails for any target but the reference, because cells/ holds the reference's netlists |
+| faults | the deliberate-bug patches, which rebuild the reference (`make cells`); their verdict says nothing of your target |
+| lock | signoff/lpngd.limits.toml against the locked specification |
+
+The specification's limits are set for the reference target. The gd_target row is −1 µs, and the trim search of the testbenches aims at −1 µs (the parameter gd_target_us). The delay rows therefore judge your stage as if it were trimmed for −1 µs, and the f_cross and gd_10k rows hold the limits set around the reference. Read the delay and crossing of your target in the sizing report and in the testbenches' figures (build/signoff/lpngd/spec/values.csv), not in the verdict of those rows. The supply, power-down, enable, loop-gain and gain rows judge your stage as they judge the reference. In a run of `signoff run signoff/lpngd.toml -D target=sensor7` (−1.5 µs, 60 kHz), lvs, drc and pex pass, and the spec check fails f_cross at slow_cold, where the stage crosses at 59.6 kHz against the specification's lower limit of 60 kHz.
 
 ## How the network is sized
 
@@ -149,7 +166,21 @@ tests/ota.test holds the predictions to these benches on the reference target. I
 
 ## Delay trim
 
-C is a fixed part C0 plus four binary groups of equal cap_cmim units, so the trim code sets C = (C0 units + code) × one unit. The trim is searched once at 27 °C, and the code nearest the target delay at 1 kHz is kept, the lower code on a tie. The range is planned from the capacitance needed at every pairing of the resistor and capacitor corners (typ, bcs, wcs), with τamp ±20% and Cp ±50%, and 10% of guard beyond each end. The sizing report lists the code that DAYSA predicts for each pairing, and for each corner the code, the delay at 27 °C at that code, and the delay at 1 kHz and 10 kHz and the crossing at the corner's own temperature, trimmed and at the typical code.
+C is a fixed part C0 plus four binary groups of equal cap_cmim units, so the trim code sets C = (C0 units + code) × one unit. The trim is searched once at 27 °C, and the code nearest the target delay at 1 kHz is kept, the lower code on a tie. The range is planned from the capacitance needed at every pairing of the resistor and capacitor corners (typ, bcs, wcs), with τamp ±20% and Cp ±50%, and 10% of guard beyond each end. The sizing report lists the code that DAYSA predicts for each pairing, and for each corner the code, the delay at 27 °C at that code, and the delay at 1 kHz and 10 kHz and the crossing at the corner's own temperature, trimmed and at the typical code. Each pairing's code takes the amplifier delay of its resistor corner, because the bias resistor sets the GBW, with CC at the pairing's own capacitor corner.
+
+The report's corner table tells you how far each corner stays from your target after the trim. The row at 27 °C shows what the trim can reach, one code step from the target at most. The rows at 1 kHz and 10 kHz add the drift from 27 °C to the corner's own temperature, which no trim at 27 °C removes. The untrimmed rows show what the trim wins. For the reference target (−1 µs and 85 kHz) the report that `make` writes gives:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Trim code | 6 | 2 | 12 |
+| Group delay at 1 kHz and 27 °C, at that code (µs) | −1.035 | −1.021 | −0.995 |
+| Group delay at 1 kHz (µs) | −1.035 | −1.207 | −0.775 |
+| Group delay at 10 kHz (µs) | −0.994 | −1.142 | −0.757 |
+| Crossing (kHz) | 82.70 | 70.22 | 108.70 |
+| Untrimmed group delay at 10 kHz (µs) | −0.994 | −1.527 | −0.526 |
+| Untrimmed crossing (kHz) | 82.70 | 53.55 | 143.78 |
+
+tests/stage.test holds this table, read from the report by its column names, to the ac testbench at each corner, and the untrimmed rows to an ngspice run at the typical code at the corner's temperature. It also runs the trim search at the six mixed pairings and finds DAYSA's code at each.
 
 | Port | Function |
 |---|---|
@@ -237,7 +268,9 @@ Like every row, enable_ramp and idd_match cannot pass before the stage is laid o
 
 ## Tests
 
-`make test` runs every tests/*.test file in its own tclsh and prints each case as it runs. Test inputs written by the project are in tests/cases/, files from elsewhere in tests/fixtures/ and the deliberate-bug patches in tests/faults/. A failing case that signoff/pending lists as `daysa:miss:CASE` is still run and printed, and does not fail the suite. A listed case that passes fails the suite until its row is removed. The ngspice runs of the tests are kept in build/tests/.
+`make test` runs every tests/*.test file in its own tclsh and prints each case as it runs. Test inputs written by the project are in tests/cases/, files from elsewhere in tests/fixtures/ and the deliberate-bug patches in tests/faults/. A failing case that signoff/pending lists as `daysa:miss:CASE` is still run and printed, and does not fail the suite where its own result differs from the one it expects. A listed case that ends in an error instead, a listed name that no test file holds, and a listed case that passes each fail the suite, the last until its row is removed. The ngspice runs of the tests are kept in build/tests/.
+
+`make audit` checks the suite itself. It copies the project into build/audit/ once for each deliberate-bug patch in tests/faults/audit/, applies the patch there and runs the whole suite, which must fail on every copy. Each patch is a small wrong change that the suite once missed, such as the report's corner columns swapped or the tail current left out of the predicted supply. CI does not run it, because it runs the suite nine times.
 
 ## Repository
 
