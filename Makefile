@@ -28,7 +28,7 @@ size: $(VIEWS)
 
 tables: $(TABLES)
 
-layout: $(BUILD)/gds/lpngd_net.gds
+layout: $(BUILD)/gds/lpngd_net.gds $(BUILD)/gds/lpngd_gain.gds
 
 # Sweep the devices at every corner
 $(TABLES) &: daysa/tables.tcl daysa/sim.tcl daysa/daysa
@@ -38,12 +38,12 @@ $(TABLES) &: daysa/tables.tcl daysa/sim.tcl daysa/daysa
 $(VIEWS) &: $(TARGET) $(DAYSA) $(TABLES)
 	tclsh daysa/daysa size $(TARGET) -o $(BUILD) -g build/gmid
 
-# Draw the network cell and add the layers Magic leaves out
-$(BUILD)/gds/lpngd_net.gds: $(BUILD)/sizing.md $(BUILD)/layout/lpngd_net.params layout/lpngd_net.tcl layout/gds_layers.py
-	mkdir -p $(BUILD)/magic $(BUILD)/gds
-	LAYOUT_PARAMS=$(BUILD)/layout/lpngd_net.params LAYOUT_OUT=$(BUILD)/magic \
-		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lpngd_net.tcl < /dev/null
-	cp $(BUILD)/magic/lpngd_net.gds $@
+# Draw a cell in a Magic folder of its own and add the layers Magic leaves out
+$(BUILD)/gds/%.gds: $(BUILD)/sizing.md $(BUILD)/layout/%.params layout/%.tcl layout/lib.tcl layout/gds_layers.py
+	mkdir -p $(BUILD)/magic/$* $(BUILD)/gds
+	LAYOUT_PARAMS=$(BUILD)/layout/$*.params LAYOUT_OUT=$(BUILD)/magic/$* \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	cp $(BUILD)/magic/$*/$*.gds $@
 	$(PYTHON_EXE) layout/gds_layers.py $@
 
 # Refresh the committed netlists of the reference target

@@ -73,7 +73,34 @@ proc daysa::gain::size {alpha} {
     set rg [expr {$ground * $unit}]
     return [dict create alpha $alpha rf_units $feedback rg_units $ground \
         unit_w $width unit_l $length unit_ohm $unit rf $rf rg $rg \
-        gain [expr {1.0 + $rf / $rg}] dummies [expr {2 * [planned end_dummies]}]]
+        gain [expr {1.0 + $rf / $rg}] dummies [expr {2 * [planned end_dummies]}] \
+        unit_order [order $feedback $ground]]
+}
+
+# Order of the Rf and Rg units along the row, from the left, with the units of each spread evenly
+# Unit k of a resistor of n units aims at (2k + 1) / 2n of the row, and the aims are taken in order.
+# Equal aims go Rf first in the left half and Rg first in the right half, so the order reads the same
+# from either end and both centroids lie at the middle, but for one pair of equal aims at the middle itself.
+proc daysa::gain::order {feedback ground} {
+    set aims {}
+    foreach {kind count} [list Rf $feedback Rg $ground] {
+        for {set unit 0} {$unit < $count} {incr unit} {
+            lappend aims [list [expr {2 * $unit + 1}] $count $kind]
+        }
+    }
+    return [lmap aim [lsort -command daysa::gain::earlier $aims] {lindex $aim 2}]
+}
+
+# Compare two aims of the unit order, each an odd number over twice its count
+proc daysa::gain::earlier {first second} {
+    lassign $first first_odd first_count first_kind
+    lassign $second second_odd second_count second_kind
+    set difference [expr {$first_odd * $second_count - $second_odd * $first_count}]
+    if {$difference != 0 || $first_kind eq $second_kind} {
+        return [expr {$difference < 0 ? -1 : ($difference > 0 ? 1 : 0)}]
+    }
+    set left [expr {$first_odd <= $first_count}]
+    return [expr {($first_kind eq "Rf") == $left ? -1 : 1}]
 }
 
 # Rf + Rg at a resistor corner and temperature

@@ -157,7 +157,7 @@ proc daysa::write::network_params {design} {
 
 # Layout parameters of the gain-ratio resistors
 proc daysa::write::gain_params {design} {
-    return [params $design {unit_w unit_l rf_units rg_units dummies}]
+    return [params $design {unit_w unit_l rf_units rg_units dummies unit_order}]
 }
 
 # Format keys of a dict as a layout parameter file, lengths to 0.01 um

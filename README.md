@@ -4,7 +4,7 @@ DAYSA (Delay-Advance Yield Sizer for Analog) turns a group-delay target into a l
 
 You give DAYSA a target delay and the frequency where the delay of the stage crosses zero. It solves the network for the whole stage, with the delay of the amplifier included, plans a four-bit trim of C that removes the process spread of rhigh and cap_cmim, sizes the gain resistors and the OTA from gm/ID tables that ngspice writes for the kit's devices, and writes the netlists, the layout parameters and a sizing report. Magic then draws the cells from those parameters.
 
-The network cell `lpngd_net` is built through layout today. The OTA `lpngd_ota`, the gain resistors `lpngd_gain` and the whole stage `lpngd`, which joins the three, are sized and simulated as schematics, and the sign-off measures the stage's schematic at every corner. Their layout follows. The list of open items is signoff/pending.
+The network cell `lpngd_net` and the gain resistors `lpngd_gain` are built through layout today. The OTA `lpngd_ota` and the whole stage `lpngd`, which joins the three cells, are sized and simulated as schematics, and the sign-off measures the stage's schematic at every corner. Their layout follows. The list of open items is signoff/pending.
 
 ## Getting started
 
@@ -255,9 +255,27 @@ An .op of the supply testbench started from a .nodeset of the dead bias (VBP and
 
 Like every row, enable_ramp and idd_match cannot pass before the stage is laid out and extracted, and the sign-off's lock admits no open row of the project's own. Both therefore stand in signoff/pending with a reason that starts with 'tool:', and tests/startup.test holds the schematic to them.
 
-## The network cell
+## Layout
 
-| Port | Direction | Function |
+Each cell is drawn by a Magic Tcl script in layout/ from the parameters that DAYSA writes to build/NAME/layout/CELL.params, with the kit's device generators. `make` runs each script in its own folder under build/NAME/magic/, copies the GDS to build/NAME/gds/ and adds the EXTBlock and nSD layers that Magic leaves out of rhigh and rppd. The scripts share layout/lib.tcl, which holds the drawing primitives (rectangles, wires, vias, device placement, terminals and port labels) and the structures that repeat: a row of resistor units wired head to head on tracks above and below it, a cap_cmim array with its plate bridges and straps, substrate tie strips and a closed substrate ring, and an n-well with a closed tap ring.
+
+A script checks its parameter file before it draws anything. A missing key, an unknown or repeated key, a value that is not a decimal length or a whole count, and a unit order that does not hold the counts are refused with the key and the value, a non-zero exit and no GDS left in the folder, for example:
+
+```
+lpngd_gain: parameter unit_l must be a length in um above 0, not '37.4x'
+```
+
+### The gain cell
+
+Rf and Rg are one row of equal rppd units drawn with `bar 0`, with a dummy at each end whose heads and body are tied to VSS. DAYSA writes the order of the units along the row as unit_order. Unit k of a resistor of n units aims at (2k + 1)/2n of the row, and the units are placed in the order of their aims, so each unit lies within half a unit pitch of its even share and the order reads the same from either end. The centroids of Rf and Rg then lie at the middle of the row, or within one unit pitch of each other where both resistors have an odd count and one unit of each aims at the middle. For the reference target, 15 units of Rf and 16 of Rg alternate, starting and ending with Rg.
+
+Rf is wired from its left end, where OUT enters on Metal3, and Rg from its right end, so both meet FB at the right edge. The last unit of Rg and the dummies reach VSS on Metal1. A closed substrate ring encloses the row, and its long sides are the tie rows along both sides of the row. The reference cell is 69.90 × 43.26 µm in the `make` run, and the sign-off run gives its area as 3,085 µm². In that run its drc, lvs with device sizes and pex pass, as they do for lpngd_net, and they pass for both cells of targets/sensor7.tcl with `-D target=sensor7` as well. tests/gain_layout.test extracts the cell with `signoff extract` and holds its ratio of FB over OUT to the schematic's within 0.5% (0.51613 in both, 16/31 by hand), also at gains of 5, 1.61 and 3.71.
+
+### The network cell
+
+R and R1 are one row of interleaved rhigh units between the return switch and the trim switches with their plate ties. The cap_cmim array lies above them, past the Metal4 lanes of NGD, the plate nodes and IN. The reference cell is 126.68 × 153.87 µm, 19,492 µm² (from the `make` run).
+
+| Port of lpngd_net | Direction | Function |
 |---|---|---|
 | IN | input | signal input, common mode VDD/2, from a source below 1 kOhm |
 | NGD | output | network output, to the non-inverting input of the amplifier |
