@@ -20,7 +20,7 @@ VIEWS := $(BUILD)/sizing.md $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_
 	$(BUILD)/cells/lpngd_gain.spice $(BUILD)/cells/lpngd.spice \
 	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params
 
-.PHONY: all size layout cells tables test audit signoff clean
+.PHONY: all size layout rules cells tables test audit signoff clean
 
 all: layout
 
@@ -28,7 +28,15 @@ size: $(VIEWS)
 
 tables: $(TABLES)
 
-layout: $(BUILD)/gds/lpngd_net.gds $(BUILD)/gds/lpngd_gain.gds
+CELLS := lpngd_net lpngd_gain
+
+layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+# Hold every GDS of the build to the project's own rules, and fail when any cell breaks one
+rules: layout
+	@failed=0; for cell in $(CELLS); do \
+		$(PYTHON_EXE) rules/check.py $(BUILD)/gds/$$cell.gds $$cell || failed=1; \
+	done; exit $$failed
 
 # Sweep the devices at every corner
 $(TABLES) &: daysa/tables.tcl daysa/sim.tcl daysa/daysa

@@ -135,7 +135,7 @@ Review of the layout, the own rule check and the GBW choice
      - The project's LU.b rule measures an N+ area's farthest point from a tie and the kit's nearest, so a test that expects both to agree on an area 19.5 to 24.5 µm away fails by construction.
      - medium
      - The project's rule measures the farthest point. The two are compared only on areas wholly within or wholly beyond 20 µm, with N+ and tie derived as the kit derives them and an absent layer read as empty.
-     - Not built yet (daysa:rules:lu_b, the issue of the project's own rule check).
+     - rules/check.py, which `make rules` and CI run on every GDS of the build. rules.test: rules-lu-inside and rules-lu-outside (farthest point 19.9 µm passes, 20.1 µm fails although the nearest point lies at 19.1 µm), rules-lu-no-tie, rules-two-ties-* and rules-two-areas-* in both orders. rules-kit-agrees runs the latch-up and Metal1 tables of the kit's KLayout deck on an N+ area wholly beyond 20 µm, a 0.21 µm Metal1 space and the two clean cases, and fails where the deck and the check disagree. rules-kit-straddle shows the deck passing the area that straddles 20 µm, which only the check flags. rules-built-cells finds lpngd_net and lpngd_gain clean, lpngd_gain with no N+ area and no NWell or TopMetal2 layer.
    * - R4.3
      - −0.6 µs at 220 kHz with gbw_mhz 8 meets only the 60 µA refusal, at 59.7 µA predicted at fast_hot and 59.5° of phase margin.
      - medium

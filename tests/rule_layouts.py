@@ -1,0 +1,63 @@
+# Small layouts for the rule check tests
+
+import sys
+
+import klayout.db as db
+
+LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "Metal1": (8, 0), "Metal2": (10, 0), "TopMetal2": (134, 0)}
+
+
+def tie(x0, y0, x1, y1):
+    return [("Activ", x0, y0, x1, y1), ("pSD", x0, y0, x1, y1)]
+
+
+def nplus(x0, y0, x1, y1):
+    return [("Activ", x0, y0, x1, y1)]
+
+
+def pair(layer, width, run, space, other=0.2):
+    """A line of the given width and a narrower one beside it, over a common run"""
+    return [(layer, 0.0, 0.0, width, run), (layer, width + space, 0.0, width + space + other, run)]
+
+
+# Each case is a list of boxes in um; the ties and areas of two_ties_* come in opposite orders
+CASES = {
+    "lu_inside": tie(0, 0, 1, 1) + nplus(19.9, 0, 20.9, 1),
+    "lu_outside": tie(0, 0, 1, 1) + nplus(20.1, 0, 21.1, 1),
+    "lu_beyond": tie(0, 0, 1, 1) + nplus(21.5, 0, 22.5, 1),
+    "lu_no_tie": nplus(0, 0, 1, 1),
+    "two_ties_near_first": tie(-20.5, 0, -19.5, 1) + tie(31, 0, 32, 1) + nplus(0, 0, 1, 1),
+    "two_ties_far_first": tie(31, 0, 32, 1) + tie(-20.5, 0, -19.5, 1) + nplus(0, 0, 1, 1),
+    "two_areas_near_first": tie(0, 0, 1, 1) + nplus(21.5, 0, 22.5, 1) + nplus(-23, 0, -22, 1),
+    "two_areas_far_first": tie(0, 0, 1, 1) + nplus(-23, 0, -22, 1) + nplus(21.5, 0, 22.5, 1),
+    "m1_inside": pair("Metal1", 0.31, 1.1, 0.23),
+    "m1_outside": pair("Metal1", 0.31, 1.1, 0.21),
+    "m1_short_run": pair("Metal1", 0.31, 0.9, 0.21),
+    "m1_long_neighbour": [("Metal1", 0, 0, 0.31, 1.1), ("Metal1", 0.52, -1.0, 0.72, 2.0)],
+    "m1_long_line": [("Metal1", 0, -1.0, 0.31, 2.0), ("Metal1", 0.52, 0, 0.72, 1.1)],
+    "m1_narrow": pair("Metal1", 0.29, 1.1, 0.21),
+    "m2_narrow": pair("Metal2", 0.39, 1.1, 0.23),
+    "m2_wide": pair("Metal2", 0.40, 1.1, 0.23),
+    "m1_f_narrow": pair("Metal1", 9.9, 10.1, 0.5, 0.5),
+    "m1_f_short_run": pair("Metal1", 10.1, 9.9, 0.5, 0.5),
+    "m1_f_outside": pair("Metal1", 10.1, 10.1, 0.5, 0.5),
+    "tm2_short_run": pair("TopMetal2", 5.1, 49.0, 4.0, 2.0),
+    "tm2_outside": pair("TopMetal2", 5.1, 51.0, 4.0, 2.0),
+}
+
+
+def main(name, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    for layer, x0, y0, x1, y1 in CASES[name]:
+        index = layout.layer(*LAYERS[layer])
+        cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
+    layout.write(path)
+    print(f"rule_layouts: wrote {name} to {path}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3 or sys.argv[1] not in CASES:
+        raise SystemExit("usage: rule_layouts.py CASE FILE.gds, with CASE one of " + ", ".join(CASES))
+    main(*sys.argv[1:])

@@ -1,0 +1,199 @@
+# Rule check of the project's own
+
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+set runs [file join $scratch rules]
+file delete -force $runs
+file mkdir $runs
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set kit_drc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
+
+# Write one of the small layouts and return its path
+proc case_gds {name} {
+    global python root runs
+    set path [file join $runs $name.gds]
+    exec $python [file join $root tests rule_layouts.py] $name $path
+    return $path
+}
+
+# Run the check on a GDS cell, and return its exit code and the lines that it printed
+proc check {path {cell case}} {
+    global python root
+    set code [catch {exec $python [file join $root rules check.py] $path $cell 2>@1} output options]
+    if {$code} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    regsub {\n?child process exited abnormally$} $output {} output
+    puts "check [file tail $path]: exit $code"
+    puts $output
+    return [list $code [split [string trim $output] \n]]
+}
+
+# Exit code, violation lines and closing counts of a case, with the counts that are not 0
+proc checked {name} {
+    lassign [check [case_gds $name]] code lines
+    set closing [lindex $lines end]
+    if {![regexp {^rules case: (.*)$} $closing - counts]} {
+        error "no closing line: $closing"
+    }
+    set flagged {}
+    foreach entry [split $counts ,] {
+        lassign [string trim $entry] rule count
+        if {$count != 0} {
+            lappend flagged $rule $count
+        }
+    }
+    list $code [lsearch -all -inline -regexp $lines { at \(}] $flagged
+}
+
+# LU.b
+test rules-lu-inside {an N+ area whose farthest point lies 19.9 um from the tie passes} -body {
+    lassign [check [case_gds lu_inside]] code lines
+    list $code [lsearch -inline $lines {LU.b case:*}]
+} -result {0 {LU.b case: 1 N+ areas, the farthest point 19.900 um from a tie}}
+
+test rules-lu-outside {an N+ area whose farthest point lies 20.1 um from the tie fails, though its nearest lies at 19.1 um} -body {
+    checked lu_outside
+} -result {1 {{LU.b case at (21.100, 1.000) um: 20.100 um from the nearest substrate tie, over 20 um}} {LU.b 1}}
+
+test rules-lu-no-tie {an N+ area in a cell without a substrate tie fails} -body {
+    checked lu_no_tie
+} -result {1 {{LU.b case at (0.000, 0.000) um: no substrate tie in the cell, over 20 um}} {LU.b 1}}
+
+foreach order {near_first far_first} {
+    test rules-two-ties-$order "an N+ area between ties 19.5 and 30 um away, the $order, is measured from the nearer tie" -body {
+        checked two_ties_$order
+    } -result {1 {{LU.b case at (1.000, 1.000) um: 20.500 um from the nearest substrate tie, over 20 um}} {LU.b 1}}
+
+    test rules-two-areas-$order "two N+ areas beyond 20 um, the $order, are each flagged with their own reach" -body {
+        checked two_areas_$order
+    } -result {1 {{LU.b case at (-23.000, 0.000) um: 23.000 um from the nearest substrate tie, over 20 um} {LU.b case at (22.500, 1.000) um: 21.500 um from the nearest substrate tie, over 20 um}} {LU.b 2}}
+}
+
+# Wide-metal spacing
+test rules-m1-inside {a Metal1 space of 0.23 um beside a 0.31 um line over a 1.1 um run passes} -body {
+    checked m1_inside
+} -result {0 {} {}}
+
+test rules-m1-outside {a Metal1 space of 0.21 um beside a 0.31 um line over a 1.1 um run fails} -body {
+    checked m1_outside
+} -result {1 {{M1.e case at (0.415, 0.550) um: space 0.210 um beside a line over 0.3 um wide, over a run of 1.100 um, under 0.22 um}} {M1.e 1}}
+
+test rules-m1-short-run {the same 0.21 um space over a 0.9 um run passes} -body {
+    checked m1_short_run
+} -result {0 {} {}}
+
+foreach {name longer} {m1_long_neighbour neighbour m1_long_line line} {
+    test rules-[string map {_ -} $name] "a 0.21 um space where the $longer is 3 um long is reported over the common run of 1.1 um" -body {
+        checked $name
+    } -result {1 {{M1.e case at (0.415, 0.550) um: space 0.210 um beside a line over 0.3 um wide, over a run of 1.100 um, under 0.22 um}} {M1.e 1}}
+}
+
+test rules-m1-narrow {a 0.21 um space beside a 0.29 um line passes} -body {
+    checked m1_narrow
+} -result {0 {} {}}
+
+test rules-m2-narrow {a Metal2 space of 0.23 um beside a 0.39 um line passes} -body {
+    checked m2_narrow
+} -result {0 {} {}}
+
+test rules-m2-wide {a Metal2 space of 0.23 um beside a 0.40 um line fails} -body {
+    checked m2_wide
+} -result {1 {{M2.e case at (0.515, 0.550) um: space 0.230 um beside a line over 0.39 um wide, over a run of 1.100 um, under 0.24 um}} {M2.e 1}}
+
+test rules-m1-f-narrow {a 0.5 um space beside a 9.9 um line over a 10.1 um run passes} -body {
+    checked m1_f_narrow
+} -result {0 {} {}}
+
+test rules-m1-f-short-run {a 0.5 um space beside a 10.1 um line over a 9.9 um run passes} -body {
+    checked m1_f_short_run
+} -result {0 {} {}}
+
+test rules-m1-f-outside {a 0.5 um space beside a 10.1 um line over a 10.1 um run fails} -body {
+    checked m1_f_outside
+} -result {1 {{M1.f case at (10.350, 5.050) um: space 0.500 um beside a line over 10 um wide, over a run of 10.100 um, under 0.6 um}} {M1.f 1}}
+
+test rules-tm2-short-run {a TopMetal2 space of 4 um beside a 5.1 um line over a 49 um run passes} -body {
+    checked tm2_short_run
+} -result {0 {} {}}
+
+test rules-tm2-outside {a TopMetal2 space of 4 um beside a 5.1 um line over a 51 um run fails} -body {
+    checked tm2_outside
+} -result {1 {{TM2.bR case at (7.100, 25.500) um: space 4.000 um beside a line over 5 um wide, over a run of 51.000 um, under 5 um}} {TM2.bR 1}}
+
+# Input that the check refuses
+proc bad_file {name text} {
+    global runs
+    set path [file join $runs $name.gds]
+    set channel [open $path w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test rules-garbled {a GDS of text is refused} -body {
+    lassign [check [bad_file garbled "not a stream\n"]] code lines
+    list $code [string map [list $runs RUNS] $lines]
+} -result {2 {{check.py: RUNS/garbled.gds cannot be read as GDS: Stream has unknown format: RUNS/garbled.gds in Layout.read}}}
+
+test rules-empty {an empty GDS is refused} -body {
+    lassign [check [bad_file empty ""]] code lines
+    list $code [string map [list $runs RUNS] $lines]
+} -result {2 {{check.py: RUNS/empty.gds is empty}}}
+
+test rules-missing {a missing GDS is refused} -body {
+    lassign [check [file join $runs missing.gds]] code lines
+    list $code [string map [list $runs RUNS] $lines]
+} -result {2 {{check.py: RUNS/missing.gds is missing}}}
+
+test rules-missing-cell {a GDS without the named top cell is refused} -body {
+    lassign [check [case_gds m1_inside] lpngd_net] code lines
+    list $code [string map [list $runs RUNS] $lines]
+} -result {2 {{check.py: RUNS/m1_inside.gds has no cell lpngd_net}}}
+
+# Built cells
+test rules-built-cells {make rules passes every cell that make draws, and finds the switches of lpngd_net 9.1 um from the rail} -body {
+    set code [catch {exec make --no-print-directory -C $root rules 2>@1} output]
+    puts $output
+    set lines [split $output \n]
+    list $code [lsearch -all -inline -glob $lines {LU.b lpngd_*}] [llength [lsearch -all -regexp $lines {^rules lpngd_\w+: (\w+\.\w+ 0(, )?)+$}]]
+} -result {0 {{LU.b lpngd_net: 5 N+ areas, the farthest point 9.100 um from a tie} {LU.b lpngd_gain: 0 N+ areas}} 2}
+
+# The kit's deck on the same small layouts
+# Run the latch-up and Metal1 tables of the kit's KLayout deck, and return the count of LU.b and of M1.e items
+proc kit_flags {name} {
+    global python kit_drc runs
+    set folder [file join $runs kit_$name]
+    file delete -force $folder
+    catch {exec $python $kit_drc --path=[case_gds $name] --topcell=case --table=latchup --table=metal1 \
+        --run_dir=$folder --no_density 2>@1} output
+    set reports [glob -nocomplain -directory $folder *.lyrdb]
+    if {[llength $reports] != 1} {
+        error "the kit's deck wrote no report for $name: [lindex [split $output \n] end]"
+    }
+    set channel [open [lindex $reports 0] r]
+    set text [read $channel]
+    close $channel
+    lmap rule {LU.b M1.e} {regexp -all "<category>'?[string map {. \\.} $rule]'?</category>" $text}
+}
+
+test rules-kit-agrees {the kit's deck flags LU.b and M1.e where the check does, on an N+ area wholly beyond 20 um and a 0.21 um space, and neither on the clean cases} -body {
+    set disagreements {}
+    foreach {name rule} {lu_beyond LU.b m1_outside M1.e lu_inside LU.b m1_inside M1.e} {
+        lassign [kit_flags $name] lu m1
+        set kit [expr {$rule eq "LU.b" ? $lu > 0 : $m1 > 0}]
+        set own [expr {[lindex [check [case_gds $name]] 0] == 1}]
+        puts "$name: the kit's deck [expr {$kit ? "flags" : "passes"}] it, the check [expr {$own ? "flags" : "passes"}] it"
+        if {$kit != $own} {
+            lappend disagreements $name
+        }
+    }
+    set disagreements
+} -result {}
+
+test rules-kit-straddle {the kit's deck passes an N+ area that straddles 20 um, which only the check flags} -body {
+    lindex [kit_flags lu_outside] 0
+} -result 0
+
+cleanupTests

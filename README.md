@@ -15,7 +15,7 @@ make        # sizes targets/reference.tcl and draws its layout into build/refere
 make test   # runs the tcltest suite and ends with a line "N passed, N failed"
 ```
 
-`signoff run signoff/lpngd.toml` then judges the reference target. Only a last line of SIGNOFF PASS means the stage is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, so the stage is not signed off yet. .ci/run runs all three steps and prints the open items, with the count of passed and failed tests as its last line.
+`make rules` holds every GDS of the build to the project's own rule check, and `signoff run signoff/lpngd.toml` then judges the reference target. Only a last line of SIGNOFF PASS means the stage is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, so the stage is not signed off yet. .ci/run runs these four steps, fails when the rule check fails, and prints the open items, with the count of passed and failed tests as its last line.
 
 | Tool | Used for |
 |---|---|
@@ -23,7 +23,7 @@ make test   # runs the tcltest suite and ends with a line "N passed, N failed"
 | GNU Make 4.3 or later, patch | the build and the deliberate-bug tests |
 | ngspice 45 with the kit's OSDI models | tests and testbenches |
 | Magic 8.3 | layout from the kit's device generators, extraction |
-| KLayout with its Python module (`$PYTHON_EXE`, or python3) | GDS layers that Magic leaves out, the kit's DRC and LVS |
+| KLayout with its Python module and NumPy (`$PYTHON_EXE`, or python3) | GDS layers that Magic leaves out, the project's rule check, the kit's DRC and LVS |
 | Netgen | LVS, run by signoff |
 | signoff | the project's sign-off; required |
 
@@ -271,6 +271,19 @@ Rf and Rg are one row of equal rppd units drawn with `bar 0`, with a dummy at ea
 
 Rf is wired from its left end, where OUT enters on Metal3, and Rg from its right end, so both meet FB at the right edge. The last unit of Rg and the dummies reach VSS on Metal1. A closed substrate ring encloses the row, and its long sides are the tie rows along both sides of the row. The reference cell is 69.90 × 43.26 µm in the `make` run, and the sign-off run gives its area as 3,085 µm². In that run its drc, lvs with device sizes and pex pass, as they do for lpngd_net, and they pass for both cells of targets/sensor7.tcl with `-D target=sensor7` as well. tests/gain_layout.test extracts the cell with `signoff extract` and holds its ratio of FB over OUT to the schematic's within 0.5% (0.51613 in both, 16/31 by hand), also at gains of 5, 1.61 and 3.71.
 
+### The project's own rule check
+
+`make rules` runs rules/check.py on every GDS that `make` draws. The script measures two of the kit's rules on the flattened cell with KLayout's region operations and prints a line for each violation with the rule, the cell, the place in µm and the measured value, then a closing line with the count of each rule. It exits with 1 on any violation and with 2 on a missing, empty or unreadable GDS or a missing top cell. A layer that the GDS does not hold is read as empty.
+
+| Rule | Limit |
+|---|---|
+| LU.b | Every point of an N+ area (Activ without pSD, outside NWell) lies within 20 µm of a substrate tie (Activ with pSD, outside NWell). |
+| M1.e, M2.e to M5.e | 0.22 µm on Metal1 beside a line wider than 0.3 µm, 0.24 µm on Metal2 to Metal5 beside a line wider than 0.39 µm, over a parallel run above 1 µm |
+| M1.f to M5.f | 0.6 µm where the line is wider than 10 µm and the run is above 10 µm |
+| TM2.bR | 5 µm on TopMetal2 beside a line wider than 5 µm over a run above 50 µm |
+
+LU.b is measured from the farthest point of each N+ area, on points 0.02 µm apart over its edges and inside it, so it is stricter than the kit's deck, which flags an area only when no part of it lies within 20 µm. The kit's deck and the script therefore agree on an area that lies wholly within or wholly beyond 20 µm, and only the script flags one that straddles 20 µm. The wide-metal rules take a line as wide where it is left after shrinking and growing it by half the width, as the kit's deck does. The script also prints how far the farthest N+ point of each cell lies from a tie. In lpngd_net it is 9.10 µm, at the top of the widest trim switch, whose 8 µm of Activ runs from 2.4 to 10.4 µm above a substrate rail that ends at 1.3 µm. tests/rules.test holds the script to that figure worked by hand.
+
 ### The network cell
 
 R and R1 are one row of interleaved rhigh units between the return switch and the trim switches with their plate ties. The cap_cmim array lies above them, past the Metal4 lanes of NGD, the plate nodes and IN. The reference cell is 126.68 × 153.87 µm, 19,492 µm² (from the `make` run).
@@ -297,7 +310,8 @@ R and R1 are one row of interleaved rhigh units between the return switch and th
 | daysa/ | the Tcl tool and its command `daysa` |
 | targets/ | sizing targets; reference.tcl is the block that CI signs off |
 | cells/ | schematic netlists written by DAYSA for the reference target (`make cells` refreshes them) |
-| layout/ | Magic Tcl generators and the KLayout GDS step |
+| layout/ | Magic Tcl generators, their library lib.tcl and the KLayout GDS step |
+| rules/ | the project's own rule check, check.py |
 | benches/ | ngspice testbenches of the cells |
 | signoff/ | lpngd.toml, the locked lpngd.limits.toml and the open items in pending |
 | tests/ | tcltest files, cases, fixtures and faults |
