@@ -131,7 +131,9 @@ def check_latchup(layout, cell):
             measured = "no substrate tie in the cell" if np.isinf(reach) else f"{reach:.3f} um from the nearest substrate tie"
             violations.append(("LU.b", x, y, f"{measured}, over {LU_REACH:g} um"))
     summary = f"{len(reaches)} N+ areas"
-    if reaches:
+    if reaches and np.isinf(max(reaches)):
+        summary += ", with no substrate tie in the cell"
+    elif reaches:
         summary += f", the farthest point {max(reaches):.3f} um from a tie"
     return violations, summary
 

@@ -57,8 +57,9 @@ test rules-lu-outside {an N+ area whose farthest point lies 20.1 um from the tie
 } -result {1 {{LU.b case at (21.100, 1.000) um: 20.100 um from the nearest substrate tie, over 20 um}} {LU.b 1}}
 
 test rules-lu-no-tie {an N+ area in a cell without a substrate tie fails} -body {
-    checked lu_no_tie
-} -result {1 {{LU.b case at (0.000, 0.000) um: no substrate tie in the cell, over 20 um}} {LU.b 1}}
+    lassign [check [case_gds lu_no_tie]] code lines
+    list {*}[checked lu_no_tie] [lsearch -inline $lines {LU.b case:*}]
+} -result {1 {{LU.b case at (0.000, 0.000) um: no substrate tie in the cell, over 20 um}} {LU.b 1} {LU.b case: 1 N+ areas, with no substrate tie in the cell}}
 
 foreach order {near_first far_first} {
     test rules-two-ties-$order "an N+ area between ties 19.5 and 30 um away, the $order, is measured from the nearer tie" -body {
