@@ -838,7 +838,7 @@ proc daysa::network::size_with {target} {
         }
         set fitting [fitting $target]
         if {![llength $fitting]} {
-            error "$design; [nowhere $target $design]"
+            error "$design; [nowhere $target $design]" {} {DAYSA NOFIT}
         }
         lassign $fitting step values
         set nearest [lindex $values [nearest $values [dict get $target r_kohm]]]
@@ -846,7 +846,7 @@ proc daysa::network::size_with {target} {
     }
     set picked [pick_r [list daysa::network::fits $target]]
     if {![llength $picked]} {
-        error [nowhere $target]
+        error [nowhere $target] {} {DAYSA NOFIT}
     }
     lassign $picked r step
     set design [accept [size_at $target $r]]

@@ -20,6 +20,10 @@ namespace eval daysa::ota {
         rs_width 1.0
         rs_units 8
         supply_max 60e-6
+        gbw_step 0.5e6
+        gbw_max 10e6
+        bound_supply 45e-6
+        bound_phase 60.0
         passes 4
         thermal_voltage 0.025852
         startup {kick_w 1.0 kick_l 1.0 leak_w 0.3 leak_l 10.0 logic_w 1.0 logic_l 0.5 logic_nw 0.5}
@@ -110,12 +114,28 @@ proc daysa::ota::slope_factor {table device length temp} {
     return [expr {1.0 / ($thermal * $peak)}]
 }
 
-# Size the OTA, its bias and compensation for a sized network and gain divider
-proc daysa::ota::size {tables alpha gain} {
+# Size the OTA, its bias and compensation for a sized network and gain divider, and refuse
+# one that draws more than the specification allows
+proc daysa::ota::size {tables alpha gain {gbw {}}} {
+    set design [drawn $tables $alpha $gain $gbw]
+    foreach corner {tt slow_cold fast_hot} {
+        set supply [dict get $design predicted $corner supply]
+        if {$supply > [planned supply_max]} {
+            error [format "at gain %.3f the OTA would draw %.1f uA at %s, above the %.0f uA that the active supply row allows" \
+                [dict get $gain gain] [expr {$supply * 1e6}] $corner [expr {[planned supply_max] * 1e6}]]
+        }
+    }
+    return $design
+}
+
+# Size the OTA for a GBW at typical, the plan's where none is given, and predict it at every corner
+proc daysa::ota::drawn {tables alpha gain {gbw {}}} {
     variable pi
     set tt [dict get $tables tt]
     set cold [dict get $tables slow_cold]
-    set gbw [daysa::network::planned gbw]
+    if {$gbw eq {}} {
+        set gbw [daysa::network::planned gbw]
+    }
     set bias [planned bias_current]
     set ratio [planned bias_ratio]
     set p_length [planned mirror l]
@@ -215,15 +235,6 @@ proc daysa::ota::size {tables alpha gain} {
     }
     dict set design spread $spread
     dict set design predicted [predict $tables $design $gain]
-
-    # Refuse an OTA that draws more than the specification allows
-    foreach corner {tt slow_cold fast_hot} {
-        set supply [dict get $design predicted $corner supply]
-        if {$supply > [planned supply_max]} {
-            error [format "at gain %.3f the OTA would draw %.1f uA at %s, above the %.0f uA that the active supply row allows" \
-                [dict get $gain gain] [expr {$supply * 1e6}] $corner [expr {[planned supply_max] * 1e6}]]
-        }
-    }
     return $design
 }
 
@@ -435,16 +446,20 @@ proc daysa::ota::amplifier {design} {
     return $sized
 }
 
-# Size the network with the plan's amplifier, the divider for the drawn network and the OTA,
-# then the network again with that OTA's figures until the OTA no longer changes
-proc daysa::ota::size_stage {target folder} {
-    set tables [tables $folder]
-    set sized {}
+# Size the stage at a GBW: the network with the plan's amplifier at that GBW, the divider for the drawn
+# network and the OTA, then the network again with that OTA's figures until the OTA no longer changes
+# A raised or given GBW is held to the bound after the last pass, so its OTA is sized here unchecked.
+proc daysa::ota::stage_at {target tables gbw {checked 1}} {
+    set sized [dict create gbw $gbw]
     for {set pass 0} {$pass < [planned passes]} {incr pass} {
         set design [daysa::network::size $target $sized]
         lassign [daysa::network::drawn_ohms [dict get $design drawing]] r r1
         set gain [daysa::gain::size [expr {$r1 / ($r + $r1)}]]
-        set ota [size $tables [dict get $gain alpha] $gain]
+        if {$checked} {
+            set ota [size $tables [dict get $gain alpha] $gain $gbw]
+        } else {
+            set ota [drawn $tables [dict get $gain alpha] $gain $gbw]
+        }
         set previous $sized
         set sized [amplifier $ota]
         if {$sized eq $previous} {
@@ -454,4 +469,117 @@ proc daysa::ota::size_stage {target folder} {
         }
     }
     error "the network and the OTA still change after [planned passes] passes"
+}
+
+# Size a target at the GBW that it gives, or at the plan's, and where no network fits there,
+# at the lowest GBW of the steps above it that fits within the bound
+proc daysa::ota::size_stage {target folder} {
+    set tables [tables $folder]
+    set mega 1e6
+    if {[dict exists $target gbw_mhz]} {
+        set gbw [expr {[dict get $target gbw_mhz] * $mega}]
+        set parts [stage_at $target $tables $gbw 0]
+        set miss [bound_words [bound_figures $tables $gbw [list fits $parts]]]
+        if {$miss ne {}} {
+            error [format "gbw_mhz %g lies past the bound of the GBW: %s" [dict get $target gbw_mhz] $miss]
+        }
+        return [chosen $parts $gbw given]
+    }
+
+    set start [daysa::network::planned gbw]
+    if {![catch {stage_at $target $tables $start} parts options]} {
+        return [chosen $parts $start default]
+    }
+    if {[lrange [dict get $options -errorcode] 0 1] ne {DAYSA NOFIT}} {
+        return -options $options $parts
+    }
+    set refusal [format "at %.1f MHz %s" [expr {$start / $mega}] $parts]
+    lassign [raise_gbw $start [planned gbw_step] [planned gbw_max] [list daysa::ota::fit_at $target $tables] \
+        [list daysa::ota::bound_figures $tables]] outcome gbw value
+    set at [format "%.1f MHz" [expr {$gbw / $mega}]]
+    switch -- $outcome {
+        fits {
+            return [chosen $value $gbw raised]
+        }
+        past {
+            error "$refusal; the target fits first at $at, which lies past the bound of the GBW: $value"
+        }
+        none {
+            error [format "%s; the target fits at no GBW up to the bound of the GBW, which %s passes even at the highest gain of %.2f: %s" \
+                $refusal $at [daysa::network::planned gain_max] $value]
+        }
+    }
+    error "$refusal; the target fits at no GBW up to $at"
+}
+
+# Raise the GBW in steps from a start until the stage fits or the bound is passed, and return what
+# ended the steps: fits with the GBW and the parts, past or none with the GBW and the words of the bound,
+# or end with the last GBW. fit returns fits and the parts or none and the refusal at a GBW, and figures
+# returns the supply current at fast_hot and the least phase margin that the bound is held to.
+proc daysa::ota::raise_gbw {start step stop fit figures} {
+    set steps [expr {int(round(($stop - $start) / $step))}]
+    for {set index 1} {$index <= $steps} {incr index} {
+        set gbw [expr {$start + $index * $step}]
+        set outcome [{*}$fit $gbw]
+        set miss [bound_words [{*}$figures $gbw $outcome]]
+        if {$miss ne {}} {
+            return [list [expr {[lindex $outcome 0] eq "fits" ? "past" : "none"}] $gbw $miss]
+        }
+        if {[lindex $outcome 0] eq "fits"} {
+            return [list fits $gbw [lindex $outcome 1]]
+        }
+    }
+    return [list end [expr {$start + $steps * $step}] {}]
+}
+
+# Size the stage at a GBW, and return fits with its parts or none with the refusal where no network fits
+proc daysa::ota::fit_at {target tables gbw} {
+    if {[catch {stage_at $target $tables $gbw 0} parts options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {DAYSA NOFIT}} {
+            return -options $options $parts
+        }
+        return [list none $parts]
+    }
+    return [list fits $parts]
+}
+
+# Supply current at fast_hot and the least phase margin over the corners of the OTA that a GBW step sized,
+# or where no network fits, of an OTA at the highest gain, which draws the least current at that GBW
+proc daysa::ota::bound_figures {tables gbw outcome} {
+    if {[lindex $outcome 0] eq "fits"} {
+        set ota [lindex $outcome 1 2]
+    } else {
+        set alpha [expr {1.0 / [daysa::network::planned gain_max]}]
+        set ota [drawn $tables $alpha [daysa::gain::size $alpha] $gbw]
+    }
+    set least {}
+    foreach corner {tt slow_cold fast_hot} {
+        set phase [dict get $ota predicted $corner phase_margin]
+        if {$least eq {} || $phase < [lindex $least 0]} {
+            set least [list $phase $corner]
+        }
+    }
+    dict create supply [dict get $ota predicted fast_hot supply] phase [lindex $least 0] phase_corner [lindex $least 1]
+}
+
+# Words on the bound of the GBW that figures pass, or nothing where they keep within it
+proc daysa::ota::bound_words {figures} {
+    set words {}
+    if {[dict get $figures supply] > [planned bound_supply]} {
+        lappend words [format "the OTA would draw %.2f uA at fast_hot, above the bound of %.0f uA" \
+            [expr {[dict get $figures supply] * 1e6}] [expr {[planned bound_supply] * 1e6}]]
+    }
+    if {[dict get $figures phase] < [planned bound_phase]} {
+        lappend words [format "its phase margin would be %.2f degrees at %s, below the bound of %.0f degrees" \
+            [dict get $figures phase] [dict get $figures phase_corner] [planned bound_phase]]
+    }
+    join $words ", and "
+}
+
+# Parts of a sized stage with the GBW that it was sized at and how that GBW was chosen
+proc daysa::ota::chosen {parts gbw rule} {
+    lassign $parts design gain ota
+    dict set design gbw_target $gbw
+    dict set design gbw_rule $rule
+    return [list $design $gain $ota]
 }

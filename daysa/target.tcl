@@ -6,6 +6,7 @@ namespace eval daysa::target {
         delay_us  {required 1}
         cross_khz {required 1}
         r_kohm    {required 0}
+        gbw_mhz   {required 0}
     }
 }
 
@@ -71,6 +72,12 @@ proc daysa::target::load {path} {
         set high [daysa::network::planned r_max]
         if {$r < $low || $r > $high} {
             error [format "target file '%s': r_kohm must lie from %g to %g" $path [expr {$low / 1e3}] [expr {$high / 1e3}]]
+        }
+    }
+    if {[dict exists $target gbw_mhz]} {
+        set gbw [dict get $target gbw_mhz]
+        if {$gbw < 1.0 || $gbw > 10.0} {
+            error "target file '$path': gbw_mhz must lie from 1 to 10"
         }
     }
     return $target

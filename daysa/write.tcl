@@ -195,6 +195,21 @@ proc daysa::write::report {design source gain ota} {
     append text [format "| Target crossing | %.1f kHz |\n" [expr {[dict get $design cross] / 1e3}]]
     append text [format "| alpha | %.4f |\n" [dict get $design alpha]]
     append text [format "| Amplifier gain | %.3f |\n" [expr {1.0 / [dict get $design alpha]}]]
+    set gbw [expr {[dict get $design gbw_target] / 1e6}]
+    switch -- [dict get $design gbw_rule] {
+        default {
+            set rule "the default"
+        }
+        raised {
+            set rule [format "raised from %.1f MHz in steps of %.1f MHz, the lowest at which the target fits, within the bound of %.0f uA at fast_hot and %.0f degrees of phase margin" \
+                [expr {[daysa::network::planned gbw] / 1e6}] [expr {[daysa::ota::planned gbw_step] / 1e6}] \
+                [expr {[daysa::ota::planned bound_supply] * 1e6}] [daysa::ota::planned bound_phase]]
+        }
+        given {
+            set rule "given by the target's gbw_mhz"
+        }
+    }
+    append text [format "| GBW sized for at tt | %.1f MHz, %s |\n" $gbw $rule]
     append text [format "| tau_amp at alpha, for the GBW of the sized OTA (%.3f MHz) | %.1f ns |\n" \
         [expr {[dict get $design amplifier gbw] / 1e6}] [expr {[dict get $design ta] * 1e9}]]
     if {[dict get $design r_rule] eq "chosen"} {

@@ -140,12 +140,12 @@ Review of the layout, the own rule check and the GBW choice
      - −0.6 µs at 220 kHz with gbw_mhz 8 meets only the 60 µA refusal, at 59.7 µA predicted at fast_hot and 59.5° of phase margin.
      - medium
      - A given GBW is held to the same bound as a raised one and refused past it with the figure.
-     - Not built yet: the GBW chosen per target comes with its own issue, which holds the refusal test of that target.
+     - gbw.test: gbw-given-past refuses −0.6 µs at 220 kHz with gbw_mhz 8 with the figures that pass the bound (in a run of `daysa size`, 62.69 µA at fast_hot, above the 60 µA limit as well on the landed OTA, and 59.47° of phase margin at fast_hot). gbw-given sizes the same target with gbw_mhz 5, and gbw-key-range and gbw-key-garbled read 1 and 10 and refuse 0.99, 10.01, a garbled, a hexadecimal and a repeated gbw_mhz.
    * - R4.4
      - A bound stated as a fixed 7 to 9 MHz of GBW is wrong at the reference gain, where 5 MHz already predicts 54.4 µA at fast_hot.
      - low
      - The bound is a current (45 µA at fast_hot) and a phase margin, so its GBW follows the gain.
-     - Not built yet: the stepping tests with the bound just below and above each limit come with the issue of the GBW chosen per target.
+     - gbw.test: gbw-step-supply-below and -above (44.99 and 45.01 µA at fast_hot), gbw-step-phase-above and -below (60.01° and 59.99°), gbw-step-supply-first and gbw-step-phase-first (the two bounds passed at different steps, in both orders) and gbw-step-end, on the stepping procedure with figures that the tests give. gbw-raised-* size −1.2 µs at 140 kHz at 4.0 MHz and −0.6 µs at 220 kHz at 5.0 MHz, gbw-accept-* hold both to ngspice within 15%, and gbw-past and gbw-unbounded refuse −0.6 µs at 260 kHz and −1.5 µs at 200 kHz. The reference sizes at the default 3.5 MHz (gbw-reference-default), where it predicts 44.26 µA at fast_hot.
    * - S1
      - VDD ramping from 0 in 10 µs with EN tied high sets the start-up latch before the bias runs, and OUT stays at 0 V.
      - high

@@ -283,7 +283,7 @@ test nowhere-once {a given R that is the nearer end of the range is not describe
     set path [write_target $cases nowhere_500 "delay_us -0.5\ncross_khz 52\nr_kohm 500\n"]
     lassign [daysa_run size $path -o [file join $cases out_nowhere_500]] code output
     puts $output
-    list $code [regexp -all {out of reach} $output] [string match "*and the given 500 kOhm is the end of that range that comes nearer a fit" [string trim $output]]
+    list $code [regexp -all {out of reach} $output] [string match "*and the given 500 kOhm is the end of that range that comes nearer a fit; the target fits at no GBW*" [string trim $output]]
 } -result {1 1 1}
 
 # Reach messages over a grid of targets

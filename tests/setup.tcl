@@ -53,8 +53,13 @@ proc relative {value reference} {
 
 # Size the reference target on the command line and in this interpreter, and check that both agree
 proc size_reference {folder} {
+    global root
+    size_target [file join $root targets reference.tcl] $folder
+}
+
+# Size a target file on the command line and in this interpreter, and check that both agree
+proc size_target {reference folder} {
     global root tables
-    set reference [file join $root targets reference.tcl]
     exec [info nameofexecutable] [file join $root daysa daysa] size $reference -o $folder -g $tables
     lassign [daysa::ota::size_stage [daysa::target::load $reference] $tables] design gain ota
     set cells {}
@@ -214,4 +219,36 @@ proc reported {rows row column} {
         error "the report gives '$row' at $column as '$value', which is not a number"
     }
     return $value
+}
+
+# Head of a deck on sized cells at a temperature, 27 C unless given, with a corner's models and supply and the trim at a code
+proc stage_deck_head {title corner code cells {temp 27}} {
+    set vdd [daysa::sim::corner $corner vdd]
+    set lines [list $title [daysa::sim::corner_models $corner] ".temp $temp"]
+    foreach cell $cells {
+        lappend lines ".include $cell"
+    }
+    lappend lines "VDD vdd 0 $vdd" "VEN en 0 $vdd" "VIN in 0 dc [expr {$vdd / 2.0}] ac 1"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "VTRIM$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0.0}]"
+    }
+    return $lines
+}
+
+# GBW at tt of the OTA inside a sized stage, with SENSE driven from OUT through a servo that passes DC only
+proc open_loop_gbw {folder cells code} {
+    set lines [concat [stage_deck_head "lpngd open loop" tt $code $cells] [list \
+        "XDUT in out sense en trim0 trim1 trim2 trim3 vdd 0 lpngd" "CL out 0 5p" \
+        "RSERVO out held 1g" "CSERVO held 0 1" "ESERVO sense 0 held 0 1" \
+        ".control" "ac dec 20 10k 1meg" "let open = vm(out) / vm(xdut.ngd)" \
+        "meas ac open_100k find open at=100k" "let gbw_mhz = open_100k * 0.1" "print gbw_mhz" ".endc" ".end"]]
+    daysa::sim::figure [daysa::sim::run $folder [join $lines \n]] gbw_mhz
+}
+
+# Compare a prediction or a hand calculation with ngspice by their ratio and print both
+proc within {label unit predicted simulated limit {source predicted}} {
+    set apart [relative $predicted $simulated]
+    puts [format "%s: %s %.4g %s, ngspice %.4g %s, %.2f%% apart, limit %.0f%%" \
+        $label $source $predicted $unit $simulated $unit [expr {100.0 * $apart}] [expr {100.0 * $limit}]]
+    expr {$apart < $limit}
 }

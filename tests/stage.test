@@ -24,16 +24,7 @@ proc simulated {name corner figure} {
 
 # Head of a deck on the sized cells at a temperature, 27 C unless given, with a corner's models and supply and the trim at a code
 proc deck_head {title corner code {temp 27}} {
-    set vdd [daysa::sim::corner $corner vdd]
-    set lines [list $title [daysa::sim::corner_models $corner] ".temp $temp"]
-    foreach cell [reference cells] {
-        lappend lines ".include $cell"
-    }
-    lappend lines "VDD vdd 0 $vdd" "VEN en 0 $vdd" "VIN in 0 dc [expr {$vdd / 2.0}] ac 1"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines "VTRIM$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0.0}]"
-    }
-    return $lines
+    stage_deck_head $title $corner $code [reference cells] $temp
 }
 
 # Group delay at 1 kHz of the stage at a corner's process, passives and supply, at 27 C, at a fixed code
@@ -47,15 +38,10 @@ proc delay_at_27 {corner code} {
         [daysa::sim::run [file join $runs at27_${corner}_$code] [join $lines \n]] delay_us]
 }
 
-# GBW of the OTA inside the stage, with SENSE driven from OUT through a servo that passes DC only
+# GBW of the OTA inside the stage, once
 proc stage_gbw {} {
     global runs
-    set lines [concat [deck_head "lpngd open loop" tt [dict get [reference design] code]] [list \
-        "XDUT in out sense en trim0 trim1 trim2 trim3 vdd 0 lpngd" "CL out 0 5p" \
-        "RSERVO out held 1g" "CSERVO held 0 1" "ESERVO sense 0 held 0 1" \
-        ".control" "ac dec 20 10k 1meg" "let open = vm(out) / vm(xdut.ngd)" \
-        "meas ac open_100k find open at=100k" "let gbw_mhz = open_100k * 0.1" "print gbw_mhz" ".endc" ".end"]]
-    once gbw [list daysa::sim::figure [daysa::sim::run [file join $runs gbw] [join $lines \n]] gbw_mhz]
+    once gbw [list open_loop_gbw [file join $runs gbw] [reference cells] [dict get [reference design] code]]
 }
 
 # Capacitance into INP of the OTA at 1 kHz in the closed stage, through a probe between NGD and INP
@@ -80,14 +66,6 @@ proc network_by_hand {corner code} {
     set c [expr {([dict get $drawing c0_units] + $code) * \
         [daysa::kit::cmim_farad [dict get $drawing cap_side] [daysa::sim::corner $corner cap]]}]
     list $r $r1 $c
-}
-
-# Compare a prediction or a hand calculation with ngspice by their ratio and print both
-proc within {label unit predicted simulated limit {source predicted}} {
-    set apart [relative $predicted $simulated]
-    puts [format "%s: %s %.4g %s, ngspice %.4g %s, %.2f%% apart, limit %.0f%%" \
-        $label $source $predicted $unit $simulated $unit [expr {100.0 * $apart}] [expr {100.0 * $limit}]]
-    expr {$apart < $limit}
 }
 
 # Table under a heading of the reference's sizing report

@@ -95,9 +95,15 @@ test refuse-positive-delay {a positive delay is refused} -body {
     refused [case positive]
 } -result {1 0 1}
 
-test refuse-past-high-reach {a crossing 1% above the highest reach is refused} -body {
-    refused [write_target $cases past_high [format "delay_us -1.0\ncross_khz %.3f\nr_kohm 200\n" [expr {[lindex $reach 1] * 1.01 / 1e3}]]]
+test refuse-past-high-reach {with the GBW held at 3.5 MHz by gbw_mhz, a crossing 1% above the highest reach is refused} -body {
+    refused [write_target $cases past_high [format "delay_us -1.0\ncross_khz %.3f\nr_kohm 200\ngbw_mhz 3.5\n" [expr {[lindex $reach 1] * 1.01 / 1e3}]]]
 } -result {1 0 1}
+
+test raise-past-high-reach {without gbw_mhz, a crossing 1% above the highest reach at 3.5 MHz sizes at 4.0 MHz} -body {
+    set path [write_target $cases past_high_raised [format "delay_us -1.0\ncross_khz %.3f\nr_kohm 200\n" [expr {[lindex $reach 1] * 1.01 / 1e3}]]]
+    lassign [daysa::ota::size_stage [daysa::target::load $path] $tables] design
+    list [format %.1f [expr {[dict get $design gbw_target] / 1e6}]] [dict get $design gbw_rule]
+} -result {4.0 raised}
 
 test accept-below-high-reach {a crossing 1% below the highest reach is sized} -body {
     set path [write_target $cases below_high [format "delay_us -1.0\ncross_khz %.3f\nr_kohm 200\n" [expr {[lindex $reach 1] * 0.99 / 1e3}]]]
@@ -202,7 +208,7 @@ test make-refusal-sizing {make on a target that DAYSA reads but cannot size writ
     set failed [catch {exec make --no-print-directory -C $root TARGET=[case r1_nowhere] 2>@1} output]
     puts $output
     set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
-    list $failed [file exists [file join $root build r1_nowhere]] [regexp -line {^daysa: refused: the target fits at no R} $output] \
+    list $failed [file exists [file join $root build r1_nowhere]] [regexp -line {^daysa: refused: at 3.5 MHz the target fits at no R} $output] \
         [regexp {^make(\[\d+\])?: \*\*\* \[Makefile:\d+: build/r1_nowhere/sizing\.md\] Error 1$} [lindex $lines end]]
 } -result {1 0 1 1}
 

@@ -45,6 +45,7 @@ A target file may hold comments, as whole lines or after a value, each starting 
 | delay_us | group delay of the stage at low frequency, negative | yes |
 | cross_khz | frequency where the group delay of the stage crosses zero | yes |
 | r_kohm | series resistor R of the network, from 50 to 500 kOhm | no, DAYSA chooses R where it is left out |
+| gbw_mhz | GBW of the OTA at tt, from 1 to 10 MHz | no, DAYSA chooses the GBW where it is left out |
 
 Run `make TARGET=targets/sensor7.tcl` to size the target and draw it into build/sensor7/, or `tclsh daysa/daysa size targets/sensor7.tcl` to size it alone. You will find the netlists in build/sensor7/cells/, the layout parameters in build/sensor7/layout/, the GDS in build/sensor7/gds/ and the sizing report in build/sensor7/sizing.md. `daysa size` writes into another folder with `-o FOLDER`, for example `tclsh daysa/daysa size targets/sensor7.tcl -o build/trial` to compare a change of the target with the views that you already have.
 
@@ -62,8 +63,13 @@ DAYSA refuses a target that it cannot build, with a message that names the limit
 | R1 | 16 rhigh units of at most 30 um, about 710 kOhm with the return switch, so the gain is at least 1 + R/710 kOhm |
 | Solved C | 2 to 16 pF |
 | Capacitor array with the trim groups | 30 pF |
+| GBW of the OTA at tt | 3.5 MHz, or raised in steps of 0.5 MHz to the bound below, or given by gbw_mhz |
+| Bound of a raised or given GBW | at most 45 uA of supply current at fast_hot, and a predicted phase margin of at least 60° at every corner |
+| Supply current of the OTA at the default GBW | 60 uA at every corner, the active supply row |
 
 Together they bound the crossing that a given delay can reach at a given R, and a refusal gives that reach with the limit at each end. Where you gave r_kohm and the target fits at other values of R, the message lists them and the r_kohm to write. Where the target fits at no R from 50 to 500 kOhm on the 1 kOhm grid, the message says so, names the end of that range that comes nearer a fit (50 or 500 kOhm), and gives what stops the target at that R, for example the reach of the delay there. DAYSA also refuses a target whose predicted delay or crossing misses it by more than 15%, where a corner would need a trim code at an end of the range, or where the stage at a chosen code has no negative delay at DC.
+
+Where the target fits at no R at 3.5 MHz, DAYSA raises the GBW, as described under [Choosing the GBW](#choosing-the-gbw). A refusal then says what stopped the target at 3.5 MHz, and either names the lowest GBW at which it would fit where that lies past the bound, or says that it fits at no GBW up to the bound. In a run of `daysa size`, −0.6 µs at 260 kHz is refused because it fits first at 7.0 MHz, where the OTA would draw 46.04 µA at fast_hot, and −1.5 µs at 200 kHz because at 7.5 MHz even an OTA at the highest gain of 5 would draw 45.51 µA at fast_hot. A target that gives gbw_mhz is sized at that GBW and held to the same bound, so −0.6 µs at 220 kHz with gbw_mhz 8 is refused with 62.69 µA at fast_hot and a phase margin of 59.47° there.
 
 ### Signing off your own target
 
@@ -86,13 +92,25 @@ The network follows the inductorless LP-NGD topology (Design and Experimentation
 
 The amplifier is counted as one closed-loop pole with τamp = 1/(2π·α·GBW). It adds τamp to the delay at DC, so the network's own DC delay is the target minus τamp, and C follows from α and the delay. The stage crosses zero where its whole group delay, the amplifier's pole included, is zero. With ω² as the unknown that is a quadratic with one positive root, so the crossing is found in closed form.
 
-DAYSA solves the network first with the planned amplifier, a GBW of 3.5 MHz and 0.1 pF of input capacitance at NGD. It then sizes the divider and the OTA for that network and solves the network again with the sized OTA's GBW and input capacitance, and repeats this until the OTA no longer changes. In the closed loop the tail follows the input, so the pair's gate capacitance loads NGD only divided by one plus the loop gain at 1 kHz, and only the overlap of the gates to their drains loads it in full. For the reference target that is 1.9 fF, against the 0.1 pF of the plan. The trim codes and the figures at each corner take the sized OTA's τamp = 1/(2π·β·GBW) with the drawn divider's β, at the corner's temperature, or at 27 °C for the trim search.
+DAYSA solves the network first with the planned amplifier, at a GBW of 3.5 MHz or the GBW of a step (see [Choosing the GBW](#choosing-the-gbw)) and with 0.1 pF of input capacitance at NGD. It then sizes the divider and the OTA for that network and solves the network again with the sized OTA's GBW and input capacitance, and repeats this until the OTA no longer changes. In the closed loop the tail follows the input, so the pair's gate capacitance loads NGD only divided by one plus the loop gain at 1 kHz, and only the overlap of the gates to their drains loads it in full. For the reference target that is 1.9 fF, against the 0.1 pF of the plan. The trim codes and the figures at each corner take the sized OTA's τamp = 1/(2π·β·GBW) with the drawn divider's β, at the corner's temperature, or at 27 °C for the trim search.
 
 C and the crossing are not monotonic in α where τamp is a large share of the delay. DAYSA therefore scans the whole range of α on 400 points, bisects every edge between a buildable C and an unbuildable one, and bisects every α at which the stage crosses at the target. Where the stage crosses at the target at several gains, the lowest gain is taken, because it has the least amplifier delay.
 
 The specification's reference network (R = R1 = 200 kOhm, C = 10 pF) gives −1 µs at DC and a crossing of 112.5 kHz on its own. The amplifier at gain 2 adds 91 ns, so a stage built from that network has −0.91 µs at DC and crosses at 94.5 kHz. The reference target of the stage (targets/reference.tcl: −1 µs and 85 kHz at 200 kOhm) is solved with the amplifier included. The sizing report that `make` writes for it gives α = 0.5107 (gain 1.96) and C = 11.17 pF, with R drawn as 199.96 kOhm and R1 as 208.67 kOhm with the return switch. At trim code 6 it predicts −1.035 µs at 1 kHz and a crossing of 82.7 kHz, within the 15% that DAYSA allows, because C is quantized to the trim step.
 
 Resistor units are sized from the kit model, not from the sheet value: the model takes 0.08 um off the drawn width of rhigh and adds 80 Ohm·um at each head, and it adds 0.012 um to the drawn width of rppd and 35 Ohm·um at each head. The on-resistance of the return switch is counted in R1.
+
+### Choosing the GBW
+
+The GBW sets τamp, and with it the highest crossing that a delay can reach. DAYSA sizes the OTA for 3.5 MHz at tt by default. Where no network fits at that GBW, it raises the GBW in steps of 0.5 MHz, sizes the whole stage again at each step with R chosen as before, and takes the lowest GBW at which the target fits. The steps end at the first GBW at which the sized OTA would draw more than 45 µA at fast_hot or its predicted phase margin would fall below 60° at any corner. At a step where no network fits, that bound is judged on an OTA at the highest gain of 5, which draws the least current at that GBW. The 15 µA kept below the 60 µA limit covers the crossing corner ss at 3.63 V and 125 °C with bcs passives, the mismatch of the bias and the extracted stage. The default of 3.5 MHz is held to the 60 µA limit only. A target fixes the GBW with gbw_mhz, for example to save current on a slow target, and that GBW is held to the same bound as a raised one. The sizing report names the GBW in its network table and says whether it was the default, raised or given, and its table of the predicted OTA gives the supply current and the phase margin at each corner at that GBW.
+
+| Target | GBW | Supply at fast_hot | Least phase margin |
+|---|---|---|---|
+| −1 µs at 85 kHz (reference) | 3.5 MHz, the default | 44.26 µA | 65.6° |
+| −1.2 µs at 140 kHz | 4.0 MHz, raised | 35.04 µA | 72.9° |
+| −0.6 µs at 220 kHz | 5.0 MHz, raised | 39.56 µA | 67.8° |
+
+tests/gbw.test holds the predicted GBW, supply current, delay at 1 kHz and crossing of both raised targets to ngspice on the written schematic at tt within 15%. In its run they lie within 3.3%, 0.4%, 0.6% and 1.7% for −1.2 µs at 140 kHz and within 2.3%, 0.4%, 0.1% and 1.1% for −0.6 µs at 220 kHz.
 
 ## gm/ID tables
 
