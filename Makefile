@@ -18,7 +18,7 @@ TABLES := build/gmid/tt.tsv build/gmid/slow_cold.tsv build/gmid/fast_hot.tsv bui
 # The report comes first, so that make names it when a sizing is refused
 VIEWS := $(BUILD)/sizing.md $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_ota.spice \
 	$(BUILD)/cells/lpngd_gain.spice $(BUILD)/cells/lpngd.spice \
-	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params
+	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params $(BUILD)/layout/lpngd_ota.params
 
 .PHONY: all size layout rules cells tables test audit signoff clean
 
@@ -28,14 +28,18 @@ size: $(VIEWS)
 
 tables: $(TABLES)
 
-CELLS := lpngd_net lpngd_gain
+CELLS := lpngd_net lpngd_gain lpngd_ota
 
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+# Cells whose transistors lie inside a guard ring
+GUARDED := lpngd_ota
 
 # Hold every GDS of the build to the project's own rules, and fail when any cell breaks one
 rules: layout
 	@failed=0; for cell in $(CELLS); do \
-		$(PYTHON_EXE) rules/check.py $(BUILD)/gds/$$cell.gds $$cell || failed=1; \
+		case " $(GUARDED) " in *" $$cell "*) guard=--guard-ring;; *) guard=;; esac; \
+		$(PYTHON_EXE) rules/check.py $(BUILD)/gds/$$cell.gds $$cell $$guard || failed=1; \
 	done; exit $$failed
 
 # Sweep the devices at every corner

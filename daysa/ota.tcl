@@ -19,6 +19,7 @@ namespace eval daysa::ota {
         finger_max 10.0
         rs_width 1.0
         rs_units 8
+        rs_dummies 2
         supply_max 60e-6
         gbw_step 0.5e6
         gbw_max 10e6

@@ -122,6 +122,9 @@ proc daysa::write::ota_netlist {design source} {
         lappend lines "XRS$unit $left $right VSS $resistor"
         set left $right
     }
+    for {set unit 1} {$unit <= [daysa::ota::planned rs_dummies]} {incr unit} {
+        lappend lines "XRSD$unit VSS VSS VSS $resistor"
+    }
 
     # Start-up: the leak charges KICK while VBP and VNC show no current, and a copy of the bias current discharges it
     # The leak's diode and its well on VDD hold it off once the core runs, even at fast_hot.
@@ -153,6 +156,21 @@ proc daysa::write::stage_netlist {source} {
 proc daysa::write::network_params {design} {
     return [params [dict get $design drawing] \
         {r_w r_units r_l r1_units r1_l r_order ret_w ret_l cap_side c0_units groups sw_w sw_l tie_w tie_l}]
+}
+
+# Layout parameters of the OTA, with the finger count of every width
+proc daysa::write::ota_params {design} {
+    set drawing [dict get $design drawing]
+    set keys {}
+    foreach {width count} {pair_w pair_ng tail_w tail_ng m7_w m7_ng m6_w m6_ng m3_w m3_ng rz_w rz_ng \
+            p1_w p1_ng n_w n_ng core_w core_ng kick_w kick_ng leak_w leak_ng logic_w logic_ng \
+            logic_nw logic_n_ng switch_w switch_ng} {
+        dict set drawing $count [daysa::ota::fingers [dict get $drawing $width]]
+        lappend keys $width $count
+    }
+    dict set drawing rs_dummies [daysa::ota::planned rs_dummies]
+    return [params $drawing [concat $keys {p2_w p2_ng pair_l p_l n_l core_l kick_l leak_l logic_l switch_l \
+        cc_side rs_units rs_w rs_l rs_dummies}]]
 }
 
 # Layout parameters of the gain-ratio resistors
@@ -324,7 +342,7 @@ proc daysa::write::ota_report {ota} {
     }
     append text "\n| Element | Drawing |\n|---|---|\n"
     append text [format "| CC | cap_cmim %.2f um square, %.3f pF |\n" [dict get $drawing cc_side] [expr {[dict get $ota cc] * 1e12}]]
-    append text [format "| Bias resistor | %d rppd units of %.2f um x %.2f um, %.1f kOhm against %.1f kOhm solved |\n" \
+    append text [format "| Bias resistor | %d rppd units of %.2f um x %.2f um and a dummy at each end, %.1f kOhm against %.1f kOhm solved |\n" \
         [dict get $drawing rs_units] [dict get $drawing rs_w] [dict get $drawing rs_l] \
         [expr {[daysa::ota::rs_ohm $drawing tt 27.0] / 1e3}] [expr {[dict get $ota rs_target] / 1e3}]]
 

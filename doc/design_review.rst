@@ -130,7 +130,7 @@ Review of the layout, the own rule check and the GBW choice
      - LVS of lpngd_ota with the pair in a VDD well puts five bulks on the wrong net, and moving the schematic to such a layout halves the bias and the GBW.
      - high
      - Every well is tied to the bulk net of its devices: the pair's well to TAIL with dummies wholly on TAIL, MP2 in a well of its own on RS, the rest on VDD.
-     - The OTA schematic already has the pair on TAIL and MP2 on RS (ota.test: ota-netlist-form). The layout and its LVS with device sizes are not built yet (daysa:layout:ota, the OTA layout issue).
+     - The OTA schematic has the pair on TAIL and MP2 on RS (ota.test: ota-netlist-form). layout/lpngd_ota.tcl draws the pair in an n-well with a closed n+ tap ring on TAIL, MP2 in one on RS and the other PMOS devices in one on VDD, and the lvs check of the sign-off run matches lpngd_ota against its schematic with device sizes and bulks (39 devices and 6 ports). ota_layout.test: ota-layout-extracted-gbw and ota-layout-extracted-phase hold the extracted OTA's GBW (3.317 MHz) within 10% of the schematic's (3.337 MHz) and 15% of the prediction (3.498 MHz), and its phase margin within 5° of the schematic's.
    * - R4.2
      - The project's LU.b rule measures an N+ area's farthest point from a tie and the kit's nearest, so a test that expects both to agree on an area 19.5 to 24.5 µm away fails by construction.
      - medium

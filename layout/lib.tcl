@@ -347,6 +347,22 @@ proc resistor_row {kind units left pitch width bottom} {
     return [list $bottom $middle [expr {$middle + $half}]]
 }
 
+# Positions of the dummies of a row that holds a count of units in all, half of them at each end
+proc end_positions {count dummies} {
+    set end [expr {$dummies / 2}]
+    concat [indices $end] [lrange [indices $count] [expr {$count - $end}] end]
+}
+
+# Tie both heads of each dummy on Metal1 to the tie rows above and below it
+proc tie_dummies {names top bottom} {
+    foreach name $names {
+        lassign [terminal $name R1] x y
+        column metal1 $x $y $top $::rule(wire)
+        lassign [terminal $name R2] x y
+        column metal1 $x $bottom $y $::rule(wire)
+    }
+}
+
 # Wire resistor units in series, head to head, turning at alternate ends
 # Each head rises on Metal2 to the track of its side, and neighbours in the chain are joined on Metal3 along it.
 # The chain enters at the given side of its first unit; the side that it leaves from is returned.
@@ -459,7 +475,7 @@ proc cmim_strap_places {cells nets limit pitch} {
     return $places
 }
 
-# Strap a top plate down to a Metal4 lane on TopMetal1
+# Strap a top plate down to a Metal4 lane on TopMetal2
 proc cmim_strap {x y lane width upper lower} {
     global rule
     column metal7 $x $lane $y $width
@@ -467,4 +483,168 @@ proc cmim_strap {x y lane width upper lower} {
     square via6 $x $lane $upper
     square via5 $x $lane $lower
     square via4 $x $lane $rule(via)
+}
+
+# Pins and channels
+# A pin is a point of a net on Metal3 (or on Metal5 where its kind says so) that a Metal4 riser joins
+# to the net's Metal5 track in a channel. A net in more than one channel, or a port, also has a Metal4
+# trunk at the left that joins its tracks. Risers take the x of their pins, tracks the y of their nets and
+# trunks an x of their own left of every pin, so wires of two nets meet on no layer while the pins of a
+# channel lie at different x.
+
+array set rule {
+    track_pitch 0.6
+    trunk_pitch 0.6
+    wire 0.3
+}
+
+proc pin {channel net x y {kind metal3}} {
+    lappend ::pins [list $channel $net $x $y $kind]
+}
+
+# Nets of a channel in the order of their tracks from the floor
+proc channel_nets {channel} {
+    lsort -unique [lmap entry [lsearch -all -inline -exact -index 0 $::pins $channel] {lindex $entry 1}]
+}
+
+# Height that the tracks of a count of nets take
+proc channel_height {count} {
+    expr {($count + 1) * $::rule(track_pitch)}
+}
+
+# Draw the risers, tracks and trunks of every channel, with the channels' floors given as a dict
+# Trunks run from the lowest to the highest track of their net, and a port's trunk down to the bottom given.
+proc route_channels {floors trunk_left ports bottom} {
+    global rule
+    set tracks {}
+    dict for {channel floor} $floors {
+        foreach net [channel_nets $channel] index [indices [llength [channel_nets $channel]]] {
+            dict set tracks $channel $net [expr {$floor + ($index + 1) * $rule(track_pitch)}]
+        }
+    }
+
+    # Give a trunk to every net in more than one channel and to every port
+    set channels {}
+    foreach entry $::pins {
+        dict set channels [lindex $entry 1] [lindex $entry 0] 1
+    }
+    set trunks {}
+    foreach net [lsort [dict keys $channels]] {
+        if {[dict size [dict get $channels $net]] > 1 || $net in $ports} {
+            dict set trunks $net [expr {$trunk_left + [dict size $trunks] * $rule(trunk_pitch)}]
+        }
+    }
+
+    # Rise from every pin to its track
+    set spans {}
+    foreach entry $::pins {
+        lassign $entry channel net x y kind
+        set track [dict get $tracks $channel $net]
+        square [expr {$kind eq "metal5" ? "via4" : "via3"}] $x $y $rule(via)
+        column metal4 $x $y $track $rule(wire)
+        square via4 $x $track $rule(via)
+        dict lappend spans $channel,$net $x
+    }
+
+    # Draw each track from its trunk or its first pin to its last pin
+    dict for {key xs} $spans {
+        lassign [split $key ,] channel net
+        set y [dict get $tracks $channel $net]
+        set low [tcl::mathfunc::min {*}$xs]
+        if {[dict exists $trunks $net]} {
+            set low [dict get $trunks $net]
+            square via4 $low $y $rule(via)
+        }
+        row metal5 $y [expr {$low - $rule(via) / 2.0}] [expr {[tcl::mathfunc::max {*}$xs] + $rule(via) / 2.0}] $rule(wire)
+    }
+    dict for {net x} $trunks {
+        set ys {}
+        dict for {channel nets} $tracks {
+            if {[dict exists $nets $net]} {
+                lappend ys [dict get $nets $net]
+            }
+        }
+        set low [expr {$net in $ports ? $bottom : [tcl::mathfunc::min {*}$ys]}]
+        column metal4 $x [expr {$low - $rule(via) / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + $rule(via) / 2.0}] $rule(wire)
+    }
+    return $trunks
+}
+
+# Label each port on its trunk near the bottom of the cell
+proc label_trunks {ports trunks y} {
+    foreach net $ports index [indices [llength $ports]] {
+        label_port $net metal4 [dict get $trunks $net] $y [expr {$index + 1}]
+    }
+}
+
+# Metal3 pad over a via2 square, reaching a length up from it, with the via3 landing at its top
+proc metal3_pad {x y length} {
+    global rule
+    square via2 $x $y $rule(via)
+    rect metal3 [expr {$x - $rule(via) / 2.0}] [expr {$y - $rule(via) / 2.0}] \
+        [expr {$x + $rule(via) / 2.0}] [expr {$y + $rule(via) / 2.0 + $length}]
+    return [list $x [expr {$y + $length}]]
+}
+
+# Pin on a source or drain stripe of a one-finger device, on a Metal2 tab that leaves the stripe away from the gate
+proc stripe_pin {channel net name label center_x} {
+    global rule
+    lassign [terminal $name $label] x y
+    set reach [expr {$x < $center_x ? -0.75 : 0.75}]
+    rect metal2 $x [expr {$y - $rule(via) / 2.0}] [expr {$x + $reach + ($reach < 0 ? -0.15 : 0.15)}] [expr {$y + $rule(via) / 2.0}]
+
+    # Widen the stripe's Metal1 as well, which is under its area rule on a narrow device (M1.d)
+    rect metal1 $x [expr {$y - $rule(via) / 2.0}] [expr {$x + $reach / 2.0}] [expr {$y + $rule(via) / 2.0}]
+    lassign [metal3_pad [expr {$x + $reach}] $y 0.3] px py
+    pin $channel $net $px $py
+}
+
+# Pin on the gate of a one-finger device, on a Metal2 tab that rises from the gate contact
+proc gate_pin {channel net name label} {
+    lassign [terminal $name $label] x y
+    rect metal2 [expr {$x - $::rule(via) / 2.0}] $y [expr {$x + $::rule(via) / 2.0}] [expr {$y + 0.65}]
+    lassign [metal3_pad $x [expr {$y + 0.5}] 0.3] px py
+    pin $channel $net $px $py
+}
+
+# Pin on a strip of tie or tap (Metal1), through stacked vias, with enough Metal2 for its area (M2.d)
+proc tap_pin {channel net x y} {
+    square via1 $x $y $::rule(via)
+    rect metal2 [expr {$x - $::rule(via) / 2.0}] [expr {$y - $::rule(via) / 2.0}] \
+        [expr {$x + $::rule(via) / 2.0}] [expr {$y + $::rule(via) / 2.0 + 0.3}]
+    lassign [metal3_pad $x $y 0.3] px py
+    pin $channel $net $px $py
+}
+
+# Pins of a placed transistor: drain, gate and source nets, one finger or several
+# Several fingers are joined on Metal3: drains on a strap above the middle, sources on one below and gates along the contacts.
+proc device_pins {channel name fingers width drain gate source} {
+    global rule
+    if {$fingers == 1} {
+        set center [lindex [terminal $name G] 0]
+        stripe_pin $channel $drain $name D $center
+        stripe_pin $channel $source $name S $center
+        gate_pin $channel $gate $name G
+        return
+    }
+    lassign [terminal $name D0] first y
+    set pitch [expr {[lindex [terminal $name S1] 0] - $first}]
+    set last [expr {$first + $fingers * $pitch}]
+    foreach kind {drain source} offset [list [expr {$width / 6.0}] [expr {-$width / 6.0}]] net [list $drain $source] {
+        set level($kind) [expr {$y + $offset}]
+        for {set stripe [expr {$kind eq "drain" ? 0 : 1}]} {$stripe <= $fingers} {incr stripe 2} {
+            square via2 [expr {$first + $stripe * $pitch}] $level($kind) $rule(via)
+        }
+        row metal3 $level($kind) [expr {$first - $rule(via) / 2.0}] [expr {$last + $rule(via) / 2.0}] $rule(wire)
+    }
+    set gates {}
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        lassign [terminal $name G$finger] x gate_y
+        square via2 $x $gate_y $rule(via)
+        lappend gates $x
+    }
+    row metal3 $gate_y [expr {[lindex $gates 0] - $rule(via) / 2.0}] [expr {[lindex $gates end] + $rule(via) / 2.0}] $rule(wire)
+    pin $channel $drain $first $level(drain)
+    pin $channel $source [expr {$first + $pitch}] $level(source)
+    pin $channel $gate [lindex $gates 0] $gate_y
 }

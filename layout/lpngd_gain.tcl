@@ -39,8 +39,7 @@ proc place_units {} {
         }
     }
     set count [expr {[llength $gain(unit_order)] + $gain(dummies)}]
-    foreach position [concat [indices $end] [lrange [indices $count] end-[expr {$end - 1}] end]] \
-            name [numbered RD $gain(dummies)] {
+    foreach position [end_positions $count $gain(dummies)] name [numbered RD $gain(dummies)] {
         lappend units [list $name $position $gain(unit_l)]
     }
     report "placing $gain(rf_units) Rf, $gain(rg_units) Rg and $gain(dummies) dummy rppd units"
@@ -85,12 +84,7 @@ proc wire_chains {} {
     column metal1 $x $y [expr {$exit eq "top" ? $gain(ring_top) - $size(ring) : $gain(ring_bottom) + $size(ring)}] $size(wire)
     row metal3 [dict get $gain(tracks,far) $exit] [expr {$x - 0.2}] [expr {$x + 0.2}] $::rule(track)
 
-    foreach name [numbered RD $gain(dummies)] {
-        lassign [terminal $name R1] x y
-        column metal1 $x $y [expr {$gain(ring_top) - $size(ring)}] $size(wire)
-        lassign [terminal $name R2] x y
-        column metal1 $x [expr {$gain(ring_bottom) + $size(ring)}] $y $size(wire)
-    }
+    tie_dummies [numbered RD $gain(dummies)] [expr {$gain(ring_top) - $size(ring)}] [expr {$gain(ring_bottom) + $size(ring)}]
 }
 
 proc label_ports {} {

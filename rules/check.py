@@ -10,6 +10,8 @@ LAYERS = {
     "Activ": (1, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "Metal3": (30, 0),
@@ -166,9 +168,42 @@ def check_wide(layout, cell, rule):
     return violations
 
 
+def check_guard_ring(layout, cell):
+    """Guard ring: one closed ring of substrate tie, p+ Activ with contacts and Metal1 outside every n-well,
+    holds every transistor gate of the cell in its holes"""
+    dbu = layout.dbu
+    activ = region(layout, cell, "Activ")
+    psd = region(layout, cell, "pSD")
+    ties = ((activ & psd) - region(layout, cell, "NWell")) & region(layout, cell, "Metal1")
+    rings = ties.interacting(region(layout, cell, "Cont"))
+    gates = list((region(layout, cell, "GatPoly") & activ).each())
+    best = (0, None)
+    for ring in rings.each():
+        if ring.holes() == 0:
+            continue
+        inside = db.Region()
+        for hole in range(ring.holes()):
+            inside.insert(db.Polygon(list(ring.each_point_hole(hole))))
+        enclosed = [gate for gate in gates if (db.Region(gate) - inside).is_empty()]
+        if best[1] is None or len(enclosed) > best[0]:
+            best = (len(enclosed), enclosed)
+    enclosed = best[1] or []
+    violations = []
+    for gate in gates:
+        if gate not in enclosed:
+            center = gate.bbox().center()
+            words = "gate outside the closed ring of substrate tie that encloses the most gates"
+            if best[1] is None:
+                words = "gate with no closed ring of substrate tie in the cell"
+            violations.append(("guard_ring", center.x * dbu, center.y * dbu, words))
+    return violations, f"{len(enclosed)} of {len(gates)} gates inside one closed ring of substrate tie"
+
+
 def main(arguments):
+    guarded = "--guard-ring" in arguments
+    arguments = [word for word in arguments if word != "--guard-ring"]
     if len(arguments) != 2:
-        raise CheckError("usage: check.py FILE.gds CELL")
+        raise CheckError("usage: check.py FILE.gds CELL [--guard-ring]")
     path, cell_name = arguments
     layout, cell = load(path, cell_name)
     counts = {"LU.b": 0}
@@ -176,10 +211,16 @@ def main(arguments):
     for rule in WIDE_RULES:
         counts[rule[0]] = 0
         violations += check_wide(layout, cell, rule)
+    if guarded:
+        counts["guard_ring"] = 0
+        found, ring_summary = check_guard_ring(layout, cell)
+        violations += found
     for name, x, y, measured in violations:
         counts[name] += 1
         print(f"{name} {cell_name} at ({x:.3f}, {y:.3f}) um: {measured}")
     print(f"LU.b {cell_name}: {summary}")
+    if guarded:
+        print(f"guard_ring {cell_name}: {ring_summary}")
     print(f"rules {cell_name}: " + ", ".join(f"{name} {count}" for name, count in counts.items()))
     return 1 if violations else 0
 

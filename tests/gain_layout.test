@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set runs [file join $scratch gain_layout]
 file delete -force $runs
 file mkdir $runs
-set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
 # Build the reference target's views and layout
@@ -15,15 +14,11 @@ set params [file join $root build reference layout lpngd_gain.params]
 
 # Run a gain cell script on a parameter file, and return its exit code and output
 proc draw_gain {params folder {script {}}} {
-    global root magicrc env
+    global root
     if {$script eq {}} {
         set script [file join $root layout lpngd_gain.tcl]
     }
-    file mkdir $folder
-    set env(LAYOUT_PARAMS) $params
-    set env(LAYOUT_OUT) $folder
-    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null 2>@1} output]
-    return [list $code $output]
+    draw_layout $script $params $folder
 }
 
 # Write the reference parameters with one line replaced, or left out where the line is empty

@@ -4,7 +4,8 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "Metal1": (8, 0), "Metal2": (10, 0), "TopMetal2": (134, 0)}
+LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "Metal1": (8, 0), "Metal2": (10, 0), "TopMetal2": (134, 0),
+          "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0)}
 
 
 def tie(x0, y0, x1, y1):
@@ -18,6 +19,26 @@ def nplus(x0, y0, x1, y1):
 def pair(layer, width, run, space, other=0.2):
     """A line of the given width and a narrower one beside it, over a common run"""
     return [(layer, 0.0, 0.0, width, run), (layer, width + space, 0.0, width + space + other, run)]
+
+
+def ring(x0, y0, x1, y1, gap=None, implant=True):
+    """A ring of tie 0.5 um wide with contacts, p+ unless implant is false, with a gap in its top side where given"""
+    sides = [(x0, y0, x1, y0 + 0.5), (x0, y0, x0 + 0.5, y1), (x1 - 0.5, y0, x1, y1)]
+    if gap is None:
+        sides.append((x0, y1 - 0.5, x1, y1))
+    else:
+        sides += [(x0, y1 - 0.5, gap, y1), (gap + 0.5, y1 - 0.5, x1, y1)]
+    boxes = []
+    for side in sides:
+        boxes += [("Activ",) + side, ("Metal1",) + side]
+        if implant:
+            boxes.append(("pSD",) + side)
+        boxes.append(("Cont", side[0] + 0.1, side[1] + 0.1, side[0] + 0.26, side[1] + 0.26))
+    return boxes
+
+
+def gate(x, y):
+    return [("Activ", x - 1.0, y - 0.5, x + 1.0, y + 0.5), ("GatPoly", x - 0.2, y - 1.0, x + 0.2, y + 1.0)]
 
 
 # Each case is a list of boxes in um; the ties and areas of two_ties_* come in opposite orders
@@ -43,6 +64,12 @@ CASES = {
     "m1_f_outside": pair("Metal1", 10.1, 10.1, 0.5, 0.5),
     "tm2_short_run": pair("TopMetal2", 5.1, 49.0, 4.0, 2.0),
     "tm2_outside": pair("TopMetal2", 5.1, 51.0, 4.0, 2.0),
+    "guard_closed": ring(0, 0, 12, 12) + gate(6, 6),
+    "guard_gap": ring(0, 0, 12, 12, gap=6.0) + gate(6, 6),
+    "guard_outside": ring(0, 0, 12, 12) + gate(6, 6) + gate(16, 6),
+    "guard_nplus": ring(0, 0, 12, 12, implant=False) + [("NWell", -1, -1, 13, 13)] + gate(6, 6),
+    "guard_two_rings_big_first": ring(0, 0, 12, 12) + ring(14, 0, 20, 12) + gate(4, 6) + gate(8, 6) + gate(17, 6),
+    "guard_two_rings_small_first": ring(14, 0, 20, 12) + ring(0, 0, 12, 12) + gate(17, 6) + gate(4, 6) + gate(8, 6),
 }
 
 

@@ -17,9 +17,9 @@ proc case_gds {name} {
 }
 
 # Run the check on a GDS cell, and return its exit code and the lines that it printed
-proc check {path {cell case}} {
+proc check {path {cell case} args} {
     global python root
-    set code [catch {exec $python [file join $root rules check.py] $path $cell 2>@1} output options]
+    set code [catch {exec $python [file join $root rules check.py] $path $cell {*}$args 2>@1} output options]
     if {$code} {
         set code [lindex [dict get $options -errorcode] 2]
     }
@@ -122,6 +122,39 @@ test rules-tm2-outside {a TopMetal2 space of 4 um beside a 5.1 um line over a 51
     checked tm2_outside
 } -result {1 {{TM2.bR case at (7.100, 25.500) um: space 4.000 um beside a line over 5 um wide, over a run of 51.000 um, under 5 um}} {TM2.bR 1}}
 
+# Guard ring
+proc guarded {name} {
+    lassign [check [case_gds $name] case --guard-ring] code lines
+    list $code [lsearch -all -inline -regexp $lines {^guard_ring }]
+}
+
+test rules-guard-closed {a closed ring of substrate tie around the only gate passes} -body {
+    guarded guard_closed
+} -result {0 {{guard_ring case: 1 of 1 gates inside one closed ring of substrate tie}}}
+
+test rules-guard-gap {a ring with one 0.5 um gap fails} -body {
+    guarded guard_gap
+} -result {1 {{guard_ring case at (6.000, 6.000) um: gate with no closed ring of substrate tie in the cell} {guard_ring case: 0 of 1 gates inside one closed ring of substrate tie}}}
+
+test rules-guard-outside {a closed ring that leaves one gate outside fails on that gate} -body {
+    guarded guard_outside
+} -result {1 {{guard_ring case at (16.000, 6.000) um: gate outside the closed ring of substrate tie that encloses the most gates} {guard_ring case: 1 of 2 gates inside one closed ring of substrate tie}}}
+
+test rules-guard-nplus {a closed ring of n+ tap in a well is no guard ring} -body {
+    guarded guard_nplus
+} -result {1 {{guard_ring case at (6.000, 6.000) um: gate with no closed ring of substrate tie in the cell} {guard_ring case: 0 of 1 gates inside one closed ring of substrate tie}}}
+
+foreach order {big_first small_first} {
+    test rules-guard-two-rings-$order "of two closed rings, the $order, the one with two gates is taken and the gate in the other fails" -body {
+        guarded guard_two_rings_$order
+    } -result {1 {{guard_ring case at (17.000, 6.000) um: gate outside the closed ring of substrate tie that encloses the most gates} {guard_ring case: 2 of 3 gates inside one closed ring of substrate tie}}}
+}
+
+test rules-guard-off {without --guard-ring the check does not judge rings} -body {
+    lassign [check [case_gds guard_gap]] code lines
+    list $code [llength [lsearch -all -regexp $lines {^guard_ring}]]
+} -result {0 0}
+
 # Input that the check refuses
 proc bad_file {name text} {
     global runs
@@ -154,12 +187,13 @@ test rules-missing-cell {a GDS without the named top cell is refused} -body {
 } -result {2 {{check.py: RUNS/m1_inside.gds has no cell lpngd_net}}}
 
 # Built cells
-test rules-built-cells {make rules passes every cell that make draws, and finds the switches of lpngd_net 9.1 um from the rail} -body {
+test rules-built-cells {make rules passes every cell that make draws, finds the switches of lpngd_net 9.1 um from the rail and every gate of lpngd_ota inside its guard ring} -body {
     set code [catch {exec make --no-print-directory -C $root rules 2>@1} output]
     puts $output
     set lines [split $output \n]
-    list $code [lsearch -all -inline -glob $lines {LU.b lpngd_*}] [llength [lsearch -all -regexp $lines {^rules lpngd_\w+: (\w+\.\w+ 0(, )?)+$}]]
-} -result {0 {{LU.b lpngd_net: 5 N+ areas, the farthest point 9.100 um from a tie} {LU.b lpngd_gain: 0 N+ areas}} 2}
+    list $code [lsearch -all -inline -glob $lines {LU.b lpngd_*}] [lsearch -all -inline -glob $lines {guard_ring lpngd_*}] \
+        [llength [lsearch -all -regexp $lines {^rules lpngd_\w+: (\w+(\.\w+)? 0(, )?)+$}]]
+} -match glob -result {0 {{LU.b lpngd_net: 5 N+ areas, the farthest point 9.100 um from a tie} {LU.b lpngd_gain: 0 N+ areas} {LU.b lpngd_ota: 18 N+ areas, *}} {{guard_ring lpngd_ota: 43 of 43 gates inside one closed ring of substrate tie}} 3}
 
 # The kit's deck on the same small layouts
 # Run the latch-up and Metal1 tables of the kit's KLayout deck, and return the count of LU.b and of M1.e items

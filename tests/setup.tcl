@@ -252,3 +252,14 @@ proc within {label unit predicted simulated limit {source predicted}} {
         $label $source $predicted $unit $simulated $unit [expr {100.0 * $apart}] [expr {100.0 * $limit}]]
     expr {$apart < $limit}
 }
+
+# Run a layout script of the project on a parameter file into a folder, and return its exit code and output
+proc draw_layout {script params folder} {
+    global env
+    file mkdir $folder
+    set env(LAYOUT_PARAMS) $params
+    set env(LAYOUT_OUT) $folder
+    set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null 2>@1} output]
+    return [list $code $output]
+}

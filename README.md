@@ -4,7 +4,7 @@ DAYSA (Delay-Advance Yield Sizer for Analog) turns a group-delay target into a l
 
 You give DAYSA a target delay and the frequency where the delay of the stage crosses zero. It solves the network for the whole stage, with the delay of the amplifier included, plans a four-bit trim of C that removes the process spread of rhigh and cap_cmim, sizes the gain resistors and the OTA from gm/ID tables that ngspice writes for the kit's devices, and writes the netlists, the layout parameters and a sizing report. Magic then draws the cells from those parameters.
 
-The network cell `lpngd_net` and the gain resistors `lpngd_gain` are built through layout today. The OTA `lpngd_ota` and the whole stage `lpngd`, which joins the three cells, are sized and simulated as schematics, and the sign-off measures the stage's schematic at every corner. Their layout follows. The list of open items is signoff/pending.
+The network cell `lpngd_net`, the OTA `lpngd_ota` and the gain resistors `lpngd_gain` are built through layout today. The whole stage `lpngd`, which joins the three cells, is sized and simulated as a schematic, and the sign-off measures the stage's schematic at every corner. Its layout follows. The list of open items is signoff/pending.
 
 ## Getting started
 
@@ -289,6 +289,23 @@ Rf and Rg are one row of equal rppd units drawn with `bar 0`, with a dummy at ea
 
 Rf is wired from its left end, where OUT enters on Metal3, and Rg from its right end, so both meet FB at the right edge. The last unit of Rg and the dummies reach VSS on Metal1. A closed substrate ring encloses the row, and its long sides are the tie rows along both sides of the row. The reference cell is 69.90 × 43.26 µm in the `make` run, and the sign-off run gives its area as 3,085 µm². In that run its drc, lvs with device sizes and pex pass, as they do for lpngd_net, and they pass for both cells of targets/sensor7.tcl with `-D target=sensor7` as well. tests/gain_layout.test extracts the cell with `signoff extract` and holds its ratio of FB over OUT to the schematic's within 0.5% (0.51613 in both, 16/31 by hand), also at gains of 5, 1.61 and 3.71.
 
+### The OTA cell
+
+The OTA is placed in four rows from the bottom, each with a routing channel above it:
+
+| Row | Devices |
+|---|---|
+| 1 | the NMOS bias mirror MN1 and MN2, on a tie row |
+| 2 | M3 and M4 with a dummy at each end, M6, MRZ, the bias cascodes, the start-up and the power-down switches, on a tie row |
+| 3 | M5, M7, MP1, the start-up leak, the EN inverter's PMOS and MOP, in an n-well on VDD |
+| 4 | the input pair as M1A M2A M2B M1B with a dummy at each end in an n-well on TAIL, MP2 in an n-well on RS, the source resistor and CC |
+
+Each n-well has a closed n+ tap ring tied to the bulk net that the netlist gives its devices, and the dummies of the pair have all four terminals on TAIL. The source resistor is a row of rppd units with a dummy at each end inside a substrate ring of its own, and the netlist lists those two dummies as it lists the divider's. CC has its top plate on Z, brought out on TopMetal1 past the bottom plate and down to Metal5, and its bottom plate on OUT. A closed substrate ring tied to VSS encloses the whole cell.
+
+Every terminal reaches its net through a pin on Metal3: a tab beside each source and drain stripe and above each gate contact of a one-finger device, and Metal3 straps across the drains, the sources and the gate contacts of a device with several fingers. From each pin a Metal4 riser runs up to the net's Metal5 track in the channel above the row, and a net in more than one channel, or a port, has a Metal4 trunk at the left edge that joins its tracks. The ports INP, INN, OUT, EN, VDD and VSS are labelled on their trunks at the bottom of the cell. Risers take the x of their pins, tracks the y of their nets and trunks an x of their own left of every pin, so wires of two nets meet on no layer while the pins of a row lie at different x, which the placement keeps and LVS confirms.
+
+In the sign-off run the reference OTA is 16,045 µm² (129.65 × 122.70 µm in the `make` run), and its drc, lvs with device sizes (39 devices and 6 ports) and pex pass, as they do for targets/sensor7.tcl and for −0.6 µs at 220 kHz at 5.0 MHz. tests/ota_layout.test extracts the OTA with `signoff extract` and runs benches/ota_open.sp at tt on the extracted and on the schematic OTA. In its run the extracted OTA has a GBW of 3.317 MHz against 3.337 MHz on the schematic and 3.498 MHz predicted, and a phase margin of 65.95° against 68.54°. The extracted capacitance is 47.35 fF on INP and 48.81 fF on INN, most of it on the Metal4 trunks, and INP's share loads NGD beside the 11.17 pF of C.
+
 ### The project's own rule check
 
 `make rules` runs rules/check.py on every GDS that `make` draws. The script measures two of the kit's rules on the flattened cell with KLayout's region operations and prints a line for each violation with the rule, the cell, the place in µm and the measured value, then a closing line with the count of each rule. It exits with 1 on any violation and with 2 on a missing, empty or unreadable GDS or a missing top cell. A layer that the GDS does not hold is read as empty.
@@ -299,8 +316,9 @@ Rf is wired from its left end, where OUT enters on Metal3, and Rg from its right
 | M1.e, M2.e to M5.e | 0.22 µm on Metal1 beside a line wider than 0.3 µm, 0.24 µm on Metal2 to Metal5 beside a line wider than 0.39 µm, over a parallel run above 1 µm |
 | M1.f to M5.f | 0.6 µm where the line is wider than 10 µm and the run is above 10 µm |
 | TM2.bR | 5 µm on TopMetal2 beside a line wider than 5 µm over a run above 50 µm |
+| guard_ring | in lpngd_ota, every transistor gate lies inside one closed ring of substrate tie (p+ Activ with contacts and Metal1, outside every n-well) |
 
-LU.b is measured from the farthest point of each N+ area, on points 0.02 µm apart over its edges and inside it, so it is stricter than the kit's deck, which flags an area only when no part of it lies within 20 µm. The kit's deck and the script therefore agree on an area that lies wholly within or wholly beyond 20 µm, and only the script flags one that straddles 20 µm. The wide-metal rules take a line as wide where it is left after shrinking and growing it by half the width, as the kit's deck does. The script also prints how far the farthest N+ point of each cell lies from a tie. In lpngd_net it is 9.10 µm, at the top of the widest trim switch, whose 8 µm of Activ runs from 2.4 to 10.4 µm above a substrate rail that ends at 1.3 µm. tests/rules.test holds the script to that figure worked by hand.
+LU.b is measured from the farthest point of each N+ area, on points 0.02 µm apart over its edges and inside it, so it is stricter than the kit's deck, which flags an area only when no part of it lies within 20 µm. The kit's deck and the script therefore agree on an area that lies wholly within or wholly beyond 20 µm, and only the script flags one that straddles 20 µm. The wide-metal rules take a line as wide where it is left after shrinking and growing it by half the width, as the kit's deck does. The guard-ring rule runs where `make rules` passes `--guard-ring`, on lpngd_ota. A gate counts as enclosed where it lies in a hole of a ring polygon, so the tie rows that cross the OTA and join its ring do not open it. The fault guard_ring in signoff/lpngd.toml leaves the ring out of the OTA's layout script and must make `make rules` print a guard_ring line. The script also prints how far the farthest N+ point of each cell lies from a tie. In lpngd_net it is 9.10 µm, at the top of the widest trim switch, whose 8 µm of Activ runs from 2.4 to 10.4 µm above a substrate rail that ends at 1.3 µm. tests/rules.test holds the script to that figure worked by hand.
 
 ### The network cell
 
