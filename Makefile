@@ -18,7 +18,8 @@ TABLES := build/gmid/tt.tsv build/gmid/slow_cold.tsv build/gmid/fast_hot.tsv bui
 # The report comes first, so that make names it when a sizing is refused
 VIEWS := $(BUILD)/sizing.md $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_ota.spice \
 	$(BUILD)/cells/lpngd_gain.spice $(BUILD)/cells/lpngd.spice \
-	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params $(BUILD)/layout/lpngd_ota.params
+	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params $(BUILD)/layout/lpngd_ota.params \
+	$(BUILD)/layout/lpngd.params
 
 .PHONY: all size layout rules cells tables test audit signoff clean
 
@@ -28,7 +29,7 @@ size: $(VIEWS)
 
 tables: $(TABLES)
 
-CELLS := lpngd_net lpngd_gain lpngd_ota
+CELLS := lpngd_net lpngd_gain lpngd_ota lpngd
 
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -53,10 +54,13 @@ $(VIEWS) &: $(TARGET) $(DAYSA) $(TABLES)
 # Draw a cell in a Magic folder of its own and add the layers Magic leaves out
 $(BUILD)/gds/%.gds: $(BUILD)/sizing.md $(BUILD)/layout/%.params layout/%.tcl layout/lib.tcl layout/gds_layers.py
 	mkdir -p $(BUILD)/magic/$* $(BUILD)/gds
-	LAYOUT_PARAMS=$(BUILD)/layout/$*.params LAYOUT_OUT=$(BUILD)/magic/$* \
+	LAYOUT_PARAMS=$(BUILD)/layout/$*.params LAYOUT_OUT=$(BUILD)/magic/$* LAYOUT_CELLS=$(BUILD)/magic \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	cp $(BUILD)/magic/$*/$*.gds $@
 	$(PYTHON_EXE) layout/gds_layers.py $@
+
+# The stage is drawn from the cells' own drawings
+$(BUILD)/gds/lpngd.gds: $(BUILD)/gds/lpngd_net.gds $(BUILD)/gds/lpngd_ota.gds $(BUILD)/gds/lpngd_gain.gds
 
 # Refresh the committed netlists of the reference target
 cells:

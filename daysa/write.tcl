@@ -173,6 +173,11 @@ proc daysa::write::ota_params {design} {
         cc_side rs_units rs_w rs_l rs_dummies}]]
 }
 
+# Layout parameters of the whole stage
+proc daysa::write::stage_params {design} {
+    return [params [dict create trim_bits [llength [dict get $design drawing groups]]] {trim_bits}]
+}
+
 # Layout parameters of the gain-ratio resistors
 proc daysa::write::gain_params {design} {
     return [params $design {unit_w unit_l rf_units rg_units dummies unit_order}]

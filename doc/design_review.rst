@@ -34,7 +34,7 @@ First review
      - With R1 open or CC shorted, the crossing, unity-gain and phase-margin measures fail and void the run, which is not a catch.
      - medium
      - Those measures and the trim search go into the testbench's may_fail, so gain_1k and lg_1k still fail by value.
-     - The ac testbench lists the crossing in its may_fail and prints f_cross_khz only where the crossing is found. Its trim search reads the delay at 1 kHz from the phase of each run and holds no measure that can fail. stage.test: the search-* cases run the testbench on a stand-in that never crosses zero, and trim_code, gd_1k_trim_us and gd_1k_us are still printed. benches/loop.sp lists the unity crossing and the phase margin in its may_fail and prints them only where the loop reaches unity. loop.test: loop-below-unity runs it on a stand-in whose loop never reaches unity, and lg_1k_db is still printed, within 0.05 dB of the loop worked by hand. The faults r1_strap_gain and cc_short_loop are not built yet (daysa:fault:r1_strap, daysa:fault:cc_short).
+     - The ac testbench lists the crossing in its may_fail and prints f_cross_khz only where the crossing is found. Its trim search reads the delay at 1 kHz from the phase of each run and holds no measure that can fail. stage.test: the search-* cases run the testbench on a stand-in that never crosses zero, and trim_code, gd_1k_trim_us and gd_1k_us are still printed. benches/loop.sp lists the unity crossing and the phase margin in its may_fail and prints them only where the loop reaches unity. loop.test: loop-below-unity runs it on a stand-in whose loop never reaches unity, and lg_1k_db is still printed, within 0.05 dB of the loop worked by hand. The faults r1_strap_lvs and r1_strap_gain leave the strap from R1 to the return switch out of the network's layout script, and cc_short_lvs and cc_short_loop pin CC's top-plate landing to OUT as well as Z in the OTA's script. In the sign-off run on the extracted stage, lvs catches both patches with the nets that differ. gain_1k and loop_gain are caught too, but not by value: with R1 open or CC shorted the running check finds OUT away from VDD/2 (3.195 V and 0.807 V at tt), so every run of the ac and loop testbenches is voided and the row gets no value, which the sign-off counts as a catch. c_halved, which now halves C in the layout parameters as well as in the netlist, moves gd_target to −0.817 µs.
    * - DR5
      - In power-down with IN held at VDD/2, R and R1 still draw 4.1 uA from IN.
      - medium

@@ -167,8 +167,11 @@ proc run_cell {name reader body} {
                 error "$key is not set"
             }
         }
-        set params [file normalize $::env(LAYOUT_PARAMS)]
-        open_cell $name [file normalize $::env(LAYOUT_OUT)]
+        foreach key [array names ::env LAYOUT_*] {
+            set ::env($key) [file normalize $::env($key)]
+        }
+        set params $::env(LAYOUT_PARAMS)
+        open_cell $name $::env(LAYOUT_OUT)
         $reader $params
         uplevel #0 $body
         write_cell $name
@@ -486,7 +489,7 @@ proc cmim_strap {x y lane width upper lower} {
 }
 
 # Pins and channels
-# A pin is a point of a net on Metal3 (or on Metal5 where its kind says so) that a Metal4 riser joins
+# A pin is a point of a net on Metal3 (or on Metal4 or Metal5 where its kind says so) that a Metal4 riser joins
 # to the net's Metal5 track in a channel. A net in more than one channel, or a port, also has a Metal4
 # trunk at the left that joins its tracks. Risers take the x of their pins, tracks the y of their nets and
 # trunks an x of their own left of every pin, so wires of two nets meet on no layer while the pins of a
@@ -540,7 +543,9 @@ proc route_channels {floors trunk_left ports bottom} {
     foreach entry $::pins {
         lassign $entry channel net x y kind
         set track [dict get $tracks $channel $net]
-        square [expr {$kind eq "metal5" ? "via4" : "via3"}] $x $y $rule(via)
+        if {$kind ne "metal4"} {
+            square [expr {$kind eq "metal5" ? "via4" : "via3"}] $x $y $rule(via)
+        }
         column metal4 $x $y $track $rule(wire)
         square via4 $x $track $rule(via)
         dict lappend spans $channel,$net $x

@@ -191,9 +191,9 @@ test rules-built-cells {make rules passes every cell that make draws, finds the 
     set code [catch {exec make --no-print-directory -C $root rules 2>@1} output]
     puts $output
     set lines [split $output \n]
-    list $code [lsearch -all -inline -glob $lines {LU.b lpngd_*}] [lsearch -all -inline -glob $lines {guard_ring lpngd_*}] \
-        [llength [lsearch -all -regexp $lines {^rules lpngd_\w+: (\w+(\.\w+)? 0(, )?)+$}]]
-} -match glob -result {0 {{LU.b lpngd_net: 5 N+ areas, the farthest point 9.100 um from a tie} {LU.b lpngd_gain: 0 N+ areas} {LU.b lpngd_ota: 18 N+ areas, *}} {{guard_ring lpngd_ota: 43 of 43 gates inside one closed ring of substrate tie}} 3}
+    list $code [lsearch -all -inline -glob $lines {LU.b lpngd*}] [lsearch -all -inline -glob $lines {guard_ring lpngd*}] \
+        [llength [lsearch -all -regexp $lines {^rules lpngd(_\w+)?: (\w+(\.\w+)? 0(, )?)+$}]]
+} -match glob -result {0 {{LU.b lpngd_net: 5 N+ areas, the farthest point 9.100 um from a tie} {LU.b lpngd_gain: 0 N+ areas} {LU.b lpngd_ota: 18 N+ areas, *} {LU.b lpngd: 23 N+ areas, *}} {{guard_ring lpngd_ota: 43 of 43 gates inside one closed ring of substrate tie}} 4}
 
 # The kit's deck on the same small layouts
 # Run the latch-up and Metal1 tables of the kit's KLayout deck, and return the count of LU.b and of M1.e items

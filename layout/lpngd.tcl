@@ -1,0 +1,138 @@
+# Layout of the whole stage
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+# Drawing rules in um
+array set size {
+    cell_gap 8.0 channel_gap 3.0 edge 1.0 exit 1.0 ring 0.5
+}
+set ports {IN OUT SENSE EN VDD VSS}
+
+proc read_stage {path} {
+    global stage
+    array set stage [read_params $path {trim_bits count}]
+    if {$stage(trim_bits) == 0} {
+        error "trim_bits must be at least 1"
+    }
+}
+
+# Point of a port label of a placed cell
+proc port_at {instance port} {
+    findlabel $instance/$port
+    lassign [box values] x0 y0 x1 y1
+    list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+}
+
+# Place a cell of the stage from its own drawing folder with its lower left corner on a point
+# Magic only prints a cell that it cannot read, so the cell is looked for among the children afterwards.
+proc place_cell {cell instance x y} {
+    global env
+    set folder [file join $env(LAYOUT_CELLS) $cell]
+    if {![file isfile [file join $folder $cell.mag]]} {
+        error "the drawing of $cell is missing from $folder"
+    }
+    addpath $folder
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    getcell $cell child ll parent [snap $x] [snap $y]
+    if {$cell ni [cellname list children lpngd]} {
+        error "Magic could not read $cell from $folder"
+    }
+    identify $instance
+    select clear
+    return [bounds $instance]
+}
+
+# Place the network on the left, the OTA in the middle and the divider on the right
+# The OTA is raised so that the network's NGD lane crosses the OTA's lowest row, where no track of the OTA runs.
+proc place_cells {} {
+    global size placed
+    set placed(net) [place_cell lpngd_net XNET 0 0]
+    set ngd_y [lindex [port_at XNET NGD] 1]
+    set placed(ota) [place_cell lpngd_ota XOTA [expr {[lindex $placed(net) 2] + $size(cell_gap)}] [expr {$ngd_y - 8.0}]]
+    set placed(gain) [place_cell lpngd_gain XGAIN [expr {[lindex $placed(ota) 2] + $size(cell_gap)}] 0]
+}
+
+# Join NGD to INP of the OTA on Metal5 across the gap, so that it runs above no other wire of the stage
+proc wire_ngd {} {
+    global placed size
+    lassign [port_at XNET NGD] x y
+    set via_x [expr {[lindex $placed(net) 2] + $size(exit)}]
+    row metal4 $y [expr {$x - 0.15}] [expr {$via_x + 0.15}] $::rule(wire)
+    square via4 $via_x $y $::rule(via)
+    set trunk_x [lindex [port_at XOTA INP] 0]
+    row metal5 $y [expr {$via_x - 0.15}] [expr {$trunk_x + 0.15}] $::rule(wire)
+    square via4 $trunk_x $y $::rule(via)
+}
+
+# Bring every other port of the cells out to a pin of the channel under the stage
+proc pin_ports {} {
+    global placed size
+    set net_right [lindex $placed(net) 2]
+
+    # IN leaves the network on its lane past the NGD landing, and VDD and VSS on Metal1 further right
+    lassign [port_at XNET IN] x y
+    set in_x [expr {$net_right + 2.0 * $size(exit)}]
+    row metal4 $y [expr {$x - 0.15}] [expr {$in_x + 0.15}] $::rule(wire)
+    pin 0 IN $in_x $y metal4
+    foreach net {VDD VSS} step {3.0 4.0} {
+        lassign [port_at XNET $net] x y
+        set out_x [expr {$net_right + $step * $size(exit)}]
+        row metal1 $y [expr {$x - 0.3}] [expr {$out_x + 0.3}] 0.5
+        tap_pin 0 $net $out_x $y
+    }
+
+    # EN leaves the network at its left edge on Metal2
+    lassign [port_at XNET EN] x y
+    set en_x [expr {[lindex $placed(net) 0] - $size(exit)}]
+    row metal2 $y [expr {$en_x - 0.15}] [expr {$x + 0.15}] $::rule(wire)
+    lassign [metal3_pad $en_x $y 0.3] px py
+    pin 0 EN $px $py
+
+    # The OTA's ports leave at the bottom of their trunks
+    foreach {port net} {INN FB OUT OUT EN EN VDD VDD VSS VSS} {
+        lassign [port_at XOTA $port] x y
+        pin 0 $net $x $y metal4
+    }
+
+    # The divider's OUT is SENSE, which meets OUT only outside the stage, at its load
+    lassign [port_at XGAIN OUT] x y
+    set sense_x [expr {[lindex $placed(gain) 0] - $size(exit)}]
+    row metal3 $y [expr {$sense_x - 0.15}] [expr {$x + 0.15}] $::rule(wire)
+    pin 0 SENSE $sense_x $y
+    lassign [port_at XGAIN FB] x y
+    set fb_x [expr {[lindex $placed(gain) 2] + $size(exit)}]
+    row metal3 $y [expr {$x - 0.15}] [expr {$fb_x + 0.15}] $::rule(wire)
+    pin 0 FB $fb_x $y
+    lassign [port_at XGAIN VSS] x y
+    tap_pin 0 VSS [expr {[lindex $placed(gain) 0] + $size(ring) / 2.0}] $y
+}
+
+# Run each TRIM input down from the network's bottom edge to the stage's bottom edge on Metal2, and label it there
+proc trim_ports {bottom} {
+    global stage
+    for {set bit 0} {$bit < $stage(trim_bits)} {incr bit} {
+        lassign [port_at XNET TRIM$bit] x y
+        column metal2 $x $bottom $y 0.23
+        label_port TRIM$bit metal2 $x [expr {$bottom + 0.1}] [expr {[llength $::ports] + 1 + $bit}]
+    }
+}
+
+run_cell lpngd read_stage {
+    if {![info exists env(LAYOUT_CELLS)]} {
+        error "LAYOUT_CELLS is not set"
+    }
+    report "placing the cells"
+    place_cells
+    report "wiring NGD and the ports"
+    wire_ngd
+    pin_ports
+
+    # Route the ports in one channel under the stage, with their trunks on the left
+    set low [tcl::mathfunc::min [lindex $placed(net) 1] [lindex $placed(ota) 1] [lindex $placed(gain) 1]]
+    set floor [expr {$low - $size(channel_gap) - [channel_height [llength [channel_nets 0]]]}]
+    set bottom [expr {$floor - $size(channel_gap)}]
+    set trunk_left [expr {[lindex $placed(net) 0] - 2.0 * $size(exit) - [llength $ports] * $rule(trunk_pitch)}]
+    set trunks [route_channels [dict create 0 $floor] $trunk_left $ports $bottom]
+    label_trunks $ports $trunks [expr {$bottom + 0.1}]
+    trim_ports $bottom
+}

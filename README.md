@@ -4,7 +4,7 @@ DAYSA (Delay-Advance Yield Sizer for Analog) turns a group-delay target into a l
 
 You give DAYSA a target delay and the frequency where the delay of the stage crosses zero. It solves the network for the whole stage, with the delay of the amplifier included, plans a four-bit trim of C that removes the process spread of rhigh and cap_cmim, sizes the gain resistors and the OTA from gm/ID tables that ngspice writes for the kit's devices, and writes the netlists, the layout parameters and a sizing report. Magic then draws the cells from those parameters.
 
-The network cell `lpngd_net`, the OTA `lpngd_ota` and the gain resistors `lpngd_gain` are built through layout today. The whole stage `lpngd`, which joins the three cells, is sized and simulated as a schematic, and the sign-off measures the stage's schematic at every corner. Its layout follows. The list of open items is signoff/pending.
+The network cell `lpngd_net`, the OTA `lpngd_ota`, the gain resistors `lpngd_gain` and the whole stage `lpngd`, which joins the three cells, are built through layout, and the sign-off measures the extracted stage at every corner and over mismatch. The list of open items is signoff/pending.
 
 ## Getting started
 
@@ -79,12 +79,12 @@ After `make TARGET=targets/sensor7.tcl`, `signoff run signoff/lpngd.toml -D targ
 |---|---|
 | drc, pex | build/NAME/gds/, your target's layout |
 | lvs | your layout against build/NAME/cells/, your target's netlists |
-| spec | your target's schematic at every corner and over mismatch, against the specification's limits |
+| spec | your target's extracted stage at every corner and over mismatch, against the specification's limits |
 | rebuilt | whether cells/ equals build/NAME/cells/; it fails for any target but the reference, because cells/ holds the reference's netlists |
-| faults | the deliberate-bug patches, which rebuild the reference (`make cells`); their verdict says nothing of your target |
+| faults | the deliberate-bug patches, which rebuild the reference (`make cells`, `make layout` or `make rules`); their verdict says nothing of your target |
 | lock | signoff/lpngd.limits.toml against the locked specification |
 
-The specification's limits are set for the reference target. The gd_target row is −1 µs, and the trim search of the testbenches aims at −1 µs (the parameter gd_target_us). The delay rows therefore judge your stage as if it were trimmed for −1 µs, and the f_cross and gd_10k rows hold the limits set around the reference. Read the delay and crossing of your target in the sizing report and in the testbenches' figures (build/signoff/lpngd/spec/values.csv), not in the verdict of those rows. The supply, power-down, enable, loop-gain and gain rows judge your stage as they judge the reference. In a run of `signoff run signoff/lpngd.toml -D target=sensor7` (−1.5 µs, 60 kHz), lvs, drc and pex pass, and the spec check fails f_cross at slow_cold, where the stage crosses at 59.6 kHz against the specification's lower limit of 60 kHz.
+The specification's limits are set for the reference target. The gd_target row is −1 µs, and the trim search of the testbenches aims at −1 µs (the parameter gd_target_us). The delay rows therefore judge your stage as if it were trimmed for −1 µs, and the f_cross and gd_10k rows hold the limits set around the reference. Read the delay and crossing of your target in the sizing report and in the testbenches' figures (build/signoff/lpngd/spec/values.csv), not in the verdict of those rows. The supply, power-down, enable, loop-gain and gain rows judge your stage as they judge the reference. In a run of `signoff run signoff/lpngd.toml -D target=sensor7` (−1.5 µs, 60 kHz) before the stage was laid out, lvs, drc and pex passed for its cells, and the spec check on its schematic failed f_cross at slow_cold, where the stage crossed at 59.6 kHz against the specification's lower limit of 60 kHz.
 
 ## How the network is sized
 
@@ -305,6 +305,12 @@ Each n-well has a closed n+ tap ring tied to the bulk net that the netlist gives
 Every terminal reaches its net through a pin on Metal3: a tab beside each source and drain stripe and above each gate contact of a one-finger device, and Metal3 straps across the drains, the sources and the gate contacts of a device with several fingers. From each pin a Metal4 riser runs up to the net's Metal5 track in the channel above the row, and a net in more than one channel, or a port, has a Metal4 trunk at the left edge that joins its tracks. The ports INP, INN, OUT, EN, VDD and VSS are labelled on their trunks at the bottom of the cell. Risers take the x of their pins, tracks the y of their nets and trunks an x of their own left of every pin, so wires of two nets meet on no layer while the pins of a row lie at different x, which the placement keeps and LVS confirms.
 
 In the sign-off run the reference OTA is 16,045 µm² (129.65 × 122.70 µm in the `make` run), and its drc, lvs with device sizes (39 devices and 6 ports) and pex pass, as they do for targets/sensor7.tcl and for −0.6 µs at 220 kHz at 5.0 MHz. tests/ota_layout.test extracts the OTA with `signoff extract` and runs benches/ota_open.sp at tt on the extracted and on the schematic OTA. In its run the extracted OTA has a GBW of 3.317 MHz against 3.337 MHz on the schematic and 3.498 MHz predicted, and a phase margin of 65.95° against 68.54°. The extracted capacitance is 47.35 fF on INP and 48.81 fF on INN, most of it on the Metal4 trunks, and INP's share loads NGD beside the 11.17 pF of C.
+
+### The stage
+
+lpngd holds lpngd_net on the left, lpngd_ota in the middle and lpngd_gain on the right, each from its own drawing in build/NAME/magic/. The OTA is raised so that the network's NGD lane, carried out of the network on Metal4, crosses the OTA's lowest row, where no track of the OTA runs. NGD then reaches the OTA's INP trunk on Metal5 in a run of about 12 µm between the cells, away from OUT and EN. Every other port of the cells is brought out to a pin of one channel under the stage, and the stage's ports IN, OUT, SENSE, EN, VDD and VSS are labelled on their trunks at the bottom edge, with TRIM0 to TRIM3 run down from the network on Metal2 to that edge. OUT comes from the OTA and SENSE from the divider's top, so the two meet only where the user joins them at the load.
+
+In the sign-off run drc, lvs and pex pass for the stage, and every testbench runs on its extraction (parasitics "rc") at the three corners and over the 30 samples. The stage is 349.13 × 164.82 µm, 57,544 µm², above the 50,000 µm² of the stretch row on area. The extracted capacitance of NGD is 132.9 fF, of which 47.4 fF lies in the OTA, against the 20 fF of routing that the sizing counts at NGD beside the resistor chains, the trim switches and the OTA's input. doc/extraction.md sets each binding row on the extracted stage beside the schematic.
 
 ### The project's own rule check
 
