@@ -19,7 +19,7 @@ First review
      - A constant-gm bias without start-up stays off after EN rises. A settle time taken against the run's own end value then reads near 0 us and passes.
      - high
      - The enable testbench takes its reference from a separate EN-high operating point of OUT and of the supply current, and fails when the run ends away from it. A planted fault removes the start-up branch.
-     - ota.test on the OTA schematic: ota-start-tt, ota-start-slow-cold and ota-start-fast-hot run EN up from the EN-low state and judge the end against a separate EN-high operating point; ota-start-caught-tt and ota-start-caught-slow-cold apply a deliberate-bug patch that leaves out the start-up kick, and the same judgement then reports the supply current ending near zero; ota-start-quiet-* show the start-up branch (kick and leak) carries under 1 nA once the bias runs. benches/enable.sp on the stage at every corner in the sign-off run takes its reference from an .op with EN high and is void when OUT ends more than 1% off it or the supply current below half of it: 5.49, 6.43 and 4.15 µs at tt, slow_cold and fast_hot on the schematic. The fault no_startup (tests/faults/no_startup.patch leaves the whole start-up branch out) is caught by spec:enable_settle, with the run void at all three corners. enable.test holds the settle measure to hand-made waveforms: a late bump to 1.0101 and 0.9899 of the reference sets the settle time and one to 1.0099 does not, the later of two excursions decides in both orders of size, and OUT ending 1.01% off, a supply current ending at 49% and a stage that stays at zero each void the run, while 0.99% and 51% do not.
+     - ota.test on the OTA schematic: ota-start-tt, ota-start-slow-cold and ota-start-fast-hot run EN up from the EN-low state and judge the end against a separate EN-high operating point; ota-start-caught-tt and ota-start-caught-slow-cold apply a deliberate-bug patch that leaves out the start-up kick, and the same judgement then reports the supply current ending near zero; ota-start-quiet-* show the start-up branch (kick and leak) carries under 1 nA once the bias runs. benches/enable.sp on the stage at every corner in the sign-off run takes its reference from an .op with EN high and is void when OUT ends more than 1% off it or the supply current below half of it: 5.49, 6.43 and 4.15 µs at tt, slow_cold and fast_hot on the schematic, in the sign-off run at commit 8eb9b67. The fault no_startup (tests/faults/no_startup.patch leaves the whole start-up branch out) was caught there by spec:enable_settle, with the run void at all three corners. Since the stage is laid out, the sign-off runs the testbench on the extracted stage, whose run at slow_cold is void without the fault (see S1), so no_startup stands open in signoff/pending (lpngd:faults:no_startup). enable.test holds the settle measure to hand-made waveforms: a late bump to 1.0101 and 0.9899 of the reference sets the settle time and one to 1.0099 does not, the later of two excursions decides in both orders of size, and OUT ending 1.01% off, a supply current ending at 49% and a stage that stays at zero each void the run, while 0.99% and 51% do not.
    * - DR2
      - Sized as a network alone, the reference crosses at 94.5 kHz instead of 112.5 kHz, because the amplifier adds its own delay.
      - high
@@ -29,7 +29,7 @@ First review
      - Fast passives trimmed at 27 °C need more C than the planned range, so the code pins at its end and the delay at 125 °C has almost no margin.
      - high
      - Four trim bits, with the range planned from the capacitance needed at every pairing of the resistor and capacitor corners, τamp and NGD parasitics included, and 10% guard beyond each end.
-     - network.test: trim-code for all nine pairings (codes 1 to 14), trim-code-sense, trim-range-guard. The ac testbench prints trim_code. stage.test: stage-code-* find the predicted code at tt, slow_cold and fast_hot (6, 2 and 12), and stage-measured-* hold gd_10k inside its window at every corner (−0.997, −1.146 and −0.759 µs). The sign-off run measures gd_10k on the schematic at every corner.
+     - network.test: trim-code for all nine pairings (codes 1 to 14), trim-code-sense, trim-range-guard. The ac testbench prints trim_code. stage.test: stage-code-* find the predicted code at tt, slow_cold and fast_hot (6, 2 and 12), and stage-measured-* hold gd_10k inside its window at every corner (−0.997, −1.146 and −0.759 µs). The sign-off run measures gd_10k on the extracted stage at every corner, at worst −0.766 µs at fast_hot (doc/extraction.md).
    * - DR4
      - With R1 open or CC shorted, the crossing, unity-gain and phase-margin measures fail and void the run, which is not a catch.
      - medium
@@ -39,7 +39,7 @@ First review
      - In power-down with IN held at VDD/2, R and R1 still draw 4.1 uA from IN.
      - medium
      - An EN-gated NMOS in series with R1 at VSS, its on-resistance under 1% of R1 at the worst corner and counted in R1.
-     - The switch is in lpngd_net and in its layout, matched by LVS in the sign-off run. kit.test: nmos-on at tt, slow_cold, fast_hot and the slow process at 125 °C. The supply testbench adds the size of the current into IN to that into VDD with EN low. stage.test: supply-counts-in holds that sum on a stand-in with IN sinking and with IN sourcing (2 µA and 3 µA). The sign-off run measures idd_off_ua on the schematic at every corner. The enable testbench runs 40 µs past the EN edge, and at slow_cold, where the network settles last after R1 reconnects, the stage's schematic settles in 6.43 µs in the sign-off run. stage.test: stage-settle-* hold the settle time to τp·ln(100·(1 − α)/α) worked by hand from R, R1 and C at the code found, within 2.4% at every corner.
+     - The switch is in lpngd_net and in its layout, matched by LVS in the sign-off run. kit.test: nmos-on at tt, slow_cold, fast_hot and the slow process at 125 °C. The supply testbench adds the size of the current into IN to that into VDD with EN low. stage.test: supply-counts-in holds that sum on a stand-in with IN sinking and with IN sourcing (2 µA and 3 µA). The sign-off run measures idd_off_ua on the extracted stage at every corner, at most 0.0025 µA at fast_hot. The enable testbench runs 40 µs past the EN edge, and at slow_cold, where the network settles last after R1 reconnects, the stage's schematic settles in 6.43 µs in the sign-off run at commit 8eb9b67. On the extracted stage that corner's run is void (see S1). stage.test: stage-settle-* hold the settle time to τp·ln(100·(1 − α)/α) worked by hand from R, R1 and C at the code found, within 2.4% at every corner.
    * - DR6
      - The divider current flows through the second-stage load, so a load sized without it starves the output stage at slow_cold.
      - medium
@@ -59,7 +59,7 @@ First review
      - The output rise after EN budgeted as tail current over CC is too short by half.
      - low
      - The rise is budgeted as (I7 − VOUT/(Rf+Rg))/(CL+CC).
-     - The sizing report gives the rise rate and the rise time after EN at each corner. ota_size.test: ota-rise-hand works the rate by hand. ota.test: ota-rise-bound-* show OUT reaching 90% after EN within that time at every corner, and ota-slew-* hold the slew, the lesser of It/CC and that rate, to ngspice within 35%. The enable testbench prints startup_us, the last time the stage's supply current lies outside 1% of its EN-high value, for the stretch row startup: 1.66, 2.02 and 1.31 µs at tt, slow_cold and fast_hot in the sign-off run.
+     - The sizing report gives the rise rate and the rise time after EN at each corner. ota_size.test: ota-rise-hand works the rate by hand. ota.test: ota-rise-bound-* show OUT reaching 90% after EN within that time at every corner, and ota-slew-* hold the slew, the lesser of It/CC and that rate, to ngspice within 35%. The enable testbench prints startup_us, the last time the stage's supply current lies outside 1% of its EN-high value, for the stretch row startup: 1.66, 2.02 and 1.31 µs at tt, slow_cold and fast_hot on the schematic in the sign-off run at commit 8eb9b67. On the extracted stage it is not measured at slow_cold (see S1).
 
 Second review
 -------------
@@ -150,7 +150,7 @@ Review of the layout, the own rule check and the GBW choice
      - VDD ramping from 0 in 10 µs with EN tied high sets the start-up latch before the bias runs, and OUT stays at 0 V.
      - high
      - The start-up has no memory. A leak from VBP, gated by VNC, charges KICK while the core carries no current, and a copy of the NMOS bias current discharges it, so with EN high the zero-current state is no DC solution.
-     - benches/enable.sp ramps VDD from 0 in 10 µs with EN tied to it and IN at half of it, at every corner in the sign-off run, held by the project's row enable_ramp to 10 µs: 2.95, 3.68 and 1.97 µs after the ramp at tt, slow_cold and fast_hot. startup.test: startup-ramp-* run ramps of 1, 10 and 100 µs and EN low for 100 ns, 1 µs and 20 ns at every corner (at most 5.96 µs after a ramp and 4.79 µs after EN returns), and startup-nodeset-* start the .op from a .nodeset of the dead bias and land within 0.1% of the running supply current and OUT at every corner. ota.test: ota-start-quiet-* hold the kick and the leak under 1 nA once the bias runs (0.02 nA at fast_hot), and ota-start-caught-* leave the kick out and see the bias stay off. The fault no_startup leaves the whole start-up out and is caught by spec:enable_settle.
+     - benches/enable.sp ramps VDD from 0 in 10 µs with EN tied to it and IN at half of it, at every corner, held by the project's row enable_ramp to 10 µs: 2.95, 3.68 and 1.97 µs after the ramp at tt, slow_cold and fast_hot on the schematic in the sign-off run at commit 8eb9b67. On the extracted stage the run at slow_cold is void: a 300 µs run of the ramp alone shows OUT at 1.3 V only 105 µs after the ramp, with the start-up node KICK (39.9 fF of extracted wiring) at 0.56 V 30 µs after it, so enable_ramp and enable_settle stand open in signoff/pending with those figures. startup.test: startup-ramp-* run ramps of 1, 10 and 100 µs and EN low for 100 ns, 1 µs and 20 ns at every corner (at most 5.96 µs after a ramp and 4.79 µs after EN returns), and startup-nodeset-* start the .op from a .nodeset of the dead bias and land within 0.1% of the running supply current and OUT at every corner. ota.test: ota-start-quiet-* hold the kick and the leak under 1 nA once the bias runs (0.02 nA at fast_hot), and ota-start-caught-* leave the kick out and see the bias stay off. The fault no_startup leaves the whole start-up out. It was caught by spec:enable_settle on the schematic, and it stands open on the extracted stage (see DR1).
    * - S2
      - In slow_cold mismatch sample 133 of seed 20261225 the trim search's .op converges to the dead bias, and the run signs gd_10k −1.644 µs and f_cross 50.6 kHz without an error.
      - high
@@ -160,12 +160,12 @@ Review of the layout, the own rule check and the GBW choice
      - Over 300 mismatch samples at tt the supply current spreads from 16.5 to 36.5 µA, σ 15% of the mean.
      - medium
      - The NMOS bias mirror is lengthened until the predicted spread is at most 3.5%, and the bias runs at 2 µA a branch. DAYSA predicts σ from Pelgrom coefficients that it measures on the kit's mismatch model.
-     - The project's row idd_match holds σ/mean of the supply current over the sign-off's 30 samples to at most 5% (2.81%). tables.test: tables-mismatch-kit holds the measured coefficients (7.40 and 4.76 mV·µm) within 15% of the kit's parameters worked by hand. ota_size.test: spread-falls, spread-shortest-length (a target 0.1% above and below the prediction at L = 8 µm), spread-unmet, spread-missing-coefficient. startup.test: startup-spread-predicted holds the predicted 3.14% within a factor of 1.5 of a 30-sample run (2.81%). `signoff sim signoff/lpngd.toml supply --corner tt --samples 300 --schematic` gives σ/mean 3.15% over 300 samples, with the supply current from 25.7 to 30.4 µA. The GBW bound that keeps 25% below the 60 µA limit comes with the issue of the GBW chosen per target.
+     - The project's row idd_match holds σ/mean of the supply current over the sign-off's 30 samples to at most 5% (2.81% on the schematic at commit 8eb9b67, 3.27% on the extracted stage). tables.test: tables-mismatch-kit holds the measured coefficients (7.40 and 4.76 mV·µm) within 15% of the kit's parameters worked by hand. ota_size.test: spread-falls, spread-shortest-length (a target 0.1% above and below the prediction at L = 8 µm), spread-unmet, spread-missing-coefficient. startup.test: startup-spread-predicted holds the predicted 3.14% within a factor of 1.5 of a 30-sample run (2.81%). `signoff sim signoff/lpngd.toml supply --corner tt --samples 300 --schematic` gives σ/mean 3.15% over 300 samples, with the supply current from 25.7 to 30.4 µA. The GBW bound that keeps 25% below the 60 µA limit comes with the issue of the GBW chosen per target.
    * - S4
      - idd_powerdown at tt prints 1.5e-5 µA, which the sign-off takes for a figure without its unit prefix and does not judge.
      - low
      - The supply testbench lists idd_off_ua in as_printed.
-     - signoff/lpngd.toml. The sign-off run judges idd_off_ua at tt (1.6e-5 µA) against the 1 µA limit.
+     - signoff/lpngd.toml. The sign-off run judges idd_off_ua at tt against the 1 µA limit (5.5e-6 µA on the extracted stage).
 
 Audit of the test suite
 -----------------------

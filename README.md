@@ -84,7 +84,7 @@ After `make TARGET=targets/sensor7.tcl`, `signoff run signoff/lpngd.toml -D targ
 | faults | the deliberate-bug patches, which rebuild the reference (`make cells`, `make layout` or `make rules`); their verdict says nothing of your target |
 | lock | signoff/lpngd.limits.toml against the locked specification |
 
-The specification's limits are set for the reference target. The gd_target row is −1 µs, and the trim search of the testbenches aims at −1 µs (the parameter gd_target_us). The delay rows therefore judge your stage as if it were trimmed for −1 µs, and the f_cross and gd_10k rows hold the limits set around the reference. Read the delay and crossing of your target in the sizing report and in the testbenches' figures (build/signoff/lpngd/spec/values.csv), not in the verdict of those rows. The supply, power-down, enable, loop-gain and gain rows judge your stage as they judge the reference. In a run of `signoff run signoff/lpngd.toml -D target=sensor7` (−1.5 µs, 60 kHz) before the stage was laid out, lvs, drc and pex passed for its cells, and the spec check on its schematic failed f_cross at slow_cold, where the stage crossed at 59.6 kHz against the specification's lower limit of 60 kHz.
+The specification's limits are set for the reference target. The gd_target row is −1 µs, and the trim search of the testbenches aims at −1 µs (the parameter gd_target_us). The delay rows therefore judge your stage as if it were trimmed for −1 µs, and the f_cross and gd_10k rows hold the limits set around the reference. Read the delay and crossing of your target in the sizing report and in the testbenches' figures (build/signoff/lpngd/spec/values.csv), not in the verdict of those rows. The supply, power-down, enable, loop-gain and gain rows judge your stage as they judge the reference. In a run of `signoff run signoff/lpngd.toml -D target=sensor7 --only drc,lvs,pex,spec` (−1.5 µs, 60 kHz), drc, lvs and pex pass for its four cells, and the spec check on its extracted stage fails f_cross at slow_cold, where the stage crosses at 59.21 kHz against the specification's lower limit of 60 kHz, and the enable rows at slow_cold as it does for the reference (see doc/extraction.md).
 
 ## How the network is sized
 
@@ -252,9 +252,9 @@ The loop testbench breaks the loop between OUT and SENSE, where the OTA's output
 | pm_deg | 64.4 | 65.0 | 62.7 | at least 60 (stretch) |
 | vn_out_uv | 93.6 | 83.5 | 106.7 | none (stretch) |
 
-Over the 30 mismatch samples of the sign-off run the supply current at tt spreads by σ = 2.81% of its mean, which the project's row idd_match holds to at most 5%.
+Over the 30 mismatch samples of that run the supply current at tt spreads by σ = 2.81% of its mean, which the project's row idd_match holds to at most 5%.
 
-These figures are from a `signoff run signoff/lpngd.toml` on the reference target's schematic. slow_cold settles last, because its trimmed network has the longest τp. Once R1 reconnects, NGD falls from VDD/2 to α·VDD/2 with τp, so OUT is within 1% after τp·ln(100·(1 − α)/α). tests/stage.test works that out from R, R1 and C at the code found (τp of 1.18, 1.38 and 0.89 µs) and gets 5.37, 6.29 and 4.05 µs, within 2.4% of the testbench. After the supply ramp, IN and with it NGD have followed VDD, so OUT settles sooner than after EN. Most of the output noise is flicker noise. At tt the output density falls from 28.7 µV/√Hz at 1 Hz to 0.27 µV/√Hz at 10 kHz and 0.15 µV/√Hz at 100 kHz, in a run of noise.sp. With the start-up branch left out of the OTA by the deliberate-bug patch tests/faults/no_startup.patch, the .op still finds the running state, but after EN rises the bias stays off at every corner and the enable run is void, which the sign-off's fault no_startup counts as a failure of the enable row.
+These figures are from a `signoff run signoff/lpngd.toml` on the reference target's schematic, at commit 8eb9b67, before the stage was laid out. The sign-off now runs the testbenches on the extracted stage, whose figures doc/extraction.md gives. There the enable testbench's run at slow_cold is void, because the stage starts only 105 µs after the supply ramp. slow_cold settles last, because its trimmed network has the longest τp. Once R1 reconnects, NGD falls from VDD/2 to α·VDD/2 with τp, so OUT is within 1% after τp·ln(100·(1 − α)/α). tests/stage.test works that out from R, R1 and C at the code found (τp of 1.18, 1.38 and 0.89 µs) and gets 5.37, 6.29 and 4.05 µs, within 2.4% of the testbench. After the supply ramp, IN and with it NGD have followed VDD, so OUT settles sooner than after EN. Most of the output noise is flicker noise. At tt the output density falls from 28.7 µV/√Hz at 1 Hz to 0.27 µV/√Hz at 10 kHz and 0.15 µV/√Hz at 100 kHz, in a run of noise.sp. With the start-up branch left out of the OTA by the deliberate-bug patch tests/faults/no_startup.patch, the .op still finds the running state, but after EN rises the bias stays off at every corner and the enable run is void, which the sign-off's fault no_startup counts as a failure of the enable row.
 
 tests/stage.test holds the stage to DAYSA's predictions. In its run, at tt, ngspice finds code 6 with −1.037 µs at 1 kHz and a crossing at 82.95 kHz, against the predicted −1.035 µs and 82.7 kHz, a GBW of 3.43 MHz inside the stage against 3.50 MHz, and 28.3 µA against 28.5 µA. The search finds the predicted code at every corner (6, 2 and 12), its delay at 27 °C equals a separate run at 27 °C at that code, and the delay at 10 kHz lies within 0.7% of a hand calculation from R, R1, C and τamp. gd_10k is −0.997, −1.146 and −0.759 µs at tt, slow_cold and fast_hot. The sizing report gives −0.526 and −1.527 µs untrimmed at fast_hot and slow_cold, both outside the window of −1.4 to −0.65 µs, so the trim is what holds that row.
 
