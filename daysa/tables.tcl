@@ -33,6 +33,11 @@ proc daysa::tables::vector {device index quantity} {
     return "@n.[instance $device $index].n$model\[$quantity\]"
 }
 
+# Gate and drain sources of both devices: the PMOS gate and drain mirror the NMOS ones below ground
+proc daysa::tables::bias_sources {vgs vds} {
+    list "VG gn 0 $vgs" "EG gp 0 gn 0 -1" "VDN dn 0 $vds" "VDP dp 0 -$vds"
+}
+
 # Deck that sweeps every device of a corner in one dc run
 proc daysa::tables::deck {corner} {
     variable sweep
@@ -40,8 +45,7 @@ proc daysa::tables::deck {corner} {
     set width [swept width]
     set lines [list "gm/ID tables at $corner" \
         [daysa::sim::models [daysa::sim::corner $corner process]] \
-        ".temp [daysa::sim::corner $corner temp]" \
-        "VG gn 0 0" "EG gp 0 gn 0 -1" "VDN dn 0 $vds" "VDP dp 0 -$vds"]
+        ".temp [daysa::sim::corner $corner temp]" {*}[bias_sources 0 $vds]]
 
     # Place each length of both devices
     # The PMOS gate and drain sit below its grounded source and bulk, so both devices see VSB = 0.
@@ -134,8 +138,7 @@ proc daysa::tables::mismatch_deck {} {
     set lines [list "mismatch samples at tt" \
         [daysa::sim::corner_models tt yes] \
         ".temp [daysa::sim::corner tt temp]" \
-        ".options seed=[swept mismatch seed]" \
-        "VG gn 0 $vgs" "EG gp 0 gn 0 -1" "VDN dn 0 $vds" "VDP dp 0 -$vds"]
+        ".options seed=[swept mismatch seed]" {*}[bias_sources $vgs $vds]]
 
     # Place the samples and the nominal device of both devices
     set saves {}
