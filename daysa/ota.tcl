@@ -488,11 +488,9 @@ proc daysa::ota::size_stage {target folder} {
     }
 
     set start [daysa::network::planned gbw]
-    if {![catch {stage_at $target $tables $start} parts options]} {
+    lassign [fit_at $target $tables $start 1] outcome parts
+    if {$outcome eq "fits"} {
         return [chosen $parts $start default]
-    }
-    if {[lrange [dict get $options -errorcode] 0 1] ne {DAYSA NOFIT}} {
-        return -options $options $parts
     }
     set refusal [format "at %.1f MHz %s" [expr {$start / $mega}] $parts]
     lassign [raise_gbw $start [planned gbw_step] [planned gbw_max] [list daysa::ota::fit_at $target $tables] \
@@ -534,8 +532,9 @@ proc daysa::ota::raise_gbw {start step stop fit figures} {
 }
 
 # Size the stage at a GBW, and return fits with its parts or none with the refusal where no network fits
-proc daysa::ota::fit_at {target tables gbw} {
-    if {[catch {stage_at $target $tables $gbw 0} parts options]} {
+# Only the default GBW is checked against the supply limit while it is sized; a raised one is held to the bound.
+proc daysa::ota::fit_at {target tables gbw {checked 0}} {
+    if {[catch {stage_at $target $tables $gbw $checked} parts options]} {
         if {[lrange [dict get $options -errorcode] 0 1] ne {DAYSA NOFIT}} {
             return -options $options $parts
         }
