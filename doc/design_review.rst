@@ -160,7 +160,7 @@ Review of the layout, the own rule check and the GBW choice
      - Over 300 mismatch samples at tt the supply current spreads from 16.5 to 36.5 µA, σ 15% of the mean.
      - medium
      - The NMOS bias mirror is lengthened until the predicted spread is at most 3.5%, and the bias runs at 2 µA a branch. DAYSA predicts σ from Pelgrom coefficients that it measures on the kit's mismatch model.
-     - The project's row idd_match holds σ/mean of the supply current over the sign-off's 30 samples to at most 5% (2.81% on the schematic at commit 8eb9b67, 3.27% on the extracted stage). tables.test: tables-mismatch-kit holds the measured coefficients (7.40 and 4.76 mV·µm) within 15% of the kit's parameters worked by hand. ota_size.test: spread-falls, spread-shortest-length (a target 0.1% above and below the prediction at L = 8 µm), spread-unmet, spread-missing-coefficient. startup.test: startup-spread-predicted holds the predicted 3.14% within a factor of 1.5 of a 30-sample run (2.81%). `signoff sim signoff/lpngd.toml supply --corner tt --samples 300 --schematic` gives σ/mean 3.15% over 300 samples, with the supply current from 25.7 to 30.4 µA. The GBW bound that keeps 25% below the 60 µA limit comes with the issue of the GBW chosen per target.
+     - The project's row idd_match holds σ/mean of the supply current over the sign-off's 30 samples to at most 5% (2.81% on the schematic at commit 8eb9b67, 3.01% on the extracted stage). tables.test: tables-mismatch-kit holds the measured coefficients (7.40 and 4.76 mV·µm) within 15% of the kit's parameters worked by hand. ota_size.test: spread-falls, spread-shortest-length (a target 0.1% above and below the prediction at L = 8 µm), spread-unmet, spread-missing-coefficient. startup.test: startup-spread-predicted holds the predicted 3.14% within a factor of 1.5 of a 30-sample run (2.81%). `signoff sim signoff/lpngd.toml supply --corner tt --samples 300 --schematic` gives σ/mean 3.15% over 300 samples, with the supply current from 25.7 to 30.4 µA. The GBW bound that keeps 25% below the 60 µA limit comes with the issue of the GBW chosen per target.
    * - S4
      - idd_powerdown at tt prints 1.5e-5 µA, which the sign-off takes for a figure without its unit prefix and does not judge.
      - low

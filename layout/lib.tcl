@@ -7,6 +7,9 @@ array set rule {
     stub 0.3
     track 0.4
     tie_inset 0.07
+    wire 0.3
+    track_pitch 0.6
+    trunk_pitch 0.6
 }
 
 proc report {message} {
@@ -495,11 +498,6 @@ proc cmim_strap {x y lane width upper lower} {
 # trunks an x of their own left of every pin, so wires of two nets meet on no layer while the pins of a
 # channel lie at different x.
 
-array set rule {
-    track_pitch 0.6
-    trunk_pitch 0.6
-    wire 0.3
-}
 
 proc pin {channel net x y {kind metal3}} {
     lappend ::pins [list $channel $net $x $y $kind]

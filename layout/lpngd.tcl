@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 # Drawing rules in um
 array set size {
-    cell_gap 8.0 channel_gap 3.0 edge 1.0 exit 1.0 ring 0.5
+    cell_gap 8.0 channel_gap 3.0 exit 1.0 ring 0.5
 }
 set ports {IN OUT SENSE EN VDD VSS}
 
@@ -43,12 +43,18 @@ proc place_cell {cell instance x y} {
 }
 
 # Place the network on the left, the OTA in the middle and the divider on the right
-# The OTA is raised so that the network's NGD lane crosses the OTA's lowest row, where no track of the OTA runs.
+# The OTA is raised so that the label of its INP port, at the foot of its trunk under every track of the OTA,
+# lies level with the network's NGD lane.
 proc place_cells {} {
     global size placed
     set placed(net) [place_cell lpngd_net XNET 0 0]
     set ngd_y [lindex [port_at XNET NGD] 1]
-    set placed(ota) [place_cell lpngd_ota XOTA [expr {[lindex $placed(net) 2] + $size(cell_gap)}] [expr {$ngd_y - 8.0}]]
+    set x [expr {[lindex $placed(net) 2] + $size(cell_gap)}]
+    set placed(ota) [place_cell lpngd_ota XOTA $x 0]
+    set inp_y [lindex [port_at XOTA INP] 1]
+    select cell XOTA
+    delete
+    set placed(ota) [place_cell lpngd_ota XOTA $x [expr {$ngd_y - $inp_y}]]
     set placed(gain) [place_cell lpngd_gain XGAIN [expr {[lindex $placed(ota) 2] + $size(cell_gap)}] 0]
 }
 
@@ -59,7 +65,10 @@ proc wire_ngd {} {
     set via_x [expr {[lindex $placed(net) 2] + $size(exit)}]
     row metal4 $y [expr {$x - 0.15}] [expr {$via_x + 0.15}] $::rule(wire)
     square via4 $via_x $y $::rule(via)
-    set trunk_x [lindex [port_at XOTA INP] 0]
+    lassign [port_at XOTA INP] trunk_x trunk_y
+    if {abs($trunk_y - $y) > 0.001} {
+        error "the OTA's INP lies at y = $trunk_y, not level with NGD at y = $y"
+    }
     row metal5 $y [expr {$via_x - 0.15}] [expr {$trunk_x + 0.15}] $::rule(wire)
     square via4 $trunk_x $y $::rule(via)
 }

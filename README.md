@@ -84,7 +84,7 @@ After `make TARGET=targets/sensor7.tcl`, `signoff run signoff/lpngd.toml -D targ
 | faults | the deliberate-bug patches, which rebuild the reference (`make cells`, `make layout` or `make rules`); their verdict says nothing of your target |
 | lock | signoff/lpngd.limits.toml against the locked specification |
 
-The specification's limits are set for the reference target. The gd_target row is −1 µs, and the trim search of the testbenches aims at −1 µs (the parameter gd_target_us). The delay rows therefore judge your stage as if it were trimmed for −1 µs, and the f_cross and gd_10k rows hold the limits set around the reference. Read the delay and crossing of your target in the sizing report and in the testbenches' figures (build/signoff/lpngd/spec/values.csv), not in the verdict of those rows. The supply, power-down, enable, loop-gain and gain rows judge your stage as they judge the reference. In a run of `signoff run signoff/lpngd.toml -D target=sensor7 --only drc,lvs,pex,spec` (−1.5 µs, 60 kHz), drc, lvs and pex pass for its four cells, and the spec check on its extracted stage fails f_cross at slow_cold, where the stage crosses at 59.21 kHz against the specification's lower limit of 60 kHz, and the enable rows at slow_cold as it does for the reference (see doc/extraction.md).
+The specification's limits are set for the reference target. The gd_target row is −1 µs, and the trim search of the testbenches aims at −1 µs (the parameter gd_target_us). The delay rows therefore judge your stage as if it were trimmed for −1 µs, and the f_cross and gd_10k rows hold the limits set around the reference. Read the delay and crossing of your target in the sizing report and in the testbenches' figures (build/signoff/lpngd/spec/values.csv), not in the verdict of those rows. The supply, power-down, enable, loop-gain and gain rows judge your stage as they judge the reference. In a run of `signoff run signoff/lpngd.toml -D target=sensor7 --only drc,lvs,pex,spec` (−1.5 µs, 60 kHz) at commit 0972ee2, drc, lvs and pex pass for its four cells, and the spec check on its extracted stage fails f_cross at slow_cold, where the stage crosses at 59.21 kHz against the specification's lower limit of 60 kHz, and the enable rows at slow_cold as it does for the reference (see doc/extraction.md).
 
 ## How the network is sized
 
@@ -308,7 +308,7 @@ In the sign-off run the reference OTA is 16,045 µm² (129.65 × 122.70 µm in t
 
 ### The stage
 
-lpngd holds lpngd_net on the left, lpngd_ota in the middle and lpngd_gain on the right, each from its own drawing in build/NAME/magic/. The OTA is raised so that the network's NGD lane, carried out of the network on Metal4, crosses the OTA's lowest row, where no track of the OTA runs. NGD then reaches the OTA's INP trunk on Metal5 in a run of about 12 µm between the cells, away from OUT and EN. Every other port of the cells is brought out to a pin of one channel under the stage, and the stage's ports IN, OUT, SENSE, EN, VDD and VSS are labelled on their trunks at the bottom edge, with TRIM0 to TRIM3 run down from the network on Metal2 to that edge. OUT comes from the OTA and SENSE from the divider's top, so the two meet only where the user joins them at the load.
+lpngd holds lpngd_net on the left, lpngd_ota in the middle and lpngd_gain on the right, each from its own drawing in build/NAME/magic/. The OTA is raised so that the label of its INP port, at the foot of its trunk below every track of the OTA, lies level with the network's NGD lane. NGD leaves the network on that lane in Metal4 and reaches the INP trunk on Metal5 across the gap between the cells, away from OUT and EN. Every other port of the cells is brought out to a pin of one channel under the stage, and the stage's ports IN, OUT, SENSE, EN, VDD and VSS are labelled on their trunks at the bottom edge, with TRIM0 to TRIM3 run down from the network on Metal2 to that edge. OUT comes from the OTA and SENSE from the divider's top, so the two meet only where the user joins them at the load.
 
 In the sign-off run drc, lvs and pex pass for the stage, and every testbench runs on its extraction (parasitics "rc") at the three corners and over the 30 samples. The stage is 349.13 × 164.82 µm, 57,544 µm², above the 50,000 µm² of the stretch row on area. The extracted capacitance of NGD is 132.9 fF, of which 47.4 fF lies in the OTA, against the 20 fF of routing that the sizing counts at NGD beside the resistor chains, the trim switches and the OTA's input. doc/extraction.md sets each binding row on the extracted stage beside the schematic.
 

@@ -1,20 +1,20 @@
 # The extracted stage against its schematic
 
-The schematic figures come from the sign-off run at commit 8eb9b67, the last one before the stage was laid out, in which every testbench ran on the schematic. The extracted figures come from `signoff run signoff/lpngd.toml` on the commit that adds this report, in which every testbench ran on the stage extracted by Magic with parasitics "rc". Each row gives the corner or sample where the figure lies nearest its limit, in each run.
+The schematic figures come from the sign-off run at commit 8eb9b67, the last one before the stage was laid out, in which every testbench ran on the schematic. The extracted figures come from `signoff run signoff/lpngd.toml` on the commit that last changed this report, after NGD was brought level with the OTA's INP label, in which every testbench ran on the stage extracted by Magic with parasitics "rc". Each row gives the corner or sample where the figure lies nearest its limit, in each run.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
 | gd_10k | −1.4 to −0.65 µs | −0.7590 µs at fast_hot | −0.7665 µs at fast_hot |
-| gd_target | −1.15 to −0.85 µs | −1.0373 µs at tt | −0.9715 µs at tt |
-| f_cross | at least 60 kHz | 70.41 kHz at slow_cold | 69.87 kHz at slow_cold |
+| gd_target | −1.15 to −0.85 µs | −1.0373 µs at tt | −0.9716 µs at tt |
+| f_cross | at least 60 kHz | 70.41 kHz at slow_cold | 69.88 kHz at slow_cold |
 | gain_1k | −1 to 1 dB | −0.0964 dB at slow_cold | −0.0952 dB at slow_cold |
-| gain_1k_mc | −1 to 1 dB | −0.1657 dB, tt sample 6 | −0.1435 dB, tt sample 22 |
+| gain_1k_mc | −1 to 1 dB | −0.1657 dB, tt sample 6 | −0.1393 dB, tt sample 17 |
 | idd_active | at most 60 µA | 44.35 µA at fast_hot | 44.07 µA at fast_hot |
 | idd_powerdown | at most 1 µA | 0.0037 µA at fast_hot | 0.0025 µA at fast_hot |
 | enable_settle | at most 10 µs | 6.43 µs at slow_cold | not measured at slow_cold |
-| loop_gain | at least 40 dB | 62.34 dB at slow_cold | 63.05 dB at slow_cold |
+| loop_gain | at least 40 dB | 62.34 dB at slow_cold | 63.06 dB at slow_cold |
 | enable_ramp (the project's own) | at most 10 µs | 3.68 µs at slow_cold | not measured at slow_cold |
-| idd_match (the project's own) | σ/mean at most 0.05 | 0.0281 | 0.0327 |
+| idd_match (the project's own) | σ/mean at most 0.05 | 0.0281 | 0.0301 |
 
 The extracted stage meets every binding row that it is measured on. At tt its trim search takes code 5 where the schematic's takes code 6, because the wiring at NGD adds to C, and the delay at 1 kHz moves from −1.037 to −0.972 µs inside the window.
 
