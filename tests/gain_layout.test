@@ -21,32 +21,10 @@ proc draw_gain {params folder {script {}}} {
     draw_layout $script $params $folder
 }
 
-# Write the reference parameters with one line replaced, or left out where the line is empty
-proc params_with {name key line} {
-    global runs params
-    set channel [open $params r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    set index [lsearch -regexp $lines "^$key "]
-    set lines [expr {$line eq {} ? [lreplace $lines $index $index] : [lreplace $lines $index $index $line]}]
-    set path [file join $runs $name.params]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
-}
-
-# Draw a refused parameter file over a stale GDS, and return the message and whether a GDS is left
+# Refuse a parameter file of the gain cell with one line changed
 proc refused {name key line} {
     global runs
-    set folder [file join $runs $name]
-    file mkdir $folder
-    close [open [file join $folder lpngd_gain.gds] w]
-    lassign [draw_gain [params_with $name $key $line] $folder] code output
-    set message [lsearch -inline -regexp [split $output \n] {^lpngd_gain: }]
-    puts "refused $name: exit $code, $message"
-    list $code [string map [list [file join $runs $name.params] PATH] $message] \
-        [file exists [file join $folder lpngd_gain.gds]]
+    layout_refusal lpngd_gain $runs $name $key $line
 }
 
 # Ratio FB over OUT of a gain netlist by .op, 1.65 V on OUT

@@ -97,24 +97,9 @@ test ota-layout-cap-missing {a netlist without capacitance on the net is refused
 } -result {1 1}
 
 # Refused parameter files
-# Write the reference parameters with one line replaced, draw them over a stale GDS, and return the message and whether a GDS is left
 proc refused {name key line} {
-    global root runs
-    set channel [open [file join $root build reference layout lpngd_ota.params] r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    set index [lsearch -regexp $lines "^$key "]
-    set path [file join $runs $name.params]
-    set channel [open $path w]
-    puts $channel [join [lreplace $lines $index $index {*}$line] \n]
-    close $channel
-    set folder [file join $runs $name]
-    file mkdir $folder
-    close [open [file join $folder lpngd_ota.gds] w]
-    lassign [draw_layout [file join $root layout lpngd_ota.tcl] $path $folder] code output
-    set message [lsearch -inline -regexp [split $output \n] {^lpngd_ota: }]
-    puts "refused $name: exit $code, $message"
-    list $code [string map [list $path PATH] $message] [file exists [file join $folder lpngd_ota.gds]]
+    global runs
+    layout_refusal lpngd_ota $runs $name $key $line
 }
 
 test ota-layout-missing-key {a parameter file without cc_side is refused with its name, and no GDS is left} -body {
@@ -122,11 +107,11 @@ test ota-layout-missing-key {a parameter file without cc_side is refused with it
 } -result {1 {lpngd_ota: parameter cc_side is missing from PATH} 0}
 
 test ota-layout-no-fingers {a finger count of 0 is refused} -body {
-    refused no_fingers m7_ng [list "m7_ng     0"]
+    refused no_fingers m7_ng "m7_ng     0"
 } -result {1 {lpngd_ota: m7_ng must be at least 1} 0}
 
 test ota-layout-odd-resistor {an odd count of source resistor units is refused, because its chain would leave at the bottom} -body {
-    refused odd_resistor rs_units [list "rs_units  7"]
+    refused odd_resistor rs_units "rs_units  7"
 } -result {1 {lpngd_ota: rs_units must be an even count above 0 and rs_dummies an even count, not 7 and 2} 0}
 
 cleanupTests

@@ -263,3 +263,29 @@ proc draw_layout {script params folder} {
     set code [catch {exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null 2>@1} output]
     return [list $code $output]
 }
+
+# Draw a cell from the reference target's parameters with the line of one key replaced, or left out where
+# the line is empty, over a stale GDS in a run folder, and return the exit code, the script's last message
+# with the parameter file written as PATH, and whether a GDS is left
+proc layout_refusal {cell runs name key line} {
+    global root
+    set channel [open [file join $root build reference layout $cell.params] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set index [lsearch -regexp $lines "^$key "]
+    if {$index < 0} {
+        error "the parameters of $cell hold no $key"
+    }
+    set lines [expr {$line eq {} ? [lreplace $lines $index $index] : [lreplace $lines $index $index $line]}]
+    set path [file join $runs $name.params]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set folder [file join $runs $name]
+    file mkdir $folder
+    close [open [file join $folder $cell.gds] w]
+    lassign [draw_layout [file join $root layout $cell.tcl] $path $folder] code output
+    set message [lindex [lsearch -all -inline -regexp [split $output \n] "^$cell: "] end]
+    puts "refused $name: exit $code, $message"
+    list $code [string map [list $path PATH] $message] [file exists [file join $folder $cell.gds]]
+}
