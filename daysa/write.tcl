@@ -126,9 +126,9 @@ proc daysa::write::ota_netlist {design source} {
         lappend lines "XRSD$unit VSS VSS VSS $resistor"
     }
 
-    # Start-up: the leak charges KICK while VBP and VNC show no current, and a copy of the bias current discharges it
-    # The leak's diode and its well on VDD hold it off once the core runs, even at fast_hot.
-    lappend lines [mos MSD LK LK VBP VDD p $leak_w $leak_l] [mos MSG KICK VNC LK VDD p $leak_w $leak_l]
+    # Start-up: the leak charges KICK while VNC shows no current, and a copy of the bias current discharges it
+    # The leak draws from VDD, not VBP, because a leak from VBP dies as soon as the kick moves VBP.
+    lappend lines [mos MSD LK LK VDD VDD p $leak_w $leak_l] [mos MSG KICK VNC LK VDD p $leak_w $leak_l]
     lappend lines [mos MSN KICK VBN VSS VSS n $n_w $n_l]
     lappend lines [mos MK VBP KICK KE VSS n $kick_w $kick_l] [mos MKE KE EN VSS VSS n $switch_w $switch_l]
 

@@ -25,7 +25,7 @@ set rows {
     }
     3 {
         {M5 p tail_w p_l tail_ng TAIL VBP VDD} {M7 p m7_w p_l m7_ng OUT VBP VDD}
-        {MP1 p p1_w p_l p1_ng VBP VBP VDD} {MSD p leak_w leak_l leak_ng LK LK VBP}
+        {MP1 p p1_w p_l p1_ng VBP VBP VDD} {MSD p leak_w leak_l leak_ng LK LK VDD}
         {MSG p leak_w leak_l leak_ng KICK VNC LK} {MIP p logic_w logic_l logic_ng ENB EN VDD}
         {MOP p switch_w switch_l switch_ng VBP EN VDD}
     }
