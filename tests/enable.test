@@ -31,21 +31,21 @@ proc enable_run {name out_points idd_points {params {}}} {
     daysa::bench::run [file join $runs $name] [file join $root benches enable.sp] tt [list $cell] $params
 }
 
-# Settle and start-up times of a run, and the settle time after the supply ramp, printed with what was expected
-# The stand-in's waves are the same in both runs, so OUT settles after the ramp at its settle time less 10 us, or at 0.
-proc times {name out_points idd_points settle startup {settle_ramp 0}} {
+# Settle and start-up times of a run, and the settle time after the restart, printed with what was expected
+# The stand-in's waves are the same in both runs, so OUT settles after EN returns at 6 us at its settle time less 5 us, or at 0.
+proc times {name out_points idd_points settle startup {settle_restart 0}} {
     set figures [enable_run $name $out_points $idd_points]
-    foreach figure {settle_us startup_us settle_ramp_us} {
+    foreach figure {settle_us startup_us settle_restart_us} {
         if {![dict exists $figures $figure]} {
             error "the enable bench printed no $figure"
         }
     }
-    puts [format "%s: settle %.4f us (expected %.4f), start-up %.4f us (expected %.4f), settle after the ramp %.4f us (expected %.4f)" \
+    puts [format "%s: settle %.4f us (expected %.4f), start-up %.4f us (expected %.4f), settle after the restart %.4f us (expected %.4f)" \
         $name [dict get $figures settle_us] $settle [dict get $figures startup_us] $startup \
-        [dict get $figures settle_ramp_us] $settle_ramp]
+        [dict get $figures settle_restart_us] $settle_restart]
     list [expr {abs([dict get $figures settle_us] - $settle) < 0.005}] \
         [expr {abs([dict get $figures startup_us] - $startup) < 0.005}] \
-        [expr {abs([dict get $figures settle_ramp_us] - $settle_ramp) < 0.005}]
+        [expr {abs([dict get $figures settle_restart_us] - $settle_restart) < 0.005}]
 }
 
 # Run a case that must void the bench, and return the reason ngspice gave
@@ -76,7 +76,7 @@ test enable-settle-known {the settle and start-up times of known waves are read 
 
 # A late bump to 1.0101 leaves the band until 8.00099 us, one to 1.0099 never leaves it
 test enable-settle-just-outside {a late bump just outside 1% sets the settle time} -body {
-    times outside [concat $out_wave {7.9 1.0 8 1.0101 8.1 1.0}] $idd_wave 7.00099 1.4
+    times outside [concat $out_wave {7.9 1.0 8 1.0101 8.1 1.0}] $idd_wave 7.00099 1.4 2.00099
 } -result {1 1 1}
 
 test enable-settle-just-inside {a late bump just inside 1% leaves the settle time alone} -body {
@@ -84,16 +84,16 @@ test enable-settle-just-inside {a late bump just inside 1% leaves the settle tim
 } -result {1 1 1}
 
 test enable-settle-below {a late dip just outside 1% below the reference counts as well} -body {
-    times below [concat $out_wave {7.9 1.0 8 0.9899 8.1 1.0}] $idd_wave 7.00099 1.4
+    times below [concat $out_wave {7.9 1.0 8 0.9899 8.1 1.0}] $idd_wave 7.00099 1.4 2.00099
 } -result {1 1 1}
 
 # The later of two excursions decides, whichever is the larger
 test enable-settle-later-small {a small late excursion after a large early one decides} -body {
-    times later_small [concat $out_wave {6.9 1.0 7 1.2 7.1 1.0 7.9 1.0 8 1.0101 8.1 1.0}] $idd_wave 7.00099 1.4
+    times later_small [concat $out_wave {6.9 1.0 7 1.2 7.1 1.0 7.9 1.0 8 1.0101 8.1 1.0}] $idd_wave 7.00099 1.4 2.00099
 } -result {1 1 1}
 
 test enable-settle-later-large {a large late excursion after a small early one decides} -body {
-    times later_large [concat $out_wave {6.9 1.0 7 1.0101 7.1 1.0 7.9 1.0 8 1.2 8.1 1.0}] $idd_wave 7.095 1.4
+    times later_large [concat $out_wave {6.9 1.0 7 1.0101 7.1 1.0 7.9 1.0 8 1.2 8.1 1.0}] $idd_wave 7.095 1.4 2.095
 } -result {1 1 1}
 
 test enable-startup-later {a late step of the supply current sets the start-up time, not OUT's} -body {
@@ -117,12 +117,12 @@ test enable-end-supply-half {a supply current ending at 51% is not void, and its
     times end_supply_half $out_wave {1.5 1.1 2.5 0.51} 4.2 [expr {$stop_us - $en_us}]
 } -result {1 1 1}
 
-# Either run ending off voids the bench; the EN step stops at 41 us and the ramp at 40 us
+# Either run ending off voids the bench; the EN step stops at 41 us and the restart at 40 us
 test enable-end-out-first-run {OUT leaving its reference after 40 us voids the run through the EN step} -body {
     voided_by end_out_first {2 1.05 6 1.0 40.2 1.0 40.5 1.0101} $idd_wave 1
 } -result {1 1 1}
 
-test enable-end-out-second-run {OUT off its reference only around 40 us voids the run through the ramp} -body {
+test enable-end-out-second-run {OUT off its reference only around 40 us voids the run through the restart} -body {
     voided_by end_out_second {2 1.05 6 1.0 39.5 1.0 39.6 1.0101 40.4 1.0101 40.5 1.0} $idd_wave 2
 } -result {1 1 1}
 
@@ -130,26 +130,26 @@ test enable-end-supply-first-run {a supply current falling to 49% after 40 us vo
     voided_by end_supply_first $out_wave [concat $idd_wave {40.2 1.0 40.5 0.49}] 1
 } -result {1 1 1}
 
-test enable-end-supply-second-run {a supply current at 49% only around 40 us voids the run through the ramp} -body {
+test enable-end-supply-second-run {a supply current at 49% only around 40 us voids the run through the restart} -body {
     voided_by end_supply_second $out_wave [concat $idd_wave {39.5 1.0 39.6 0.49 40.4 0.49 40.5 1.0}] 2
 } -result {1 1 1}
 
-# Settling after the supply ramp, which ends at 10 us
+# Settling after the restart, where EN returns at 6 us
 # A bump to 1.0101 at 14 us leaves the band until 14.00099 us in both runs.
-test enable-ramp-just-outside {a bump just outside 1% after the ramp sets the settle time after the ramp} -body {
-    times ramp_outside [concat $out_wave {13.9 1.0 14 1.0101 14.1 1.0}] $idd_wave 13.00099 1.4 4.00099
+test enable-restart-just-outside {a bump just outside 1% after the restart sets the settle time after the restart} -body {
+    times restart_outside [concat $out_wave {13.9 1.0 14 1.0101 14.1 1.0}] $idd_wave 13.00099 1.4 8.00099
 } -result {1 1 1}
 
-test enable-ramp-just-inside {a bump just inside 1% after the ramp leaves the settle time after the ramp at 0} -body {
-    times ramp_inside [concat $out_wave {13.9 1.0 14 1.0099 14.1 1.0}] $idd_wave 4.2 1.4 0
+test enable-restart-just-inside {a bump just inside 1% after the restart leaves the settle time after the restart at 0} -body {
+    times restart_inside [concat $out_wave {13.9 1.0 14 1.0099 14.1 1.0}] $idd_wave 4.2 1.4 0
 } -result {1 1 1}
 
-test enable-ramp-before-end {OUT settling just before the ramp ends gives 0 after the ramp} -body {
-    times ramp_before_end [concat $out_wave {9.8 1.0 9.9 1.0101 10 1.0}] $idd_wave 8.90099 1.4 0
+test enable-restart-before-end {OUT settling just before EN returns gives 0 after the restart} -body {
+    times restart_before_end {2 1.05 5.8 1.0 5.9 1.0101 6 1.0} $idd_wave 4.90099 1.4 0
 } -result {1 1 1}
 
-test enable-ramp-after-end {OUT settling just after the ramp ends counts from its end} -body {
-    times ramp_after_end [concat $out_wave {10 1.0 10.1 1.0101 10.2 1.0}] $idd_wave 9.10099 1.4 0.10099
+test enable-restart-after-end {OUT settling just after EN returns counts from the restart} -body {
+    times restart_after_end {2 1.05 6 1.0 6.1 1.0101 6.2 1.0} $idd_wave 5.10099 1.4 0.10099
 } -result {1 1 1}
 
 # A dead stage fails the running check before either run; a stuck one runs and voids through enable_end

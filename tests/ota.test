@@ -231,14 +231,48 @@ test ota-start-faults-garbage {a figure that is not a number does not pass} -bod
     return $passed
 } -result {}
 
+# Faults of the start-up branch once the bias runs, from the currents of the kick MK and of MSN in nA
+# The leak draws from VDD and keeps running through MSG, whose gate VNC sits below LK, so MSN has a budget.
+proc quiet_faults {kick sense} {
+    foreach {name value} [list kick $kick MSN $sense] {
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            error "the $name current '$value' is not a finite number"
+        }
+    }
+    set faults {}
+    if {!($kick < 1.0)} {
+        lappend faults [format "the kick carries %.4g nA, not under 1 nA" $kick]
+    }
+    if {!($sense <= 100.0)} {
+        lappend faults [format "MSN carries %.4g nA, above 100 nA" $sense]
+    }
+    return $faults
+}
+
+test ota-start-quiet-limits {a kick of 1 nA and a current through MSN just above 100 nA are faults, just under them is none, and a garbled current raises an error} -body {
+    set found {}
+    foreach {kick sense} {0.99 100.0 1.0 50.0 0.5 100.1 1.0 100.1} {
+        set faults [quiet_faults $kick $sense]
+        puts "start-up case kick $kick nA, MSN $sense nA: [expr {[llength $faults] ? [join $faults {; }] : "no fault"}]"
+        lappend found [llength $faults]
+    }
+    foreach {kick sense} {x1y 50.0 0.5 nan 0.5 {}} {
+        set failed [catch {quiet_faults $kick $sense} message]
+        puts "start-up case kick '$kick' nA, MSN '$sense' nA: $message"
+        lappend found $failed
+    }
+    return $found
+} -result {0 1 1 2 1 1 1}
+
 # Start-up branch and rise after EN at every corner
 foreach corner {tt slow_cold fast_hot} {
-    test ota-start-quiet-$corner "at $corner the start-up branch carries under 1 nA once the bias runs" -body {
-        set kick [simulated supply $corner kick_na]
-        set leak [simulated supply $corner leak_na]
-        puts [format "start-up at %s with EN high: kick %.3g nA, leak %.3g nA, limit 1 nA" $corner $kick $leak]
-        expr {$kick < 1.0 && $leak < 1.0}
-    } -result 1
+    test ota-start-quiet-$corner "at $corner the kick carries under 1 nA once the bias runs, and MSN at most 100 nA" -body {
+        lassign [lmap name {kick_na sense_na leak_na lk_v vnc_v kick_v} {simulated supply $corner $name}] \
+            kick sense leak lk vnc kick_node
+        puts [format "start-up at %s with EN high: kick %.3g nA (limit 1 nA), MSN %.3g nA (limit 100 nA), MSD %.3g nA, LK %.4f V, VNC %.4f V, KICK %.3g V" \
+            $corner $kick $sense $leak $lk $vnc $kick_node]
+        quiet_faults $kick $sense
+    } -result {}
 
     test ota-rise-bound-$corner "at $corner OUT reaches 90% after EN within the predicted rise" -body {
         set rise [expr {[predicted $corner rise] * 1e6}]

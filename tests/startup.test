@@ -6,12 +6,9 @@ set runs [file join $scratch startup]
 file delete -force $runs
 file mkdir $runs
 
-# Enable runs: supply ramp, EN low time and the ends of both runs
-set combinations {
-    1us {t_ramp 1u t_ramp_stop 31u t_low 100n t_restart_stop 45u}
-    10us {t_ramp 10u t_ramp_stop 40u t_low 1u t_restart_stop 45u}
-    100us {t_ramp 100u t_ramp_stop 130u t_low 20n t_restart_stop 45u}
-}
+# Supply ramps with the end of each run, and EN low times
+set ramps {1us {t_ramp 1u t_after 30u} 10us {t_ramp 10u t_after 30u} 100us {t_ramp 100u t_after 30u}}
+set lows {100ns {t_low 100n} 1us {t_low 1u} 20ns {t_low 20n}}
 
 # Run decks two at a time, one thread each, and return each run's output or error by name
 proc run_in_pairs {jobs} {
@@ -31,43 +28,49 @@ proc run_in_pairs {jobs} {
     return $results
 }
 
-# Enable bench at every corner and combination, run once
-proc enable_runs {} {
-    global root runs combinations
+# Ramp and enable benches at every corner and case, run once
+proc start_runs {} {
+    global root runs ramps lows
     set jobs {}
     foreach corner {tt slow_cold fast_hot} {
-        dict for {ramp params} $combinations {
-            set name enable_${ramp}_$corner
-            lappend jobs $name [file join $runs $name] \
-                [daysa::bench::deck [file join $root benches enable.sp] $corner [reference cells] $params]
+        foreach {bench cases} [list ramp $ramps enable $lows] {
+            dict for {case params} $cases {
+                set name ${bench}_${case}_$corner
+                lappend jobs $name [file join $runs $name] \
+                    [daysa::bench::deck [file join $root benches $bench.sp] $corner [reference cells] $params]
+            }
         }
     }
     run_in_pairs $jobs
 }
 
-# Figures of one enable run, which must have been measured
-proc enable_figures {ramp corner} {
-    lassign [dict get [once enable enable_runs] enable_${ramp}_$corner] failed output
+# One figure of a run, which must have been measured
+proc start_figure {bench case corner name} {
+    lassign [dict get [once start start_runs] ${bench}_${case}_$corner] failed output
     if {$failed} {
-        error "the enable run with the $ramp ramp at $corner failed: $output"
+        error "the $bench run for $case at $corner failed: $output"
     }
-    daysa::sim::figures $output
+    set figures [daysa::sim::figures $output]
+    if {![dict exists $figures $name]} {
+        error "the $bench bench printed no $name"
+    }
+    dict get $figures $name
 }
 
 foreach corner {tt slow_cold fast_hot} {
-    dict for {ramp params} $combinations {
-        set low [dict get $params t_low]
-        test startup-ramp-$ramp-[string map {_ -} $corner] "at $corner OUT settles within 10 us of the end of a $ramp supply ramp with EN tied to VDD, and within 10 us of EN returning after $low low" -body {
-            set figures [enable_figures $ramp $corner]
-            foreach name {settle_ramp_us settle_restart_us} {
-                if {![dict exists $figures $name]} {
-                    error "the enable bench printed no $name"
-                }
-            }
-            puts [format "%s ramp at %s: settled %.3f us after the ramp; EN low %s: settled %.3f us after EN returned" \
-                $ramp $corner [dict get $figures settle_ramp_us] $low [dict get $figures settle_restart_us]]
-            list [expr {[dict get $figures settle_ramp_us] <= 10.0}] [expr {[dict get $figures settle_restart_us] <= 10.0}]
-        } -result {1 1}
+    foreach case [dict keys $ramps] {
+        test startup-ramp-$case-[string map {_ -} $corner] "at $corner OUT settles within 10 us of the end of a $case supply ramp with EN tied to VDD" -body {
+            set settle [start_figure ramp $case $corner settle_ramp_us]
+            puts [format "%s ramp at %s: settled %.3f us after the ramp" $case $corner $settle]
+            expr {$settle <= 10.0}
+        } -result 1
+    }
+    foreach case [dict keys $lows] {
+        test startup-restart-$case-[string map {_ -} $corner] "at $corner OUT settles within 10 us of EN returning after $case low" -body {
+            set settle [start_figure enable $case $corner settle_restart_us]
+            puts [format "EN low for %s at %s: settled %.3f us after EN returned" $case $corner $settle]
+            expr {$settle <= 10.0}
+        } -result 1
     }
 }
 
@@ -106,6 +109,209 @@ foreach corner {tt slow_cold fast_hot} {
         list [expr {[relative $dead_idd $running_idd] < 0.001}] [expr {[relative $dead_out $running_out] < 0.001}]
     } -result {1 1}
 }
+
+# Start-up leak against a hand calculation from the curves of its two devices
+# The hand part finds the LK voltage at which the diode from VDD and the device below it carry one current.
+
+# Sweep two lone leak devices sharing a node x from 0 to VDD at a corner, a diode from VDD to x and a
+# device from x to a drain voltage under a gate voltage, and return the file of both currents
+proc leak_curves {name corner gate drain} {
+    global runs
+    set vdd [daysa::sim::corner $corner vdd]
+    set width [reference ota drawing leak_w]
+    set length [reference ota drawing leak_l]
+    set lines [list "start-up leak curves at $corner" [daysa::sim::corner_models $corner] \
+        ".temp [daysa::sim::corner $corner temp]" "VDD vdd 0 $vdd" "VX x 0 0" "VG gate 0 $gate" "VD drain 0 $drain" \
+        [daysa::write::mos MSD x x vdd vdd p $width $length] [daysa::write::mos MSG drain gate x vdd p $width $length] \
+        .control {save @n.xmsd.nsg13_hv_pmos[ids] @n.xmsg.nsg13_hv_pmos[ids]} "dc vx 0 $vdd 0.001" \
+        {let diode = @n.xmsd.nsg13_hv_pmos[ids]} {let gated = @n.xmsg.nsg13_hv_pmos[ids]} \
+        "set wr_singlescale" "set wr_vecnames" "wrdata curves.txt diode gated" .endc .end]
+    set folder [file join $runs $name]
+    daysa::sim::run $folder [join $lines \n]
+    file join $folder curves.txt
+}
+
+# Node voltage and current where the two curves of a curve file cross, interpolated between sweep points
+# The file holds a header and rows of the swept voltage and the two currents. A series stack has one
+# current, so curves that never cross within the sweep, or cross more than once, are refused.
+proc stack_current {path} {
+    if {![file isfile $path]} {
+        error "no curve file at $path"
+    }
+    set channel [open $path r]
+    set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*$}]
+    close $channel
+
+    # Header and rows of three finite numbers
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $header] != 3 || [string is double -strict [lindex $header 0]]} {
+        error "the curve file $path opens with no header of three names"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != 3} {
+            error "the curve file $path holds a row of [llength $row] values: [join $row { }]"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+                error "the curve file $path holds '$value', which is not a finite number"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "the curve file $path holds fewer than two rows"
+    }
+
+    # Points where the curves meet, and changes of side between two points
+    set crossings {}
+    set previous {}
+    foreach row $rows {
+        lassign $row node first second
+        set apart [expr {$first - $second}]
+        if {$apart == 0.0} {
+            lappend crossings [list $node $first]
+        } elseif {$previous ne {}} {
+            lassign $previous last_node last_first last_apart
+            if {$last_apart != 0.0 && ($last_apart < 0.0) != ($apart < 0.0)} {
+                set share [expr {$last_apart / ($last_apart - $apart)}]
+                lappend crossings [list [expr {$last_node + $share * ($node - $last_node)}] \
+                    [expr {$last_first + $share * ($first - $last_first)}]]
+            }
+        }
+        set previous [list $node $first $apart]
+    }
+    if {[llength $crossings] == 0} {
+        error "the curves of $path never cross between [lindex $rows 0 0] and [lindex $rows end 0]"
+    }
+    if {[llength $crossings] > 1} {
+        error "the curves of $path cross [llength $crossings] times"
+    }
+    lindex $crossings 0
+}
+
+# Compare a hand calculation with ngspice by their ratio, print both, and whether the ratio lies within a factor either way
+proc within_factor {label unit hand simulated factor} {
+    foreach value [list $hand $simulated] {
+        if {![string is double -strict $value] || !($value > 0.0) || $value > 1e300} {
+            error "$label: '$value' is not a positive finite number"
+        }
+    }
+    set ratio [expr {double($hand) / $simulated}]
+    puts [format "%s: by hand %.4g %s, ngspice %.4g %s, ratio %.3f, limit a factor of %g" \
+        $label $hand $unit $simulated $unit $ratio $factor]
+    expr {$ratio >= 1.0 / $factor && $ratio <= $factor}
+}
+
+# Dead-state leak at a corner: the OTA in its closed-loop gain, wired as in benches/ota_supply.sp, with EN
+# high, VBP held at VDD, VNC at 0 V and KICK at 0 V, so that the leak is its initial charging current
+# The holds are top-level sources on the OTA's own nodes; the run prints what shows that each reaches inside.
+proc dead_leak {corner} {
+    global runs
+    set vdd [daysa::sim::corner $corner vdd]
+    set gain [reference gain]
+    set params [daysa::bench::ota_params $corner [dict get $gain alpha] [dict get $gain gain]]
+    set lines [list "lpngd_ota dead start-up leak at $corner" [daysa::sim::corner_models $corner] \
+        ".temp [daysa::sim::corner $corner temp]"]
+    foreach cell [lrange [reference cells] 1 2] {
+        lappend lines ".include $cell"
+    }
+    lappend lines "VDD vdd 0 $vdd" "VEN en 0 $vdd" "VINP inp 0 [dict get $params vin]" \
+        "XOTA inp fb out en vdd 0 lpngd_ota" "XGAIN out fb 0 lpngd_gain" "CL out 0 5p" \
+        "VBPHOLD xota.vbp 0 $vdd" "VNCHOLD xota.vnc 0 0" "VKICK xota.kick 0 0" \
+        .control {save all @n.xota.xmsd.nsg13_hv_pmos[ids] @n.xota.xmsg.nsg13_hv_pmos[vgs]} op \
+        {let leak_na = abs(@n.xota.xmsd.nsg13_hv_pmos[ids]) * 1e9} "let kick_na = i(vkick) * 1e9" \
+        "let idd_na = -i(vdd) * 1e9" "let lk_v = v(xota.lk)" \
+        {let gate_v = v(xota.lk) - abs(@n.xota.xmsg.nsg13_hv_pmos[vgs])} \
+        "print leak_na kick_na idd_na lk_v gate_v" .endc .end
+    daysa::sim::figures [daysa::sim::run [file join $runs leak_dead_$corner] [join $lines \n]]
+}
+
+# One figure of a leak run, which must have been printed
+proc leak_figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "the leak run printed no $name"
+    }
+    dict get $figures $name
+}
+
+# The KICK source carries the leak only if it sits on KICK inside the OTA, VDD carries only the leak while
+# VBP is held, and MSG's gate sits at 0 V only if VNC is held.
+test startup-leak-dead-slow-cold {at slow_cold the dead-state leak, with KICK held at 0 V under a dead bias, lies within a factor of 2 of the hand calculation from the device curves} -body {
+    set figures [dead_leak slow_cold]
+    lassign [lmap name {leak_na kick_na idd_na lk_v gate_v} {leak_figure $figures $name}] leak kick supply node gate
+    puts [format "dead leak at slow_cold: MSD %.4g nA, into the KICK source %.4g nA, from VDD %.4g nA, LK %.4f V, MSG gate %.3g V" \
+        $leak $kick $supply $node $gate]
+    lassign [stack_current [leak_curves leak_curves_dead slow_cold 0 0]] hand_node hand_current
+    puts [format "dead leak at slow_cold by hand: LK %.4f V" $hand_node]
+    list [expr {[relative $kick $leak] < 0.01}] [expr {[relative $supply $leak] < 0.01}] [expr {abs($gate) < 1e-3}] \
+        [within_factor "dead leak at slow_cold" nA [expr {$hand_current * 1e9}] $leak 2.0]
+} -result {1 1 1 1}
+
+test startup-leak-running-fast-hot {at fast_hot the running-state leak through MSD, in the supply bench with EN high, lies within a factor of 2 of the hand calculation with MSG's gate at VNC and its drain at KICK} -body {
+    set gain [reference gain]
+    set params [daysa::bench::ota_params fast_hot [dict get $gain alpha] [dict get $gain gain]]
+    set figures [daysa::bench::run [file join $runs leak_supply_fast_hot] [file join $root benches ota_supply.sp] \
+        fast_hot [lrange [reference cells] 1 2] $params]
+    lassign [lmap name {leak_na lk_v vnc_v kick_v} {leak_figure $figures $name}] leak node gate drain
+    puts [format "running leak at fast_hot: MSD %.4g nA, LK %.4f V, VNC %.4f V, KICK %.4g V" $leak $node $gate $drain]
+    lassign [stack_current [leak_curves leak_curves_running fast_hot $gate $drain]] hand_node hand_current
+    puts [format "running leak at fast_hot by hand: LK %.4f V" $hand_node]
+    within_factor "running leak at fast_hot" nA [expr {$hand_current * 1e9}] $leak 2.0
+} -result 1
+
+# Crossing of a curve file written by hand
+proc curve_case {name} {
+    global root
+    stack_current [file join $root tests cases curves $name.txt]
+}
+
+test startup-leak-stack-orders {the crossing is found with the diode's curve above the other's at the start of the sweep, and below it} -body {
+    lmap name {falling rising} {
+        lassign [curve_case $name] node current
+        puts [format "curves %s: cross at %.4f V, %.4g A" $name $node $current]
+        format "%.4f %.4g" $node $current
+    }
+} -result {{1.6667 2.333e-09} {2.2500 2.5e-09}}
+
+test startup-leak-stack-edge {curves that meet at the last point of the sweep cross there} -body {
+    lassign [curve_case edge] node current
+    puts [format "curves edge: cross at %.4f V, %.4g A" $node $current]
+    format "%.4f %.4g" $node $current
+} -result {3.0000 1.8e-09}
+
+foreach {name text pattern} {
+    apart "curves still apart at the last point of the sweep are refused" "*never cross between 0.0 and 3.0"
+    twice "curves that cross twice are refused" "*cross 2 times"
+    garbled "a curve file with a word for a number is refused" "*'3.O0e-09', which is not a finite number"
+    short_row "a curve file with a row of two values is refused" "*holds a row of 2 values: 2.0 2.0e-09"
+    no_header "a curve file without its header is refused" "*opens with no header of three names"
+    one_row "a curve file with a single row is refused" "*holds fewer than two rows"
+    missing "a missing curve file is refused" "no curve file at *"
+} {
+    test startup-leak-stack-[string map {_ -} $name] $text -body {
+        set failed [catch {curve_case $name} message]
+        puts "curves $name: $message"
+        list $failed [string match $pattern $message]
+    } -result {1 1}
+}
+
+test startup-leak-factor-limits {a ratio of 2 or of 0.5 lies within a factor of 2, a ratio just past either does not} -body {
+    lmap hand {2.0 2.01 0.5 0.49} {
+        within_factor "factor case" nA $hand 1.0 2.0
+    }
+} -result {1 0 1 0}
+
+test startup-leak-factor-faults {a zero, negative, empty or garbled figure on either side raises an error} -body {
+    set cases {{0 1.0} {-1.0 1.0} {{} 1.0} {x1y 1.0} {nan 1.0} {1.0 0} {1.0 x1y}}
+    lmap pair $cases {
+        lassign $pair hand simulated
+        set failed [catch {within_factor "factor case" nA $hand $simulated 2.0} message]
+        puts "factor case $hand against $simulated: $message"
+        set failed
+    }
+} -result {1 1 1 1 1 1 1}
 
 # Sign-off simulation of some samples into a folder of the runs, whose result is read from its files
 proc signoff_samples {name bench corner count args} {
