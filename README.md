@@ -139,7 +139,7 @@ The OTA is a two-stage Miller amplifier. A PMOS input pair, each side split into
 
 The bias is a constant-gm cell. Its PMOS side mirrors 1:4, the wide device with its source resistor in rppd in a well of its own, so that both devices see no body effect, as in the tables. Its NMOS side is a cascoded mirror of stacked diodes. The bias current therefore follows only the source resistor and the devices, and the input gm, with it the GBW, follows that resistor and CC. The NMOS mirror (MN1, MN2) is long, because its mismatch would otherwise set most of the spread of the supply current.
 
-The start-up has no memory, so with EN high the zero-current state is no DC solution. A leak of two PMOS devices in a well on VDD, a diode from VBP and a device whose gate is the cascode line VNC, charges the kick node KICK while the core carries no current, because VBP then sits near VDD and VNC near VSS. KICK turns on the kick device MK, which pulls VBP down through the enable switch MKE. A copy of the NMOS bias current (MSN, on VBN) discharges KICK, so the kick ends only when current flows through the NMOS side of the core, not when the kick itself has pulled VBP down. Once the bias runs, VBP − VNC is 0.2 to 1.2 V over the corners against two thresholds raised by the body effect, so the leak is off. The kick device and the leak then carry under 0.1 nA together.
+The start-up has no memory, so with EN high the zero-current state is no DC solution. A leak of two PMOS devices of 0.3/10 µm in the well on VDD, a diode MSD from VDD and a device MSG whose gate is the cascode line VNC, charges the kick node KICK while the core carries no current, because VNC then sits near VSS. KICK turns on the kick device MK, which pulls VBP down through the enable switch MKE. A copy of the NMOS bias current (MSN, on VBN) discharges KICK, so the kick ends only when current flows through the NMOS side of the core, not when the kick itself has pulled VBP down. The leak draws from VDD and not from VBP, because a leak from VBP loses its drive as soon as MK moves VBP. On the extracted OTA at slow_cold, where KICK carries 39.9 fF of wiring, such a leak charged KICK with 13 pA and the stage started about 105 µs after a supply ramp (design review, finding S5). Once the bias runs, MSG still conducts a little, because VNC sits below LK, and MSN sinks that current with KICK held a few millivolts above VSS, so MK stays off. That current is largest at fast_hot, where it must stay under 100 nA.
 
 When EN is low, an inverter drives ENB high, a PMOS switch ties VBP to VDD, NMOS switches tie VBN, VNC, the mirror gate and the second-stage gate to VSS, and MKE holds the kick off. OUT then falls to VSS through Rf and Rg. KICK is charged by the leak in power-down, so the kick acts as soon as EN returns.
 
@@ -176,11 +176,11 @@ The testbenches in benches/ run the OTA with its divider and a 5 pF load, with I
 |---|---|---|
 | ota_open.sp | .op, then .ac with a DC servo from FB to INN, which is held at AC ground | bias_ua, tail_ua, load_ua, gm6_us, rz_kohm, a0_db, gbw_mhz (gain times frequency at 100 kHz), ugf_mhz, pm_unity_deg, loop_cross_mhz and pm_deg (at the loop crossing of the drawn gain) |
 | ota_closed.sp | .ac of the OTA in its drawn gain | tau_amp_ns, the group delay at 10 kHz |
-| ota_supply.sp | .op with EN high, then with EN low | idd_on_ua, kick_na and leak_na (the start-up branch), idd_off_ua |
+| ota_supply.sp | .op with EN high, then with EN low | idd_on_ua, kick_na, leak_na and sense_na (the currents of MK, MSD and MSN), lk_v, vnc_v and kick_v, idd_off_ua |
 | ota_enable.sp | EN rises at 1 µs from the EN-low state | idd_start_ua, idd_ratio and out_error_pct at the end against the EN-high operating point, rise_90_us |
 | ota_slew.sp | INP steps from VSS to its working level | slew_v_per_us |
 
-tests/ota.test holds the predictions to these benches on the reference target. In its run, ngspice gives 3.34 MHz of GBW (|A|·f at 100 kHz) and 28.3 µA at tt against the predicted 3.50 MHz and 28.5 µA, a phase margin of 68.5° at the loop crossing against the estimated 67.4°, and an amplifier delay of 86.1 ns against the predicted 88.2 ns. The bias starts from zero current at all three corners, and the start-up branch then carries under 1 nA (0.02 nA at fast_hot, where it carries most).
+tests/ota.test holds the predictions to these benches on the reference target. In its run, ngspice gives 3.34 MHz of GBW (|A|·f at 100 kHz) and 28.3 µA at tt against the predicted 3.50 MHz and 28.5 µA, a phase margin of 68.5° at the loop crossing against the estimated 67.4°, and an amplifier delay of 86.1 ns against the predicted 88.2 ns. The bias starts from zero current at all three corners. Once it runs, MK carries under 1 nA at every corner (0.02 nA at fast_hot) and MSN carries 1.91 nA at tt, 0.0001 nA at slow_cold and 42.4 nA at fast_hot, against the limit of 100 nA.
 
 ## Delay trim
 
@@ -222,13 +222,14 @@ The stage `lpngd` joins the three cells. IN drives the network, NGD drives INP o
 | TRIM0 to TRIM3 | input | delay trim code, static, set once at 27 °C |
 | VDD, VSS | supply | 3.3 V ±10%, ground and substrate |
 
-Five testbenches measure it, with IN at VDD/2 and 5 pF on OUT. signoff runs them on the schematic at every corner, and runs the ac and supply testbenches again on 30 mismatch samples.
+Six testbenches measure it, with IN at VDD/2 and 5 pF on OUT. signoff runs them on the extracted stage at every corner, and runs the ac and supply testbenches again on 30 mismatch samples.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
 | ac.sp | the trim search, then .ac from 100 Hz to 10 MHz at the corner's temperature tj | trim_code, gd_1k_trim_us, gd_1k_us, gd_10k_us, gain_1k_db, f_cross_khz |
 | supply.sp | .op with EN high, then with EN low | idd_on_ua into VDD, idd_off_ua into VDD plus into IN |
-| enable.sp | the trim search and an .op with EN high for the reference, then EN rising at 1 µs from the EN-low operating point (40 µs after the edge), VDD ramping from 0 in 10 µs with EN tied to VDD and IN at half of it (30 µs after the ramp), and EN low for 1 µs from the running stage (35 µs after EN returns) | settle_us, startup_us, settle_ramp_us, settle_restart_us |
+| enable.sp | the trim search and an .op with EN high for the reference, then EN rising at 1 µs from the EN-low operating point (40 µs after the edge), and EN low for 1 µs from the running stage (35 µs after EN returns) | settle_us, startup_us, settle_restart_us |
+| ramp.sp | the trim search and an .op with EN high for the reference, then VDD ramping from 0 in t_ramp (10 µs) with EN tied to VDD and IN at half of it, from all nodes at 0 V (30 µs after the ramp) | settle_ramp_us, startup_ramp_us |
 | loop.sp | .ac twice from 10 Hz to 100 MHz, with a voltage and then a current injected between OUT and SENSE | lg_1k_db, ugf_mhz, pm_deg |
 | noise.sp | the trim search, then .noise from 1 Hz to 100 kHz | vn_out_uv |
 
@@ -236,7 +237,7 @@ The trim search is one control block, benches/trim_search.inc, which every testb
 
 Every testbench first checks that the stage is running, in benches/running.inc. An .op can converge to a bias caught at zero current without an error, and such a stage then feeds nonsense delays to the trim search. At 27 °C, where the trim is searched, and at the corner's temperature, OUT must lie within 10% of VDD/2 and the current into VDD must be at least 11 µA, which lies between the dead bias (2 to 7 µA) and the running stage's lowest over mismatch. Otherwise nothing is measured, no trim code is chosen, and a measure past the end of a short transient fails, which voids the run. A value that is missing or not finite fails the check.
 
-The enable testbench never takes its reference from the end of its own run. OUT and the supply current are referred to their EN-high operating point, from an .op of their own at the corner. settle_us is the last time after the EN edge at which OUT lies outside 1% of that reference, and startup_us the same for the supply current, each interpolated between the two time points around the band's edge. A supply current that is still outside 1% at the end reads as the whole 40 µs. The run is void when OUT ends more than 1% off its reference or the supply current ends below half of it, so a bias that never starts gives no settle time at all. The 40 µs cover the network's own settling after R1 reconnects at EN, about 4.6·τp. settle_ramp_us is the last time OUT lies outside 1% of the reference after the end of the ramp, and settle_restart_us the same after EN returns, both 0 when OUT has settled before. Either run ending away from the reference voids the testbench as well. The ramp row enable_ramp is one of the project's own in signoff/lpngd.toml and holds settle_ramp_us to the enable row's 10 µs.
+The enable and ramp testbenches never take their reference from the end of their own runs. OUT and the supply current are referred to their EN-high operating point, from an .op of their own at the corner. settle_us is the last time after the EN edge at which OUT lies outside 1% of that reference, and startup_us the same for the supply current, each interpolated between the two time points around the band's edge. A supply current that is still outside 1% at the end reads as the whole 40 µs. The run is void when OUT ends more than 1% off its reference or the supply current ends below half of it, so a bias that never starts gives no settle time at all. The 40 µs cover the network's own settling after R1 reconnects at EN, about 4.6·τp. settle_restart_us is the last time OUT lies outside 1% of the reference after EN returns, and settle_ramp_us and startup_ramp_us the same for OUT and the supply current after the end of the ramp, each 0 when the wave has settled before. Both testbenches share this measure in benches/settle.inc. The ramp has a testbench of its own, so that a stage that fails to start after a ramp cannot void the EN-step figures of the same corner. Its ramp time is the parameter t_ramp, so `signoff sim signoff/lpngd.toml ramp --at t_ramp=1u` runs a 1 µs ramp. The ramp row enable_ramp is one of the project's own in signoff/lpngd.toml and holds settle_ramp_us to the enable row's 10 µs.
 
 The loop testbench breaks the loop between OUT and SENSE, where the OTA's output and the divider's 300 kOhm are of the same order, so one injection alone would misread the loop. It injects a voltage in series and then a current into SENSE and combines the two as T = (Tv·Ti − 1)/(Tv + Ti + 2) (Middlebrook's double injection). The crossing and the phase margin are in the testbench's may_fail and printed only where the loop reaches unity, so that lg_1k_db is still measured on a loop that never does. The noise testbench integrates the output noise over the band in ngspice (onoise_total).
 
@@ -244,7 +245,6 @@ The loop testbench breaks the loop between OUT and SENSE, where the OTA's output
 |---|---|---|---|---|
 | settle_us | 5.49 | 6.43 | 4.15 | at most 10 |
 | startup_us | 1.55 | 1.77 | 1.39 | at most 3 (stretch) |
-| settle_ramp_us | 2.95 | 3.68 | 1.97 | at most 10 (the project's row enable_ramp) |
 | settle_restart_us | 4.24 | 4.79 | 3.40 | none |
 | idd_on_ua | 28.34 | 19.57 | 44.35 | at most 60 |
 | lg_1k_db | 63.8 | 62.3 | 64.9 | at least 40 |
@@ -254,11 +254,11 @@ The loop testbench breaks the loop between OUT and SENSE, where the OTA's output
 
 Over the 30 mismatch samples of that run the supply current at tt spreads by σ = 2.81% of its mean, which the project's row idd_match holds to at most 5%.
 
-These figures are from a `signoff run signoff/lpngd.toml` on the reference target's schematic, at commit 8eb9b67, before the stage was laid out. The sign-off now runs the testbenches on the extracted stage, whose figures doc/extraction.md gives. There the enable testbench's run at slow_cold is void, because the stage starts only 105 µs after the supply ramp. slow_cold settles last, because its trimmed network has the longest τp. Once R1 reconnects, NGD falls from VDD/2 to α·VDD/2 with τp, so OUT is within 1% after τp·ln(100·(1 − α)/α). tests/stage.test works that out from R, R1 and C at the code found (τp of 1.18, 1.38 and 0.89 µs) and gets 5.37, 6.29 and 4.05 µs, within 2.4% of the testbench. After the supply ramp, IN and with it NGD have followed VDD, so OUT settles sooner than after EN. Most of the output noise is flicker noise. At tt the output density falls from 28.7 µV/√Hz at 1 Hz to 0.27 µV/√Hz at 10 kHz and 0.15 µV/√Hz at 100 kHz, in a run of noise.sp. With the start-up branch left out of the OTA by the deliberate-bug patch tests/faults/no_startup.patch, the .op still finds the running state, but after EN rises the bias stays off at every corner and the enable run is void, which the sign-off's fault no_startup counts as a failure of the enable row.
+These figures are from a `signoff run signoff/lpngd.toml` on the reference target's schematic, at commit 8eb9b67, before the stage was laid out. The sign-off now runs the testbenches on the extracted stage, whose figures doc/extraction.md gives. slow_cold settles last, because its trimmed network has the longest τp. Once R1 reconnects, NGD falls from VDD/2 to α·VDD/2 with τp, so OUT is within 1% after τp·ln(100·(1 − α)/α). tests/stage.test works that out from R, R1 and C at the code found (τp of 1.18, 1.38 and 0.89 µs) and gets 5.37, 6.29 and 4.05 µs, within 2.4% of the testbench. After the supply ramp, IN and with it NGD have followed VDD, so OUT settles sooner than after EN. Most of the output noise is flicker noise. At tt the output density falls from 28.7 µV/√Hz at 1 Hz to 0.27 µV/√Hz at 10 kHz and 0.15 µV/√Hz at 100 kHz, in a run of noise.sp. With the start-up branch left out of the OTA by the deliberate-bug patch tests/faults/no_startup.patch, the .op still finds the running state, but after EN rises the bias stays off at every corner and the enable run is void, which the sign-off's fault no_startup counts as a failure of the enable row.
 
 tests/stage.test holds the stage to DAYSA's predictions. In its run, at tt, ngspice finds code 6 with −1.037 µs at 1 kHz and a crossing at 82.95 kHz, against the predicted −1.035 µs and 82.7 kHz, a GBW of 3.43 MHz inside the stage against 3.50 MHz, and 28.3 µA against 28.5 µA. The search finds the predicted code at every corner (6, 2 and 12), its delay at 27 °C equals a separate run at 27 °C at that code, and the delay at 10 kHz lies within 0.7% of a hand calculation from R, R1, C and τamp. gd_10k is −0.997, −1.146 and −0.759 µs at tt, slow_cold and fast_hot. The sizing report gives −0.526 and −1.527 µs untrimmed at fast_hot and slow_cold, both outside the window of −1.4 to −0.65 µs, so the trim is what holds that row.
 
-tests/startup.test runs the stage from every start it must survive. In its run the enable testbench, with its ramp and EN-low time set for each case, gives:
+tests/startup.test runs the stage's schematic from every start it must survive. In its run the ramp testbench, with its ramp time set for each case, and the enable testbench, with its EN-low time set for each case, give:
 
 | Case | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -267,11 +267,13 @@ tests/startup.test runs the stage from every start it must survive. In its run t
 | VDD ramp of 100 µs | 0.24 | 0.49 | 0.00 |
 | EN low for 1 µs, settled after EN returns (µs) | 4.24 | 4.79 | 3.40 |
 | EN low for 100 ns | 1.68 | 1.73 | 1.53 |
-| EN low for 20 ns | 0.28 | 0.62 | 0.36 |
+| EN low for 20 ns | 0.28 | 0.26 | 0.24 |
 
 An .op of the supply testbench started from a .nodeset of the dead bias (VBP and RS at VDD, the NMOS gate lines, OUT and KICK at VSS) lands on the running operating point at every corner, within 0.1% of the supply current and of OUT. The slow_cold mismatch sample 133 of seed 20261225, whose trim search once ran on a dead bias, is rerun with `signoff sim signoff/lpngd.toml ac --corner slow_cold --samples 133 --seed 20261225 --schematic`. The test accepts that sample only as a running stage (every trim code between −3 and 0 µs and gd_10k in its window) or as a run refused by the running check. In its run the sample is running.
 
-Like every row, enable_ramp and idd_match cannot pass before the stage is laid out and extracted, and the sign-off's lock admits no open row of the project's own. Both therefore stand in signoff/pending with a reason that starts with 'tool:', and tests/startup.test holds the schematic to them.
+The same test file holds the leak to hand calculations from the curves of its two devices. A run of two lone 0.3/10 µm PMOS devices sweeps the LK node, one as the diode from VDD and one under MSG's gate and drain voltages, and the test finds the LK voltage at which both carry one current. In its run, the dead-state leak at slow_cold (VBP held at VDD, VNC and KICK at 0 V) is 142.9 nA in the OTA and 142.9 nA by hand, and the running-state leak at fast_hot is 42.42 nA in the supply testbench and 42.42 nA by hand, with VNC at 1.625 V and KICK at 1.5 mV. The hand figure comes from the same device models, so it checks the reading of the OTA's operating point rather than the models.
+
+enable_ramp and idd_match are rows of the project's own in signoff/lpngd.toml. The ramp row is held on the extracted stage by the sign-off and on the schematic by tests/startup.test, and doc/extraction.md gives the extracted stage's start-up at the crossing corners as well.
 
 ## Layout
 

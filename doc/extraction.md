@@ -1,6 +1,6 @@
 # The extracted stage against its schematic
 
-The schematic figures come from the sign-off run at commit 8eb9b67, the last one before the stage was laid out, in which every testbench ran on the schematic. The extracted figures come from `signoff run signoff/lpngd.toml` on the commit that last changed this report, after NGD was brought level with the OTA's INP label, in which every testbench ran on the stage extracted by Magic with parasitics "rc". Each row gives the corner or sample where the figure lies nearest its limit, in each run.
+The schematic figures come from the sign-off run at commit 8eb9b67, the last one before the stage was laid out, in which every testbench ran on the schematic. The extracted figures come from `signoff run signoff/lpngd.toml` on the commit that last changed this report, after the start-up leak was moved from VBP to VDD, in which every testbench ran on the stage extracted by Magic with parasitics "rc". Each row gives the corner or sample where the figure lies nearest its limit, in each run.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
@@ -9,18 +9,42 @@ The schematic figures come from the sign-off run at commit 8eb9b67, the last one
 | f_cross | at least 60 kHz | 70.41 kHz at slow_cold | 69.88 kHz at slow_cold |
 | gain_1k | −1 to 1 dB | −0.0964 dB at slow_cold | −0.0952 dB at slow_cold |
 | gain_1k_mc | −1 to 1 dB | −0.1657 dB, tt sample 6 | −0.1393 dB, tt sample 17 |
-| idd_active | at most 60 µA | 44.35 µA at fast_hot | 44.07 µA at fast_hot |
+| idd_active | at most 60 µA | 44.35 µA at fast_hot | 44.12 µA at fast_hot |
 | idd_powerdown | at most 1 µA | 0.0037 µA at fast_hot | 0.0025 µA at fast_hot |
-| enable_settle | at most 10 µs | 6.43 µs at slow_cold | not measured at slow_cold |
+| enable_settle | at most 10 µs | 6.43 µs at slow_cold | 6.52 µs at slow_cold |
 | loop_gain | at least 40 dB | 62.34 dB at slow_cold | 63.06 dB at slow_cold |
-| enable_ramp (the project's own) | at most 10 µs | 3.68 µs at slow_cold | not measured at slow_cold |
+| enable_ramp (the project's own) | at most 10 µs | 3.68 µs at slow_cold | 3.81 µs at slow_cold |
 | idd_match (the project's own) | σ/mean at most 0.05 | 0.0281 | 0.0301 |
 
 The extracted stage meets every binding row that it is measured on. At tt its trim search takes code 5 where the schematic's takes code 6, because the wiring at NGD adds to C, and the delay at 1 kHz moves from −1.037 to −0.972 µs inside the window.
 
-At slow_cold the enable testbench voids its run on the extracted stage. After the supply ramp with EN tied to VDD, OUT ends at 0.1 mV instead of its EN-high level, so neither enable_settle nor enable_ramp is measured there. In a run of the ramp alone over 300 µs on the same extracted netlist, OUT reaches 1.3 V 105 µs after the ramp, and the start-up node KICK is at only 0.56 V 30 µs after it. KICK carries 39.9 fF of extracted wiring, since it runs through two channels of the OTA and its trunk, while the schematic counts only the devices on it. Both rows stay open in signoff/pending with those figures, and the fault no_startup, which must turn enable_settle from pass to fail, is open with them.
+The stretch rows move as well: the phase margin by the loop-gain probe falls from 62.7° to 56.6° at fast_hot, below the 60° of its row, and the stage's area is 57,544 µm² against 50,000 µm². The start-up row is met on the extraction, at 2.20 µs at slow_cold against 3 µs.
 
-The stretch rows move as well: the phase margin by the loop-gain probe falls from 62.7° to 56.6° at fast_hot, below the 60° of its row, and the stage's area is 57,544 µm² against 50,000 µm².
+## Start-up after a supply ramp
+
+The start-up node KICK carries 39.9 fF of extracted wiring, since it runs through two channels of the OTA and its trunk, while the schematic counts only the devices on it. With the leak drawn from VBP, that node charged at 13 pA on the extracted stage at slow_cold, and OUT settled about 105 µs after a supply ramp (design review, finding S5). With the leak drawn from VDD, the extracted stage settles within 6.1 µs of the end of every ramp in the table below.
+
+The table comes from `signoff sim` runs of the ramp testbench with `--at t_ramp=1u,10u,100u` and of the enable testbench, on the commit that last changed this report, through a configuration that includes signoff/lpngd.toml and adds the corners below. Each run searches its trim code at 27 °C and measures at its own corner. The last column repeats the 1 µs ramp, the slowest at every corner, with a 40 fF capacitor from KICK to VSS added to the testbench, because the wiring of KICK follows the floorplan. Times are in µs after the end of the ramp, and after the EN edge for the EN step.
+
+| Corner | MOS, VDD, temperature, passives | Ramp 1 µs | Ramp 10 µs | Ramp 100 µs | EN step | Ramp 1 µs, KICK + 40 fF |
+|---|---|---|---|---|---|---|
+| tt | tt, 3.3 V, 27 °C, typical | 4.73 | 2.73 | 0.16 | 5.21 | 4.73 |
+| slow_cold | ss, 2.97 V, −40 °C, wcs | 6.05 | 3.81 | 0.49 | 6.52 | 6.10 |
+| fast_hot | ff, 3.63 V, 125 °C, bcs | 3.73 | 2.00 | 0.00 | 4.20 | 3.73 |
+| slow_cold_high | ss, 3.63 V, −40 °C, wcs | 6.03 | 3.75 | 0.49 | 6.52 | 6.04 |
+| slow_cold_high_fastrc | ss, 3.63 V, −40 °C, bcs | 5.62 | 3.41 | 0.35 | 6.10 | 5.62 |
+| slow_cold_fastrc | ss, 2.97 V, −40 °C, bcs | 5.64 | 3.45 | 0.35 | 6.10 | 5.67 |
+| slow_hot_low | ss, 2.97 V, 125 °C, bcs | 3.74 | 2.01 | 0.00 | 4.20 | 3.76 |
+| slow_hot_low_slowrc | ss, 2.97 V, 125 °C, wcs | 4.04 | 2.23 | 0.00 | 4.50 | 4.06 |
+| slow_hot_high | ss, 3.63 V, 125 °C, bcs | 3.74 | 2.01 | 0.00 | 4.20 | 3.74 |
+| fast_cold_low | ff, 2.97 V, −40 °C, wcs | 6.03 | 3.75 | 0.49 | 6.52 | 6.04 |
+| fast_cold_fastrc | ff, 2.97 V, −40 °C, bcs | 5.62 | 3.41 | 0.35 | 6.10 | 5.63 |
+| fast_hot_low | ff, 2.97 V, 125 °C, bcs | 3.74 | 2.01 | 0.00 | 4.20 | 3.74 |
+| fast_hot_slowrc | ff, 3.63 V, 125 °C, wcs | 4.02 | 2.22 | 0.00 | 4.49 | 4.02 |
+| tt_rwcs_cbcs | tt, 3.3 V, 27 °C, resistors wcs, capacitors bcs | 4.96 | 2.90 | 0.23 | 5.44 | 4.96 |
+| tt_rbcs_cwcs | tt, 3.3 V, 27 °C, resistors bcs, capacitors wcs | 4.74 | 2.74 | 0.16 | 5.21 | 4.74 |
+
+With 40 fF more on KICK, the 10 µs and 100 µs ramps settle within 0.16 µs of the figures above at every corner. The supply current comes within 1% of its EN-high value at most 2.14 µs after a ramp (slow_hot_low_slowrc, 1 µs), and at most 3.89 µs with 40 fF more on KICK (slow_cold, 1 µs), so the bias itself starts within a few microseconds, and the rest of the settling is the network's own after IN has followed the supply. Every case meets the 10 µs of the enable rows.
 
 ## Capacitance at NGD
 
