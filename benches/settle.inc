@@ -1,10 +1,11 @@
 * Settling of OUT and the supply current, shared by the enable and ramp benches
 * Reads the transient just run against the EN-high operating point, which the
 * including deck keeps in the variables out_ref_value and idd_ref_value. The
-* deck names the run in settle_run and the csparam of its event time in
-* settle_start. The block sets last_out_RUN and last_idd_RUN in us after the
-* event, each 0 where the wave settled before it, and sets runs_off to 1 where
-* the run ends with OUT more than 1% off or the supply below half its value.
+* deck names itself in settle_bench, the run in settle_run and the csparam of
+* its event time in settle_start. The block sets last_out_RUN and last_idd_RUN
+* in us after the event, each 0 where the wave settled before it, and sets
+* runs_off to 1 where the run ends with OUT more than 1% off or the supply
+* below half its value.
 
 .control
 if $stage_running = 1

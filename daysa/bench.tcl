@@ -58,7 +58,7 @@ proc daysa::bench::start_faults {figures} {
             error "the enable run printed no $name"
         }
         set value [dict get $figures $name]
-        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        if {![daysa::sim::finite $value]} {
             error "the enable run printed $name = '$value', which is not a finite number"
         }
     }

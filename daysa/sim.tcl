@@ -117,13 +117,18 @@ proc daysa::sim::printed {output} {
     return $pairs
 }
 
+# Whether a value is a finite number
+# Tcl reads inf and nan as doubles, so both are refused apart.
+proc daysa::sim::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) <= 1e300}
+}
+
 # Figures printed as name = number
 proc daysa::sim::figures {output} {
     set figures [dict create]
     foreach {name value} [printed $output] {
         if {[string is double -strict $value]} {
-            # Refuse what Tcl reads as a number but is none, such as inf or nan
-            if {$value != $value || abs($value) > 1e300} {
+            if {![finite $value]} {
                 error "ngspice printed $name = $value, which is not a finite number"
             }
             dict set figures $name $value

@@ -11,24 +11,10 @@ set idd_ref 20.0
 set en_us 1.0
 set stop_us 41.0
 
-# Turn points of time in us and a fraction of the reference into PWL pairs after the EN edge
-proc wave {reference unit points} {
-    global en_us
-    set pairs [list 0 0 ${en_us}u 0]
-    foreach {time fraction} $points {
-        lappend pairs ${time}u [format %.9g [expr {$fraction * $reference}]]$unit
-    }
-    join $pairs
-}
-
-# Run the enable bench on a stand-in whose OUT and supply current follow the given waves
-# The sources hold their EN-high values in the .op, so that they give the reference.
+# Run the enable bench on a stand-in whose waves stay at 0 until the EN edge
 proc enable_run {name out_points idd_points {params {}}} {
-    global root runs out_ref idd_ref
-    set cell [stand_in_cell $runs $name [list \
-        "VOUT OUT VSS dc $out_ref pwl([wave $out_ref {} $out_points])" \
-        "ISUP VDD VSS dc ${idd_ref}u pwl([wave $idd_ref u $idd_points])"]]
-    daysa::bench::run [file join $runs $name] [file join $root benches enable.sp] tt [list $cell] $params
+    global out_ref idd_ref en_us
+    stand_in_run $name enable.sp $out_ref $idd_ref [list 0 0 ${en_us}u 0] $out_points $idd_points $params
 }
 
 # Settle and start-up times of a run, and the settle time after the restart, printed with what was expected

@@ -235,7 +235,7 @@ test ota-start-faults-garbage {a figure that is not a number does not pass} -bod
 # The leak draws from VDD and keeps running through MSG, whose gate VNC sits below LK, so MSN has a budget.
 proc quiet_faults {kick sense} {
     foreach {name value} [list kick $kick MSN $sense] {
-        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        if {![daysa::sim::finite $value]} {
             error "the $name current '$value' is not a finite number"
         }
     }

@@ -9,23 +9,10 @@ file delete -force $runs
 set out_ref 1.65
 set idd_ref 20.0
 
-# Turn points of time in us and a fraction of the reference into PWL pairs from time zero
-proc wave {reference unit points} {
-    set pairs {0 0}
-    foreach {time fraction} $points {
-        lappend pairs ${time}u [format %.9g [expr {$fraction * $reference}]]$unit
-    }
-    join $pairs
-}
-
-# Run the ramp bench on a stand-in whose OUT and supply current follow the given waves
-# The sources hold their EN-high values in the .op, so that they give the reference.
+# Run the ramp bench on a stand-in whose waves start from 0 at time zero
 proc ramp_run {name out_points idd_points {params {}}} {
-    global root runs out_ref idd_ref
-    set cell [stand_in_cell $runs $name [list \
-        "VOUT OUT VSS dc $out_ref pwl([wave $out_ref {} $out_points])" \
-        "ISUP VDD VSS dc ${idd_ref}u pwl([wave $idd_ref u $idd_points])"]]
-    daysa::bench::run [file join $runs $name] [file join $root benches ramp.sp] tt [list $cell] $params
+    global out_ref idd_ref
+    stand_in_run $name ramp.sp $out_ref $idd_ref {0 0} $out_points $idd_points $params
 }
 
 # Settle time after the ramp, printed against the expected one, and whether it meets the row's 10 us

@@ -107,6 +107,25 @@ proc stand_in_cell {folder name body} {
     return $path
 }
 
+# PWL pairs of a stand-in wave: the lead pairs, then points of time in us and a fraction of a reference
+proc stand_in_wave {reference unit lead points} {
+    set pairs $lead
+    foreach {time fraction} $points {
+        lappend pairs ${time}u [format %.9g [expr {$fraction * $reference}]]$unit
+    }
+    join $pairs
+}
+
+# Run a bench at tt on a stand-in whose OUT and supply current follow waves about their EN-high values
+# The sources hold those values in the .op, so that they give the bench's reference.
+proc stand_in_run {name bench out_ref idd_ref lead out_points idd_points params} {
+    global root runs
+    set cell [stand_in_cell $runs $name [list \
+        "VOUT OUT VSS dc $out_ref pwl([stand_in_wave $out_ref {} $lead $out_points])" \
+        "ISUP VDD VSS dc ${idd_ref}u pwl([stand_in_wave $idd_ref u $lead $idd_points])"]]
+    daysa::bench::run [file join $runs $name] [file join $root benches $bench] tt [list $cell] $params
+}
+
 # Whether the log of a run in a folder matches a pattern
 proc logged {folder pattern} {
     set channel [open [file join $folder run.log] r]

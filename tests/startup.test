@@ -154,7 +154,7 @@ proc stack_current {path} {
             error "the curve file $path holds a row of [llength $row] values: [join $row { }]"
         }
         foreach value $row {
-            if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            if {![daysa::sim::finite $value]} {
                 error "the curve file $path holds '$value', which is not a finite number"
             }
         }
@@ -194,7 +194,7 @@ proc stack_current {path} {
 # Compare a hand calculation with ngspice by their ratio, print both, and whether the ratio lies within a factor either way
 proc within_factor {label unit hand simulated factor} {
     foreach value [list $hand $simulated] {
-        if {![string is double -strict $value] || !($value > 0.0) || $value > 1e300} {
+        if {![daysa::sim::finite $value] || !($value > 0.0)} {
             error "$label: '$value' is not a positive finite number"
         }
     }
@@ -225,22 +225,14 @@ proc dead_leak {corner} {
         "let idd_na = -i(vdd) * 1e9" "let lk_v = v(xota.lk)" \
         {let gate_v = v(xota.lk) - abs(@n.xota.xmsg.nsg13_hv_pmos[vgs])} \
         "print leak_na kick_na idd_na lk_v gate_v" .endc .end
-    daysa::sim::figures [daysa::sim::run [file join $runs leak_dead_$corner] [join $lines \n]]
-}
-
-# One figure of a leak run, which must have been printed
-proc leak_figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "the leak run printed no $name"
-    }
-    dict get $figures $name
+    daysa::sim::run [file join $runs leak_dead_$corner] [join $lines \n]
 }
 
 # The KICK source carries the leak only if it sits on KICK inside the OTA, VDD carries only the leak while
 # VBP is held, and MSG's gate sits at 0 V only if VNC is held.
 test startup-leak-dead-slow-cold {at slow_cold the dead-state leak, with KICK held at 0 V under a dead bias, lies within a factor of 2 of the hand calculation from the device curves} -body {
-    set figures [dead_leak slow_cold]
-    lassign [lmap name {leak_na kick_na idd_na lk_v gate_v} {leak_figure $figures $name}] leak kick supply node gate
+    set output [dead_leak slow_cold]
+    lassign [lmap name {leak_na kick_na idd_na lk_v gate_v} {daysa::sim::figure $output $name}] leak kick supply node gate
     puts [format "dead leak at slow_cold: MSD %.4g nA, into the KICK source %.4g nA, from VDD %.4g nA, LK %.4f V, MSG gate %.3g V" \
         $leak $kick $supply $node $gate]
     lassign [stack_current [leak_curves leak_curves_dead slow_cold 0 0]] hand_node hand_current
@@ -252,9 +244,9 @@ test startup-leak-dead-slow-cold {at slow_cold the dead-state leak, with KICK he
 test startup-leak-running-fast-hot {at fast_hot the running-state leak through MSD, in the supply bench with EN high, lies within a factor of 2 of the hand calculation with MSG's gate at VNC and its drain at KICK} -body {
     set gain [reference gain]
     set params [daysa::bench::ota_params fast_hot [dict get $gain alpha] [dict get $gain gain]]
-    set figures [daysa::bench::run [file join $runs leak_supply_fast_hot] [file join $root benches ota_supply.sp] \
-        fast_hot [lrange [reference cells] 1 2] $params]
-    lassign [lmap name {leak_na lk_v vnc_v kick_v} {leak_figure $figures $name}] leak node gate drain
+    set output [daysa::sim::run [file join $runs leak_supply_fast_hot] \
+        [daysa::bench::deck [file join $root benches ota_supply.sp] fast_hot [lrange [reference cells] 1 2] $params]]
+    lassign [lmap name {leak_na lk_v vnc_v kick_v} {daysa::sim::figure $output $name}] leak node gate drain
     puts [format "running leak at fast_hot: MSD %.4g nA, LK %.4f V, VNC %.4f V, KICK %.4g V" $leak $node $gate $drain]
     lassign [stack_current [leak_curves leak_curves_running fast_hot $gate $drain]] hand_node hand_current
     puts [format "running leak at fast_hot by hand: LK %.4f V" $hand_node]
