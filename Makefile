@@ -33,7 +33,7 @@ CELLS := lpngd_net lpngd_gain lpngd_ota lpngd
 
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
-# Cells whose transistors lie inside a guard ring
+# Cells whose transistors lie inside a guard ring, and whose n-wells each hold a closed tap ring
 GUARDED := lpngd_ota
 
 # Hold every GDS of the build to the project's own rules, and fail when any cell breaks one

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the stage was reviewed before design work started. A second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, an audit of the test suite added twelve, and a review of the start-up on the extracted stage added one. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
+The plan of the stage was reviewed before design work started. A second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, an audit of the test suite added twelve, a review of the start-up on the extracted stage added one, and a second audit of the test suite and the rule check added seven. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
 
 First review
 ------------
@@ -262,3 +262,53 @@ Review of the start-up
      - high
      - The leak's diode MSD draws from VDD instead of VBP, with every size kept.
      - benches/ramp.sp at every corner for the row enable_ramp in the sign-off run on the extracted stage, the start-up study in doc/extraction.md, startup.test startup-leak-\* against hand calculations, and ota.test ota-start-quiet-\*.
+
+Second audit of the test suite and the rule check
+-------------------------------------------------
+
+The second audit planted eighteen wrong changes in the layout library, the rule check, the GBW per target and the start-up repair, and the whole suite caught twelve. Separately the rule check was found to pass two close wide lines. The six wrong changes that passed are kept as deliberate-bug patches in tests/faults/audit/ beside the patch of the mended rule check, and each fails `make test` on a copy (`tclsh tests/audit.tcl NAME`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T13
+     - The settle time after the restart timed from EN's fall instead of its return, so that 4.24 µs read 5.24 µs at tt, still under the limit of the test the audit ran.
+     - medium
+     - None needed in the bench: the stand-in restart cases that came with the start-up repair hold the settle time to its start.
+     - enable.test stand-in restart cases and the patch restart_from_fall.
+   * - T14
+     - One side of an n-well's tap ring left undrawn, which no rule of the own check looked at.
+     - medium
+     - The rule well_ring: every gate in an n-well lies inside one closed ring of n+ tap in that well, checked with guard_ring on lpngd_ota.
+     - rules.test rules-well-\* and rules-built-cells, and the patch well_ring_side_undrawn.
+   * - T15
+     - The stage at the default GBW sized without its 60 µA supply limit.
+     - medium
+     - None needed in DAYSA, but the limit gets its cases on both sides of the reference stage's fast_hot supply.
+     - gbw.test gbw-default-limit-past and gbw-default-limit-inside, and the patch default_gbw_unlimited.
+   * - T16
+     - rhigh left without nSD in the GDS step.
+     - high
+     - None needed in the step, but the built GDS is read back for EXTBlock and nSD on each resistor, and the step gets small cases of its own.
+     - stage_layout.test stage-gds-resistors and stage-gds-step-\*, and the patch rhigh_without_nsd.
+   * - T17
+     - Two Metal1 lines 0.5 µm wide and 2 µm long, 0.21 µm apart, pass the rule check, because it measured only the wide parts against the metal and two wide lines shield each other.
+     - high
+     - Every space of the metal over a long enough run is measured and kept where either side is an edge of a wide part.
+     - rules.test rules-wide-pair-m1 to rules-wide-pair-m5 and rules-kit-wide-pair, and the patch wide_pair_shielded.
+   * - T18
+     - A wrong Metal5 layer number in the rule check.
+     - medium
+     - None needed in the check, but Metal5 gets its own wide cases, held to the kit's deck as well.
+     - rules.test rules-wide-pair-m5, rules-kit-agrees, and the patch metal5_layer_wrong.
+   * - T19
+     - A parallel run of exactly 1.0 µm counted as a run above the rule's 1 µm.
+     - low
+     - None needed in the check, but a run of exactly 1.0 µm passes on every metal and one of 1.01 µm is flagged.
+     - rules.test rules-wide-pair-run-1-m1 to rules-wide-pair-run-1-m5 and rules-wide-pair-run-1-01, and the patch wide_run_inclusive.

@@ -11,7 +11,10 @@ EXTBLOCK = (111, 0)
 
 def main(path):
     layout = db.Layout()
-    layout.read(path)
+    try:
+        layout.read(path)
+    except RuntimeError as problem:
+        raise SystemExit(f"gds_layers: {path} cannot be read as GDS: {str(problem).splitlines()[0]}")
     psd = layout.layer(*PSD)
     nsd = layout.layer(*NSD)
     extblock = layout.layer(*EXTBLOCK)

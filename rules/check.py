@@ -150,22 +150,47 @@ def projected_run(first, second):
     return max(0.0, min(length, ends[1]) - max(0.0, ends[0]))
 
 
+def on_edges(edge, edges):
+    """Whether part of an edge runs along one of the edges"""
+    return not (db.Edges([edge]) & edges).is_empty()
+
+
 def check_wide(layout, cell, rule):
+    """Every space of the metal over a run longer than the rule's, where either side is an edge of a part
+    wider than the rule's width; two wide lines are measured like a wide and a narrow one"""
     name, layer, space, width, run = rule
     dbu = layout.dbu
     metal = region(layout, cell, layer)
     half = int(round(width / 2.0 / dbu))
-    wide = metal.sized(-half).sized(half)
-    pairs = metal.separation_check(wide, int(round(space / dbu)), False, db.Metrics.Euclidian, None,
-                                   int(round(run / dbu)) + 1, None)
+    wide_edges = metal.sized(-half).sized(half).edges()
+    pairs = metal.space_check(int(round(space / dbu)), False, db.Metrics.Euclidian, None,
+                              int(round(run / dbu)) + 1, None)
     violations = []
     for pair in pairs.each():
+        if not (on_edges(pair.first, wide_edges) or on_edges(pair.second, wide_edges)):
+            continue
         box = pair.bbox()
         length = projected_run(pair.first, pair.second) * dbu
         violations.append((name, box.center().x * dbu, box.center().y * dbu,
                            f"space {pair.distance() * dbu:.3f} um beside a line over {width:g} um wide, "
                            f"over a run of {length:.3f} um, under {space:g} um"))
     return violations
+
+
+def best_ring(rings, gates):
+    """Of the closed rings, the one that holds the most gates in its holes, as the gates that it holds,
+    or None where no ring is closed"""
+    best = (0, None)
+    for ring in rings.each():
+        if ring.holes() == 0:
+            continue
+        inside = db.Region()
+        for hole in range(ring.holes()):
+            inside.insert(db.Polygon(list(ring.each_point_hole(hole))))
+        enclosed = [gate for gate in gates if (db.Region(gate) - inside).is_empty()]
+        if best[1] is None or len(enclosed) > best[0]:
+            best = (len(enclosed), enclosed)
+    return best[1]
 
 
 def check_guard_ring(layout, cell):
@@ -177,29 +202,53 @@ def check_guard_ring(layout, cell):
     ties = ((activ & psd) - region(layout, cell, "NWell")) & region(layout, cell, "Metal1")
     rings = ties.interacting(region(layout, cell, "Cont"))
     gates = list((region(layout, cell, "GatPoly") & activ).each())
-    best = (0, None)
-    for ring in rings.each():
-        if ring.holes() == 0:
-            continue
-        inside = db.Region()
-        for hole in range(ring.holes()):
-            inside.insert(db.Polygon(list(ring.each_point_hole(hole))))
-        enclosed = [gate for gate in gates if (db.Region(gate) - inside).is_empty()]
-        if best[1] is None or len(enclosed) > best[0]:
-            best = (len(enclosed), enclosed)
-    enclosed = best[1] or []
+    enclosed = best_ring(rings, gates)
     violations = []
     for gate in gates:
-        if gate not in enclosed:
+        if enclosed is None or gate not in enclosed:
             center = gate.bbox().center()
             words = "gate outside the closed ring of substrate tie that encloses the most gates"
-            if best[1] is None:
+            if enclosed is None:
                 words = "gate with no closed ring of substrate tie in the cell"
             violations.append(("guard_ring", center.x * dbu, center.y * dbu, words))
-    return violations, f"{len(enclosed)} of {len(gates)} gates inside one closed ring of substrate tie"
+    count = len(enclosed or [])
+    return violations, f"{count} of {len(gates)} gates inside one closed ring of substrate tie"
+
+
+def check_well_rings(layout, cell):
+    """Well rings: every n-well that holds a transistor gate holds one closed ring of n+ tap, Activ without
+    pSD with contacts and Metal1, with every gate of the well in its holes"""
+    dbu = layout.dbu
+    activ = region(layout, cell, "Activ")
+    nwell = region(layout, cell, "NWell")
+    taps = ((activ & nwell) - region(layout, cell, "pSD")) & region(layout, cell, "Metal1")
+    rings = taps.interacting(region(layout, cell, "Cont"))
+    gates = (region(layout, cell, "GatPoly") & activ) & nwell
+    violations = []
+    wells = 0
+    held = 0
+    total = 0
+    for well in nwell.each():
+        inside_well = db.Region(well)
+        well_gates = list(gates.inside(inside_well).each())
+        if not well_gates:
+            continue
+        wells += 1
+        total += len(well_gates)
+        enclosed = best_ring(rings.inside(inside_well), well_gates)
+        held += len(enclosed or [])
+        for gate in well_gates:
+            if enclosed is None or gate not in enclosed:
+                center = gate.bbox().center()
+                words = "gate outside the closed ring of n+ tap of its n-well that encloses the most gates"
+                if enclosed is None:
+                    words = "gate in an n-well with no closed ring of n+ tap"
+                violations.append(("well_ring", center.x * dbu, center.y * dbu, words))
+    return violations, f"{held} of {total} gates in {wells} n-wells inside the closed ring of n+ tap of their well"
 
 
 def main(arguments):
+    # A guarded cell's rings are judged together: its substrate guard ring and the tap ring of every n-well
     guarded = "--guard-ring" in arguments
     arguments = [word for word in arguments if word != "--guard-ring"]
     if len(arguments) != 2:
@@ -215,12 +264,16 @@ def main(arguments):
         counts["guard_ring"] = 0
         found, ring_summary = check_guard_ring(layout, cell)
         violations += found
+        counts["well_ring"] = 0
+        found, well_summary = check_well_rings(layout, cell)
+        violations += found
     for name, x, y, measured in violations:
         counts[name] += 1
         print(f"{name} {cell_name} at ({x:.3f}, {y:.3f}) um: {measured}")
     print(f"LU.b {cell_name}: {summary}")
     if guarded:
         print(f"guard_ring {cell_name}: {ring_summary}")
+        print(f"well_ring {cell_name}: {well_summary}")
     print(f"rules {cell_name}: " + ", ".join(f"{name} {count}" for name, count in counts.items()))
     return 1 if violations else 0
 

@@ -109,6 +109,32 @@ test gbw-reference-default {the reference target sizes at 3.5 MHz, the default, 
 } -result {{3.5 MHz, the default} {1 1 1 1}}
 
 # Range of gbw_mhz
+# Size the reference at the default GBW with the supply limit set for the case
+proc reference_stage_with_limit {limit} {
+    global root
+    set saved [daysa::ota::planned supply_max]
+    dict set daysa::ota::plan supply_max $limit
+    set failed [catch {daysa::ota::size_stage [daysa::target::load [file join $root targets reference.tcl]] \
+        [file join $root build gmid]} result]
+    dict set daysa::ota::plan supply_max $saved
+    list $failed $result
+}
+
+test gbw-default-limit-past {at the default GBW a stage over the supply limit at fast_hot is refused, naming the corner} -body {
+    lassign [reference_stage_with_limit 1e-3] failed parts
+    set highest [dict get [lindex $parts 2] predicted fast_hot supply]
+    lassign [reference_stage_with_limit [expr {$highest * 0.999}]] failed message
+    puts [format "fast_hot supply %.3f uA; under a limit 0.1%% below it: %s" [expr {$highest * 1e6}] $message]
+    list $failed [string match "*at fast_hot, above the * uA that the active supply row allows" $message]
+} -result {1 1}
+
+test gbw-default-limit-inside {at the default GBW the same stage under a limit just above its fast_hot current sizes there} -body {
+    lassign [reference_stage_with_limit 1e-3] failed parts
+    set highest [dict get [lindex $parts 2] predicted fast_hot supply]
+    lassign [reference_stage_with_limit [expr {$highest * 1.001}]] failed parts
+    list $failed [dict get [lindex $parts 0] gbw_rule] [expr {[dict get [lindex $parts 0] gbw_target] == 3.5e6}]
+} -result {0 default 1}
+
 test gbw-key-range {gbw_mhz of 0.99 and 10.01 is refused, 1 and 10 are read} -body {
     set results {}
     foreach {name value} {gbw_low 0.99 gbw_high 10.01} {

@@ -4,8 +4,9 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "Metal1": (8, 0), "Metal2": (10, 0), "TopMetal2": (134, 0),
-          "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0)}
+LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+          "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0), "NWell": (31, 0), "GatPoly": (5, 0),
+          "Cont": (6, 0)}
 
 
 def tie(x0, y0, x1, y1):
@@ -21,13 +22,14 @@ def pair(layer, width, run, space, other=0.2):
     return [(layer, 0.0, 0.0, width, run), (layer, width + space, 0.0, width + space + other, run)]
 
 
-def ring(x0, y0, x1, y1, gap=None, implant=True):
-    """A ring of tie 0.5 um wide with contacts, p+ unless implant is false, with a gap in its top side where given"""
+def ring(x0, y0, x1, y1, gap=None, implant=True, top=True):
+    """A ring of tie 0.5 um wide with contacts, p+ unless implant is false, with a gap in its top side where
+    given, or without its top side where top is false"""
     sides = [(x0, y0, x1, y0 + 0.5), (x0, y0, x0 + 0.5, y1), (x1 - 0.5, y0, x1, y1)]
-    if gap is None:
-        sides.append((x0, y1 - 0.5, x1, y1))
-    else:
+    if gap is not None:
         sides += [(x0, y1 - 0.5, gap, y1), (gap + 0.5, y1 - 0.5, x1, y1)]
+    elif top:
+        sides.append((x0, y1 - 0.5, x1, y1))
     boxes = []
     for side in sides:
         boxes += [("Activ",) + side, ("Metal1",) + side]
@@ -39,6 +41,22 @@ def ring(x0, y0, x1, y1, gap=None, implant=True):
 
 def gate(x, y):
     return [("Activ", x - 1.0, y - 0.5, x + 1.0, y + 0.5), ("GatPoly", x - 0.2, y - 1.0, x + 0.2, y + 1.0)]
+
+
+def well(x0, y0, x1, y1, gates, **ring_options):
+    """An n-well with a ring of n+ tap 1 um inside its edge, and p+ transistors at the given points"""
+    boxes = [("NWell", x0, y0, x1, y1)] + ring(x0 + 1, y0 + 1, x1 - 1, y1 - 1, implant=False, **ring_options)
+    for x, y in gates:
+        boxes += gate(x, y) + [("pSD", x - 1.0, y - 0.5, x + 1.0, y + 0.5)]
+    return boxes
+
+
+def guarded(*wells):
+    """A closed substrate ring around n-wells that lie between x = 0 and 30 um and y = 0 and 14 um"""
+    boxes = ring(-3, -3, 33, 17)
+    for boxes_of_well in wells:
+        boxes += boxes_of_well
+    return boxes
 
 
 # Each case is a list of boxes in um; the ties and areas of two_ties_* come in opposite orders
@@ -70,7 +88,24 @@ CASES = {
     "guard_nplus": ring(0, 0, 12, 12, implant=False) + [("NWell", -1, -1, 13, 13)] + gate(6, 6),
     "guard_two_rings_big_first": ring(0, 0, 12, 12) + ring(14, 0, 20, 12) + gate(4, 6) + gate(8, 6) + gate(17, 6),
     "guard_two_rings_small_first": ring(14, 0, 20, 12) + ring(0, 0, 12, 12) + gate(17, 6) + gate(4, 6) + gate(8, 6),
+    "well_closed": guarded(well(0, 0, 14, 14, [(7, 7)])),
+    "well_no_top": guarded(well(0, 0, 14, 14, [(7, 7)], top=False)),
+    "well_gap": guarded(well(0, 0, 14, 14, [(7, 7)], gap=7.0)),
+    "well_outside": guarded(well(0, 0, 14, 14, [(7, 7)]) + [("NWell", 14, 0, 20, 14)] + gate(17, 7)),
+    "well_p_ring": guarded([("NWell", 0, 0, 14, 14)] + ring(1, 1, 13, 13) + gate(7, 7)),
+    "well_two_closed_first": guarded(well(0, 0, 14, 14, [(5, 7), (9, 7)]), well(16, 0, 30, 14, [(23, 7)], top=False)),
+    "well_two_open_first": guarded(well(16, 0, 30, 14, [(23, 7)], top=False), well(0, 0, 14, 14, [(5, 7), (9, 7)])),
+    "well_empty": guarded(well(0, 0, 14, 14, [(7, 7)]), [("NWell", 16, 0, 30, 14)]),
 }
+
+# Two wide lines 0.5 um wide, 0.21 um apart, on every metal: over a 2 um run, over exactly 1.0 um, and on
+# Metal1 over 1.01 um and beside a 0.2 um line
+for number in range(1, 6):
+    CASES[f"wide_pair_m{number}"] = pair(f"Metal{number}", 0.5, 2.0, 0.21, 0.5)
+    CASES[f"wide_pair_run_1_m{number}"] = pair(f"Metal{number}", 0.5, 1.0, 0.21, 0.5)
+CASES["wide_pair_run_1_01_m1"] = pair("Metal1", 0.5, 1.01, 0.21, 0.5)
+CASES["wide_narrow_m1"] = pair("Metal1", 0.5, 2.0, 0.21, 0.2)
+CASES["wide_narrow_m5"] = pair("Metal5", 0.5, 2.0, 0.21, 0.2)
 
 
 def main(name, path):

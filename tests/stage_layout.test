@@ -60,4 +60,91 @@ test stage-layout-no-trim {a trim_bits of 0 is refused} -body {
     draw_stage no_trim [stage_params zero "trim_bits 0\n"] $cells
 } -result {1 {lpngd: trim_bits must be at least 1} 0}
 
+# The layers that the GDS step adds to Magic's resistors
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+
+# Areas in um2 of the layers that each cell of a GDS holds itself, as a dict of cell and layer
+proc gds_areas {path} {
+    global python root
+    set areas [dict create]
+    foreach line [split [string trim [exec $python [file join $root tests gds_cells.py] list $path]] \n] {
+        if {![regexp {^(\S+) (\d+/\d+) ([0-9.]+)$} $line - cell layer area]} {
+            error "gds_cells.py printed an unparsed line: $line"
+        }
+        dict set areas $cell $layer $area
+    }
+    return $areas
+}
+
+# Faults of the resistor cells of a GDS: a layer that does not match the cell's pSD, or an nSD on rppd;
+# and the count of rhigh and rppd cells
+proc resistor_layers {path} {
+    set faults {}
+    set counts [dict create rhigh 0 rppd 0]
+    dict for {cell layers} [gds_areas $path] {
+        set kind [lindex [split $cell _] 0]
+        if {$kind ni {rhigh rppd}} {
+            continue
+        }
+        dict incr counts $kind
+        if {![dict exists $layers 14/0]} {
+            lappend faults "$cell has no pSD"
+            continue
+        }
+        set psd [dict get $layers 14/0]
+        set needed [expr {$kind eq "rhigh" ? {7/0 111/0} : {111/0}}]
+        foreach layer $needed {
+            if {![dict exists $layers $layer]} {
+                lappend faults "$cell has no $layer"
+            } elseif {abs([dict get $layers $layer] - $psd) > 1e-4} {
+                lappend faults "$cell has [dict get $layers $layer] um2 of $layer over [set psd] um2 of pSD"
+            }
+        }
+        if {$kind eq "rppd" && [dict exists $layers 7/0]} {
+            lappend faults "$cell has nSD"
+        }
+    }
+    list $counts $faults
+}
+
+test stage-gds-resistors {in every GDS that make draws, each rhigh cell carries nSD and EXTBlock over its pSD, each rppd cell EXTBlock and no nSD} -body {
+    lmap cell {lpngd_net lpngd_gain lpngd_ota lpngd} {
+        set found [resistor_layers [file join $root build reference gds $cell.gds]]
+        puts "$cell: $found"
+        list $cell {*}$found
+    }
+} -result {{lpngd_net {rhigh 2 rppd 0} {}} {lpngd_gain {rhigh 0 rppd 1} {}} {lpngd_ota {rhigh 0 rppd 1} {}} {lpngd {rhigh 2 rppd 2} {}}}
+
+# Run the GDS step on a small GDS of resistors, and return its exit code and the line it printed
+proc gds_step {name kind} {
+    global python root runs
+    set path [file join $runs $name.gds]
+    if {$kind ne {}} {
+        exec $python [file join $root tests gds_cells.py] resistors $path $kind
+    }
+    set code [catch {exec $python [file join $root layout gds_layers.py] $path 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    puts "$name: $output"
+    list $code [string map [list $runs RUNS] [lindex [split [string trim $output] \n] end]]
+}
+
+test stage-gds-step-small {the GDS step covers the pSD of an rhigh with nSD, where it held half, and EXTBlock, of an rppd with EXTBlock only, and leaves a capacitor alone} -body {
+    list [gds_step small plain] [gds_areas [file join $runs small.gds]]
+} -result {{0 {gds_layers: 2 resistor cells of RUNS/small.gds carry EXTBlock and nSD}} {cap_cmim_T {36/0 25.0000} rhigh_T {14/0 4.0000 7/0 4.0000 111/0 4.0000} rppd_T {14/0 6.0000 111/0 6.0000}}}
+
+test stage-gds-step-no-psd {a resistor cell without pSD is refused} -body {
+    gds_step no_psd no_psd
+} -result {1 {gds_layers: rppd_T has no pSD}}
+
+test stage-gds-step-garbled {a GDS of text is refused} -body {
+    set channel [open [file join $runs garbled.gds] w]
+    puts $channel "not a stream"
+    close $channel
+    lindex [gds_step garbled {}] 0
+} -result 1
+
+test stage-gds-step-missing {a missing GDS is refused} -body {
+    lindex [gds_step missing {}] 0
+} -result 1
+
 cleanupTests

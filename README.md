@@ -321,12 +321,13 @@ In the sign-off run drc, lvs and pex pass for the stage, and every testbench run
 | Rule | Limit |
 |---|---|
 | LU.b | Every point of an N+ area (Activ without pSD, outside NWell) lies within 20 µm of a substrate tie (Activ with pSD, outside NWell). |
-| M1.e, M2.e to M5.e | 0.22 µm on Metal1 beside a line wider than 0.3 µm, 0.24 µm on Metal2 to Metal5 beside a line wider than 0.39 µm, over a parallel run above 1 µm |
-| M1.f to M5.f | 0.6 µm where the line is wider than 10 µm and the run is above 10 µm |
-| TM2.bR | 5 µm on TopMetal2 beside a line wider than 5 µm over a run above 50 µm |
+| M1.e, M2.e to M5.e | 0.22 µm on Metal1 where either line is wider than 0.3 µm, 0.24 µm on Metal2 to Metal5 where either line is wider than 0.39 µm, over a parallel run above 1 µm |
+| M1.f to M5.f | 0.6 µm where either line is wider than 10 µm and the run is above 10 µm |
+| TM2.bR | 5 µm on TopMetal2 where either line is wider than 5 µm, over a run above 50 µm |
 | guard_ring | in lpngd_ota, every transistor gate lies inside one closed ring of substrate tie (p+ Activ with contacts and Metal1, outside every n-well) |
+| well_ring | in lpngd_ota, every gate in an n-well lies inside one closed ring of n+ tap (Activ without pSD, with contacts and Metal1) in that well |
 
-LU.b is measured from the farthest point of each N+ area, on points 0.02 µm apart over its edges and inside it, so it is stricter than the kit's deck, which flags an area only when no part of it lies within 20 µm. The kit's deck and the script therefore agree on an area that lies wholly within or wholly beyond 20 µm, and only the script flags one that straddles 20 µm. The wide-metal rules take a line as wide where it is left after shrinking and growing it by half the width, as the kit's deck does. The guard-ring rule runs where `make rules` passes `--guard-ring`, on lpngd_ota. A gate counts as enclosed where it lies in a hole of a ring polygon, so the tie rows that cross the OTA and join its ring do not open it. The fault guard_ring in signoff/lpngd.toml leaves the ring out of the OTA's layout script and must make `make rules` print a guard_ring line. The script also prints how far the farthest N+ point of each cell lies from a tie. In lpngd_net it is 9.10 µm, at the top of the widest trim switch, whose 8 µm of Activ runs from 2.4 to 10.4 µm above a substrate rail that ends at 1.3 µm. tests/rules.test holds the script to that figure worked by hand.
+LU.b is measured from the farthest point of each N+ area, on points 0.02 µm apart over its edges and inside it, so it is stricter than the kit's deck, which flags an area only when no part of it lies within 20 µm. The kit's deck and the script therefore agree on an area that lies wholly within or wholly beyond 20 µm, and only the script flags one that straddles 20 µm. The wide-metal rules take a line as wide where it is left after shrinking and growing it by half the width, as the kit's deck does, and then measure every space of the metal over a long enough run where either of its two sides is an edge of a wide part. Two wide lines are therefore measured like a wide and a narrow one. A separation of the metal from its wide parts alone, which the kit's deck uses, misses two close wide lines, because each shields the other: the kit's deck passes two Metal1 or Metal5 lines 0.5 µm wide and 2 µm long, 0.21 µm apart, which the script flags (tests/rules.test rules-kit-wide-pair). The guard-ring and well-ring rules run where `make rules` passes `--guard-ring`, on lpngd_ota. The well-ring rule takes each n-well that holds a gate on its own and needs no ring in a well without one. A gate counts as enclosed where it lies in a hole of a ring polygon, so the tie rows that cross the OTA and join its ring do not open it. The fault guard_ring in signoff/lpngd.toml leaves the ring out of the OTA's layout script and must make `make rules` print a guard_ring line. The script also prints how far the farthest N+ point of each cell lies from a tie. In lpngd_net it is 9.10 µm, at the top of the widest trim switch, whose 8 µm of Activ runs from 2.4 to 10.4 µm above a substrate rail that ends at 1.3 µm. tests/rules.test holds the script to that figure worked by hand.
 
 ### The network cell
 
@@ -345,7 +346,7 @@ R and R1 are one row of interleaved rhigh units between the return switch and th
 
 `make test` runs every tests/*.test file in its own tclsh and prints each case as it runs. Test inputs written by the project are in tests/cases/, files from elsewhere in tests/fixtures/ and the deliberate-bug patches in tests/faults/. A failing case that signoff/pending lists as `daysa:miss:CASE` is still run and printed, and does not fail the suite where its own result differs from the one it expects. A listed case that ends in an error instead, a listed name that no test file holds, and a listed case that passes each fail the suite, the last until its row is removed. The ngspice runs of the tests are kept in build/tests/.
 
-`make audit` checks the suite itself. It copies the project into build/audit/ once for each deliberate-bug patch in tests/faults/audit/, applies the patch there and runs the whole suite, which must fail on every copy. Each patch is a small wrong change that the suite once missed, such as the report's corner columns swapped or the tail current left out of the predicted supply. CI does not run it, because it runs the suite nine times.
+`make audit` checks the suite itself. It copies the project into build/audit/ once for each deliberate-bug patch in tests/faults/audit/, applies the patch there and runs the whole suite, which must fail on every copy. Each patch is a small wrong change that the suite once missed, such as the report's corner columns swapped, the tail current left out of the predicted supply, a side of an n-well's tap ring left undrawn or rhigh left without nSD in the GDS step. CI does not run it, because it runs the suite once for each of the sixteen patches; `tclsh tests/audit.tcl NAME ...` runs the named ones.
 
 ## Repository
 
