@@ -280,13 +280,13 @@ The second audit planted eighteen wrong changes in the layout library, the rule 
    * - T13
      - The settle time after the restart timed from EN's fall instead of its return, so that 4.24 µs read 5.24 µs at tt, still under the limit of the test the audit ran.
      - medium
-     - None needed in the bench: the stand-in restart cases that came with the start-up repair hold the settle time to its start.
-     - enable.test stand-in restart cases and the patch restart_from_fall.
+     - None needed in the bench: the stand-in cases that came with the start-up repair, after the audit's copy was taken, hold the settle time to EN's return.
+     - enable.test enable-settle-\*, enable-startup-later, enable-end-out-inside, enable-end-supply-half and enable-restart-\*, thirteen cases that run the enable bench on a stand-in of the stage with known waves, and the patch restart_from_fall.
    * - T14
      - One side of an n-well's tap ring left undrawn, which no rule of the own check looked at.
      - medium
      - The rule well_ring: every gate in an n-well lies inside one closed ring of n+ tap in that well, checked with guard_ring on lpngd_ota.
-     - rules.test rules-well-\* and rules-built-cells, and the patch well_ring_side_undrawn.
+     - rules.test rules-well-\* on small cases and rules-built-cells on the built OTA, which catches the patch well_ring_side_undrawn.
    * - T15
      - The stage at the default GBW sized without its 60 µA supply limit.
      - medium
@@ -296,7 +296,7 @@ The second audit planted eighteen wrong changes in the layout library, the rule 
      - rhigh left without nSD in the GDS step.
      - high
      - None needed in the step, but the built GDS is read back for EXTBlock and nSD on each resistor, and the step gets small cases of its own.
-     - stage_layout.test stage-gds-resistors and stage-gds-step-\*, and the patch rhigh_without_nsd.
+     - stage_layout.test stage-gds-resistors and stage-gds-step-\*, of which stage-gds-resistors and stage-gds-step-small catch the patch rhigh_without_nsd.
    * - T17
      - Two Metal1 lines 0.5 µm wide and 2 µm long, 0.21 µm apart, pass the rule check, because it measured only the wide parts against the metal and two wide lines shield each other.
      - high
@@ -306,9 +306,9 @@ The second audit planted eighteen wrong changes in the layout library, the rule 
      - A wrong Metal5 layer number in the rule check.
      - medium
      - None needed in the check, but Metal5 gets its own wide cases, held to the kit's deck as well.
-     - rules.test rules-wide-pair-m5, rules-kit-agrees, and the patch metal5_layer_wrong.
+     - rules.test rules-wide-pair-m5, rules-kit-agrees and rules-kit-wide-pair, and the patch metal5_layer_wrong.
    * - T19
      - A parallel run of exactly 1.0 µm counted as a run above the rule's 1 µm.
      - low
      - None needed in the check, but a run of exactly 1.0 µm passes on every metal and one of 1.01 µm is flagged.
-     - rules.test rules-wide-pair-run-1-m1 to rules-wide-pair-run-1-m5 and rules-wide-pair-run-1-01, and the patch wide_run_inclusive.
+     - rules.test rules-wide-pair-run-1-m1 to rules-wide-pair-run-1-m5 and rules-wide-pair-run-1-01, with rules-kit-agrees, and the patch wide_run_inclusive.
