@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the stage was reviewed before design work started. A second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, an audit of the test suite added twelve, a review of the start-up on the extracted stage added one, and a second audit of the test suite and the rule check added seven. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
+The plan of the stage was reviewed before design work started. A second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, an audit of the test suite added twelve, a review of the start-up, the time advance and the hand-over plan added six, and a second audit of the test suite and the rule check added seven. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
 
 First review
 ------------
@@ -245,8 +245,8 @@ The audit applied small wrong changes to copies of DAYSA and ran `make test` on 
      - The sign-off reads the schematic from build/NAME/cells/, and the README says what each check judges on another target.
      - A sign-off run with -D target=sensor7, while the trim search aiming at −1 µs on every target stays open.
 
-Review of the start-up
-----------------------
+Review of the start-up, the time advance and the hand-over plan
+---------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,31 @@ Review of the start-up
      - high
      - The leak's diode MSD draws from VDD instead of VBP, with every size kept.
      - benches/ramp.sp at every corner for the row enable_ramp in the sign-off run on the extracted stage, the start-up study in doc/extraction.md, startup.test startup-leak-\* against hand calculations, and ota.test ota-start-quiet-\*.
+   * - R5.1
+     - A plain sum of products of five tones over 2 ms puts a pure 1.000 µs shift anywhere from 0.003 to 0.949 µs, because the tones end in no whole cycle and the peak follows the record's ends.
+     - high
+     - daysa advance takes the normalised cross-correlation, each overlapping segment with its own mean and energy.
+     - advance.test on the bench's own tones and record length: advance-tone-shift, advance-exchanged, advance-echo-before and advance-echo-after, and advance-bench-tt against the phase delay.
+   * - R5.2
+     - A hold run at VDD/2 + 0.6 V and a falling 1.2 V edge cannot show an untied trim plate, which would need about 3 nA to drift 1 V in 2 ms.
+     - medium
+     - The advance bench has no hold run, and the plate ties are held by LVS and on the operating point.
+     - lvs in the sign-off run, and plate.test plate-tie and plate-tie-caught.
+   * - R5.3
+     - An xschem bus pin TRIM[3:0] netlists bit 3 first onto TRIM0, so the code is reversed, and code 6 reads the same either way.
+     - medium
+     - Four scalar pins TRIM0 to TRIM3 in the order of the .subckt, tested with codes 1 and 8.
+     - Open: daysa:handover:symbol.
+   * - R5.4
+     - The datasheet cannot be built from a sign-off run, which keeps no commit, date or curves.
+     - low
+     - make signoff writes the commit and date beside the sign-off report, and the ac, enable and advance testbenches write curves with wrdata.
+     - Open: daysa:handover:datasheet. The advance testbench writes its curves already.
+   * - R5.5
+     - At a 20 ns maximum step the advance testbench takes about 2,170 s a corner on the extracted stage.
+     - medium
+     - A maximum step of 100 ns, output on a 10 ns grid, and two transients only.
+     - The time of the advance testbench in the sign-off run of .ci/run, given in the README.
 
 Second audit of the test suite and the rule check
 -------------------------------------------------
