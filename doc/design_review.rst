@@ -286,7 +286,7 @@ Review of the start-up, the time advance and the hand-over plan
      - At a 20 ns maximum step the advance testbench takes about 2,170 s a corner on the extracted stage.
      - medium
      - A maximum step of 100 ns, output on a 10 ns grid, and two transients only.
-     - The time of the advance testbench in the sign-off run of .ci/run, given in the README.
+     - The time a corner of the advance testbench on the extracted stage, which the README gives from a signoff sim run.
 
 Second audit of the test suite and the rule check
 -------------------------------------------------

@@ -222,7 +222,7 @@ The stage `lpngd` joins the three cells. IN drives the network, NGD drives INP o
 | TRIM0 to TRIM3 | input | delay trim code, static, set once at 27 °C |
 | VDD, VSS | supply | 3.3 V ±10%, ground and substrate |
 
-Six testbenches measure it, with IN at VDD/2 and 5 pF on OUT. signoff runs them on the extracted stage at every corner, and runs the ac and supply testbenches again on 30 mismatch samples.
+Seven testbenches measure it, with IN at VDD/2 and 5 pF on OUT. signoff runs them on the extracted stage at every corner, and runs the ac and supply testbenches again on 30 mismatch samples.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
@@ -232,6 +232,7 @@ Six testbenches measure it, with IN at VDD/2 and 5 pF on OUT. signoff runs them 
 | ramp.sp | the trim search and an .op with EN high for the reference, then VDD ramping from 0 in t_ramp (10 µs) with EN tied to VDD and IN at half of it, from all nodes at 0 V (30 µs after the ramp) | settle_ramp_us, startup_ramp_us |
 | loop.sp | .ac twice from 10 Hz to 100 MHz, with a voltage and then a current injected between OUT and SENSE | lg_1k_db, ugf_mhz, pm_deg |
 | noise.sp | the trim search, then .noise from 1 Hz to 100 kHz | vn_out_uv |
+| advance.sp | the trim search, an .ac at the corner, then a tone run and a pulse run on IN (see Time advance) | gd_1k_us, phase_delay_F_us and gain_F at each tone F, and from `daysa advance` tone_advance_us, tone_error_pct, tone_rmse_pct and the same for the pulse |
 
 The trim search is one control block, benches/trim_search.inc, which every testbench whose figures depend on C includes. It runs sixteen .ac runs of three points around 1 kHz at 27 °C, one for each code, and then returns to tj. It sets each code with `alter` on the TRIM sources and switches the temperature with `option temp`. It never calls `reset`, which would put back the corner's temperature. The code nearest the target delay (the parameter gd_target_us, −1.0 by default) is kept, and a code wins over a lower one only when it lies nearer by more than 1 ps, so that rounding decides no tie. The crossing is in the ac testbench's may_fail and is printed only where the delay crosses zero, so that the gain is still measured on a stage that never crosses. The supply testbench counts the current into VDD and into IN by size, so that a current that returns through IN cannot cancel one drawn from VDD.
 
@@ -274,6 +275,35 @@ An .op of the supply testbench started from a .nodeset of the dead bias (VBP and
 The same test file holds the leak to hand calculations from the curves of its two devices. A run of two lone 0.3/10 µm PMOS devices sweeps the LK node, one as the diode from VDD and one under MSG's gate and drain voltages, and the test finds the LK voltage at which both carry one current. In its run, the dead-state leak at slow_cold (VBP held at VDD, VNC and KICK at 0 V) is 142.9 nA in the OTA and 142.9 nA by hand, and the running-state leak at fast_hot is 42.42 nA in the supply testbench and 42.42 nA by hand, with VNC at 1.625 V and KICK at 1.5 mV. The hand figure comes from the same device models, so it checks the reading of the OTA's operating point rather than the models.
 
 enable_ramp and idd_match are rows of the project's own in signoff/lpngd.toml. The ramp row is held on the extracted stage by the sign-off and on the schematic by tests/startup.test, and doc/extraction.md gives the extracted stage's start-up at the crossing corners as well.
+
+### Time advance
+
+The advance testbench shows in the time domain what the ac testbench measures as group delay. After the trim search at 27 °C it runs an .ac at the corner for GD(1 kHz) and for the phase delay −φ(f)/(2πf) and gain at each tone, and then two transients from the EN-high operating point, with IN around VDD/2.
+
+| Run | Stimulus on IN | Record |
+|---|---|---|
+| tone | five tones at 0.7, 1.9, 3.7, 6.1 and 9.1 kHz, 60 mV each, at phases of 0, 1.3, 2.9, 4.4 and 5.6 rad, faded in with a raised cosine over 0.3 ms | 0.3 to 2.3 ms |
+| pulse | a Gaussian pulse of 0.4 V with σ = 60 µs, centred 6σ after 0.5 ms at VDD/2 | 0.3 to 1.22 ms |
+
+The control script writes each stimulus as a PWL vector with a point every 1 µs and sets it with `alter`, so the spectrum stays below 10 kHz and no edge reaches the stage's gain of 1/α at high frequency. Each transient runs with a maximum step of 100 ns. IN and OUT are written with `wrdata` on a uniform 10 ns grid (`linearize`) into advance_tone.txt and advance_pulse.txt in the run folder, beside advance.txt, which holds GD(1 kHz) and the two record lengths.
+
+`daysa advance [FOLDER]` is the testbench's post script in signoff/lpngd.toml, and reads the folder that signoff gives in SIGNOFF_DIR when no folder is named. For each run it finds the lag that maximises the normalised cross-correlation of OUT against IN within ±5 µs. At each lag the two overlapping segments are taken less their own means, and the sum of their products is divided by the root of both energies. A plain sum of products would not do, because the five tones end in no whole cycle, so its peak follows the ends of the record. The lag is searched on a 100 ns grid and then on the 10 ns grid around the best point, and a parabola through the peak and its two neighbours gives the advance, which is positive where OUT leads IN. The error is 100·(advance − |GD(1 kHz)|)/|GD(1 kHz)|. The RMSE follows equation 29 of OTA-C Signal Delay Compensation Circuit for Transimpedance-Mode Audio Signal Processing Systems (Section 5). OUT is shifted later by the advance, with linear interpolation between samples, and over the overlap both segments are taken less their mean and scaled to unit peak, so that a pure shift reads 0. The script exits non-zero on a missing or short file, a line it cannot read, a time off the grid, a flat waveform or a peak on the edge of the lag window, so a run that cannot be measured voids its corner.
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| gd_1k_us | −0.9716 | −1.2212 | −0.7845 | none |
+| tone_advance_us | 0.9646 | 1.2075 | 0.7809 | none |
+| tone_error_pct | −0.72 | −1.12 | −0.47 | −20 to 20 |
+| pulse_advance_us | 0.9706 | 1.2193 | 0.7841 | none |
+| pulse_error_pct | −0.10 | −0.15 | −0.06 | −20 to 20 |
+| tone_rmse_pct | 0.076 | 0.120 | 0.050 | none (stretch) |
+| pulse_rmse_pct | 0.016 | 0.025 | 0.011 | none (stretch) |
+
+These figures are from `signoff sim signoff/lpngd.toml advance` on the extracted stage at commit 52a1f21. GD(1 kHz) here is measured at the corner's temperature after the trim at 27 °C, so it differs from the −1 µs target at the cold and hot corners. The three corners ran in parallel in about 4.0, 6.5 and 4.3 minutes, most of it in the two transients.
+
+tests/advance.test holds `daysa advance` to synthetic waves built from the testbench's own tones, phases and record lengths: shifts of 1.000 µs (tones and pulse), 1.004 µs, 4.9 µs and −1.000 µs, shifts just past the window, a second and lower correlation peak before and then after the true one, a garbled, short, flat or missing file, and the RMSE against a hand calculation. It also runs the testbench at tt on the schematic and compares the tone run's advance with the phase delay of its .ac run at the five tones, each weighted by the tone's power at OUT. In its run the two are 1.029 and 1.034 µs, 0.48% apart, against a limit of 2%.
+
+The advance equals |GD(1 kHz)| only for content well below the crossing. In the run above, the phase delay at 9.1 kHz lies within 1% of GD(1 kHz) at tt (−0.962 against −0.972 µs), and the gain stays within 0.6% of its value at 0.7 kHz. Toward the crossing (f_cross_khz, at least 60 kHz by the specification) the group delay falls to zero, and the gain rises toward that of the amplifier, 1.94 for the reference target, because the network passes high frequencies unattenuated. Content there is advanced less and comes out larger, so an input with much of its energy near the crossing reads a smaller advance and a larger RMSE than the figures above. For an advance within about 1% of |GD(1 kHz)|, keep the input's band below a tenth of the crossing.
 
 ## Layout
 
