@@ -2,7 +2,7 @@
 
 TARGET ?= targets/reference.tcl
 # Read the build folder's name only for the goals that build the target
-ifneq ($(filter-out clean test audit cells tables,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out clean test audit cells handover tables,$(or $(MAKECMDGOALS),all)),)
 # A refused target stops make with DAYSA's own words and nothing else
 NAME := $(shell tclsh daysa/daysa name $(TARGET) 2>&1)
 ifneq ($(.SHELLSTATUS),0)
@@ -21,9 +21,9 @@ VIEWS := $(BUILD)/sizing.md $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_
 	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params $(BUILD)/layout/lpngd_ota.params \
 	$(BUILD)/layout/lpngd.params
 
-.PHONY: all size layout rules cells tables test audit signoff clean
+.PHONY: all size layout lef rules cells handover tables test audit signoff clean
 
-all: layout
+all: layout lef
 
 size: $(VIEWS)
 
@@ -32,6 +32,8 @@ tables: $(TABLES)
 CELLS := lpngd_net lpngd_gain lpngd_ota lpngd
 
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+lef: $(BUILD)/lef/lpngd.lef
 
 # Cells whose transistors lie inside a guard ring, and whose n-wells each hold a closed tap ring
 GUARDED := lpngd_ota
@@ -62,11 +64,23 @@ $(BUILD)/gds/%.gds: $(BUILD)/sizing.md $(BUILD)/layout/%.params layout/%.tcl lay
 # The stage is drawn from the cells' own drawings
 $(BUILD)/gds/lpngd.gds: $(BUILD)/gds/lpngd_net.gds $(BUILD)/gds/lpngd_ota.gds $(BUILD)/gds/lpngd_gain.gds
 
+# Write the stage's abstract from its Magic drawing
+$(BUILD)/lef/lpngd.lef: $(BUILD)/gds/lpngd.gds layout/lef.tcl
+	mkdir -p $(BUILD)/lef
+	LEF_CELLS=$(BUILD)/magic LEF_OUT=$@ LEF_TARGET=$(TARGET) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+
 # Refresh the committed netlists of the reference target
 cells:
 	$(MAKE) size TARGET=targets/reference.tcl
 	cp build/reference/cells/lpngd_net.spice build/reference/cells/lpngd_ota.spice \
 		build/reference/cells/lpngd_gain.spice build/reference/cells/lpngd.spice cells/
+
+# Refresh the committed abstract of the reference target
+handover:
+	$(MAKE) lef TARGET=targets/reference.tcl
+	mkdir -p lef
+	cp build/reference/lef/lpngd.lef lef/
 
 test:
 	tclsh tests/all.tcl

@@ -276,7 +276,7 @@ Review of the start-up, the time advance and the hand-over plan
      - An xschem bus pin TRIM[3:0] netlists bit 3 first onto TRIM0, so the code is reversed, and code 6 reads the same either way.
      - medium
      - Four scalar pins TRIM0 to TRIM3 in the order of the .subckt, tested with codes 1 and 8.
-     - Open: daysa:handover:symbol.
+     - symbol.test symbol-pins and symbol-delay, and symbol-exchanged-caught on a copy with TRIM0 and TRIM3 exchanged.
    * - R5.4
      - The datasheet cannot be built from a sign-off run, which keeps no commit, date or curves.
      - low

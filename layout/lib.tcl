@@ -574,9 +574,12 @@ proc route_channels {floors trunk_left ports bottom} {
 }
 
 # Label each port on its trunk near the bottom of the cell
-proc label_trunks {ports trunks y} {
-    foreach net $ports index [indices [llength $ports]] {
-        label_port $net metal4 [dict get $trunks $net] $y [expr {$index + 1}]
+proc label_trunks {ports trunks y {order {}}} {
+    if {$order eq {}} {
+        set order $ports
+    }
+    foreach net $ports {
+        label_port $net metal4 [dict get $trunks $net] $y [expr {[lsearch -exact $order $net] + 1}]
     }
 }
 

@@ -7,6 +7,8 @@ array set size {
     cell_gap 8.0 channel_gap 3.0 exit 1.0 ring 0.5
 }
 set ports {IN OUT SENSE EN VDD VSS}
+# Ports are numbered in the order of the stage's .subckt line, which the abstract follows
+set port_order {IN OUT SENSE EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS}
 
 proc read_stage {path} {
     global stage
@@ -122,7 +124,7 @@ proc trim_ports {bottom} {
     for {set bit 0} {$bit < $stage(trim_bits)} {incr bit} {
         lassign [port_at XNET TRIM$bit] x y
         column metal2 $x $bottom $y 0.23
-        label_port TRIM$bit metal2 $x [expr {$bottom + 0.1}] [expr {[llength $::ports] + 1 + $bit}]
+        label_port TRIM$bit metal2 $x [expr {$bottom + 0.1}] [expr {[lsearch -exact $::port_order TRIM$bit] + 1}]
     }
 }
 
@@ -142,6 +144,6 @@ run_cell lpngd read_stage {
     set bottom [expr {$floor - $size(channel_gap)}]
     set trunk_left [expr {[lindex $placed(net) 0] - 2.0 * $size(exit) - [llength $ports] * $rule(trunk_pitch)}]
     set trunks [route_channels [dict create 0 $floor] $trunk_left $ports $bottom]
-    label_trunks $ports $trunks [expr {$bottom + 0.1}]
+    label_trunks $ports $trunks [expr {$bottom + 0.1}] $port_order
     trim_ports $bottom
 }

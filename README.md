@@ -11,7 +11,7 @@ The network cell `lpngd_net`, the OTA `lpngd_ota`, the gain resistors `lpngd_gai
 You need the tools below on your PATH and the IHP SG13G2 kit under `$PDK_ROOT`. Then two commands build and test the reference target:
 
 ```
-make        # sizes targets/reference.tcl and draws its layout into build/reference/
+make        # sizes targets/reference.tcl, draws its layout and writes its abstract into build/reference/
 make test   # runs the tcltest suite and ends with a line "N passed, N failed"
 ```
 
@@ -22,7 +22,8 @@ make test   # runs the tcltest suite and ends with a line "N passed, N failed"
 | Tcl 8.6 with tcltest | DAYSA and its tests |
 | GNU Make 4.3 or later, patch | the build and the deliberate-bug tests |
 | ngspice 45 with the kit's OSDI models | tests and testbenches |
-| Magic 8.3 | layout from the kit's device generators, extraction |
+| Magic 8.3 | layout from the kit's device generators, extraction, the LEF abstract |
+| xschem | the symbol test |
 | KLayout with its Python module and NumPy (`$PYTHON_EXE`, or python3) | GDS layers that Magic leaves out, the project's rule check, the kit's DRC and LVS |
 | Netgen | LVS, run by signoff |
 | signoff | the project's sign-off; required |
@@ -372,6 +373,24 @@ R and R1 are one row of interleaved rhigh units between the return switch and th
 | VDD | supply | n-wells of the plate ties |
 | VSS | supply | ground and substrate |
 
+## Placing the block
+
+Two views hand the stage over to a larger design. The xschem symbol symbols/lpngd.sym is drawn by hand, and its netlist line is `XNAME IN OUT SENSE EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS lpngd`, in the order of the .subckt line of cells/lpngd.spice. The symbol is marked as a SPICE primitive, so xschem writes no subcircuit of its own for it, and you include cells/lpngd.spice (or build/NAME/cells/ for your own target) in your deck. Each trim bit is a pin of its own, because xschem netlists a bus pin TRIM[3:0] bit 3 first, which would reverse the code. tests/symbol.test netlists a schematic in tests/cases/symbol/ with xschem and holds the delay at codes 1 and 8 through the symbol within 1% of the same codes set on the netlist directly.
+
+The abstract lef/lpngd.lef is written by Magic's `lef write -pinonly` from the drawn stage of the reference target. It is a CLASS BLOCK macro whose every port is a PIN on the area of its label, on the metal that carries it, with all other metal under OBS. `make` writes build/NAME/lef/lpngd.lef for every target, and `make handover` refreshes the committed copy. The pins lie along the bottom edge of the block.
+
+| Pin | Direction | Layer | Function |
+|---|---|---|---|
+| IN | input | Metal4 | signal input, common mode VDD/2 |
+| OUT | output | Metal4 | advanced output, load 5 pF |
+| SENSE | input | Metal4 | feedback tap, tied to OUT at the load |
+| EN | input | Metal4 | high powers the stage |
+| TRIM0 to TRIM3 | input | Metal2 | delay trim code, TRIM3 the largest group, a high bit connects its group |
+| VDD | supply | Metal4 | 3.3 V |
+| VSS | ground | Metal4 | ground and substrate |
+
+The block of the reference target is 349.13 by 164.82 µm, the SIZE of its abstract, and 57,544 µm² in the sign-off run of .ci/run at commit b30589d. The sign-off's lef check holds the abstract to the layout (size, each pin on its own net's metal, all metal covered), and a [[rebuilt]] entry holds the committed abstract to the one just built.
+
 ## Tests
 
 `make test` runs every tests/*.test file in its own tclsh and prints each case as it runs. Test inputs written by the project are in tests/cases/, files from elsewhere in tests/fixtures/ and the deliberate-bug patches in tests/faults/. A failing case that signoff/pending lists as `daysa:miss:CASE` is still run and printed, and does not fail the suite where its own result differs from the one it expects. A listed case that ends in an error instead, a listed name that no test file holds, and a listed case that passes each fail the suite, the last until its row is removed. The ngspice runs of the tests are kept in build/tests/.
@@ -388,6 +407,8 @@ R and R1 are one row of interleaved rhigh units between the return switch and th
 | layout/ | Magic Tcl generators, their library lib.tcl and the KLayout GDS step |
 | rules/ | the project's own rule check, check.py |
 | benches/ | ngspice testbenches of the cells |
+| symbols/ | the xschem symbol of the stage |
+| lef/ | the LEF abstract of the reference target's stage, written by `make handover` |
 | signoff/ | lpngd.toml, the locked lpngd.limits.toml and the open items in pending |
 | tests/ | tcltest files, cases, fixtures and faults |
 | doc/ | design review and user documents |
