@@ -19,11 +19,11 @@ TABLES := build/gmid/tt.tsv build/gmid/slow_cold.tsv build/gmid/fast_hot.tsv bui
 VIEWS := $(BUILD)/sizing.md $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_ota.spice \
 	$(BUILD)/cells/lpngd_gain.spice $(BUILD)/cells/lpngd.spice \
 	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params $(BUILD)/layout/lpngd_ota.params \
-	$(BUILD)/layout/lpngd.params
+	$(BUILD)/layout/lpngd.params $(BUILD)/model/lpngd_model.spice
 
-.PHONY: all size layout lef rules cells handover tables test audit signoff clean
+.PHONY: all size layout lef model rules cells handover tables test audit signoff clean
 
-all: layout lef
+all: layout lef model
 
 size: $(VIEWS)
 
@@ -34,6 +34,8 @@ CELLS := lpngd_net lpngd_gain lpngd_ota lpngd
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
 lef: $(BUILD)/lef/lpngd.lef
+
+model: $(BUILD)/model/lpngd.osdi $(BUILD)/model/lpngd_model.spice
 
 # Cells whose transistors lie inside a guard ring, and whose n-wells each hold a closed tap ring
 GUARDED := lpngd_ota
@@ -69,6 +71,11 @@ $(BUILD)/lef/lpngd.lef: $(BUILD)/gds/lpngd.gds layout/lef.tcl
 	mkdir -p $(BUILD)/lef
 	LEF_CELLS=$(BUILD)/magic LEF_OUT=$@ LEF_TARGET=$(TARGET) \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+
+# Compile the behavioural model
+$(BUILD)/model/lpngd.osdi: model/lpngd.va
+	mkdir -p $(BUILD)/model
+	openvaf model/lpngd.va -o $@
 
 # Refresh the committed netlists of the reference target
 cells:

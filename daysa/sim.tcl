@@ -8,6 +8,9 @@ namespace eval daysa::sim {
         mos_mismatch {tt mos_tt_mismatch ss mos_ss_mismatch ff mos_ff_mismatch}
     }
 
+    # Compiled models that every run loads beside the kit's
+    variable osdi {}
+
     # Corners of the specification
     variable corners {
         tt {process tt vdd 3.3 temp 27 res typ cap typ}
@@ -43,6 +46,7 @@ proc daysa::sim::models {{process tt} {res typ} {cap typ} {mismatch no}} {
 # Start one deck in its own folder on one thread and return the channel
 proc daysa::sim::start {folder deck} {
     global env
+    variable osdi
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
@@ -59,6 +63,12 @@ proc daysa::sim::start {folder deck} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel $text
     puts $channel "set num_threads=1"
+    foreach path $osdi {
+        if {![file isfile $path]} {
+            error "the compiled model $path is missing"
+        }
+        puts $channel "osdi [file normalize $path]"
+    }
     close $channel
     set channel [open [file join $folder run.sp] w]
     puts $channel $deck
