@@ -24,6 +24,7 @@ make test   # runs the tcltest suite and ends with a line "N passed, N failed"
 | ngspice 45 with the kit's OSDI models | tests and testbenches |
 | Magic 8.3 | layout from the kit's device generators, extraction, the LEF abstract |
 | xschem | the symbol test |
+| OpenVAF | the behavioural model |
 | KLayout with its Python module and NumPy (`$PYTHON_EXE`, or python3) | GDS layers that Magic leaves out, the project's rule check, the kit's DRC and LVS |
 | Netgen | LVS, run by signoff |
 | signoff | the project's sign-off; required |
@@ -391,6 +392,22 @@ The abstract lef/lpngd.lef is written by Magic's `lef write -pinonly` from the d
 
 The block of the reference target is 349.13 by 164.82 µm, the SIZE of its abstract, and 57,544 µm² in the sign-off run of .ci/run at commit b30589d. The sign-off's lef check holds the abstract to the layout (size, each pin on its own net's metal, all metal covered), and a [[rebuilt]] entry holds the committed abstract to the one just built.
 
+### Behavioural model
+
+model/lpngd.va is a Verilog-A model of the stage for system simulations, compiled by OpenVAF. `make` compiles it into build/NAME/model/lpngd.osdi and writes build/NAME/model/lpngd_model.spice, a subcircuit `lpngd_model` with the ports of lpngd whose model card carries the sized values of that target at tt. To use it in your ngspice deck, load the compiled model and include the subcircuit:
+
+```
+.include build/reference/model/lpngd_model.spice
+XSTAGE in out out en trim0 trim1 trim2 trim3 vdd 0 lpngd_model
+.control
+pre_osdi build/reference/model/lpngd.osdi
+.endc
+```
+
+The model holds the network (R from IN to NGD, C across it with its four trim groups, R1 to VSS switched by EN), the gain, the amplifier's closed-loop pole τamp, the output offset and resistance, the load of the divider on SENSE, and the supply current with EN high and low. A trim bit or EN above VDD/2 is high, TRIM3 switches the largest group, and with EN low OUT is pulled to VSS. After EN rises, OUT settles as the network's R1 reconnects, with τp = α·R·C. The model has no capacitance at NGD, so DAYSA lowers the base C by α·Cp/(1 − α) to keep the drawn network's delay at DC. Every parameter's default lies outside its range, so a card that misses one is refused by ngspice. The model leaves out noise, slew, the amplifier's finite loop gain and its higher poles, the dependence on supply and temperature, the process corners and mismatch, and the power-down leakage of a few pA.
+
+benches/model.sp runs the extracted stage and the model side by side on one source, with the trim code that the search finds on the block applied to both. In `signoff sim signoff/lpngd.toml model --corner tt` at commit 2d3f34b, the model's group delay at 10 kHz lies −1.18% from the block's (−0.926 against −0.938 µs) and its gain at 1 kHz −0.016% (0.98914 against 0.98930), against the specification's 10%. tests/model.test holds the model's delay near DC to −R²C/(R + R1) + τamp by hand within 1%, and its delay at codes 1 and 8 to the schematic's within 10%, which a reversed trim would miss.
+
 ## Tests
 
 `make test` runs every tests/*.test file in its own tclsh and prints each case as it runs. Test inputs written by the project are in tests/cases/, files from elsewhere in tests/fixtures/ and the deliberate-bug patches in tests/faults/. A failing case that signoff/pending lists as `daysa:miss:CASE` is still run and printed, and does not fail the suite where its own result differs from the one it expects. A listed case that ends in an error instead, a listed name that no test file holds, and a listed case that passes each fail the suite, the last until its row is removed. The ngspice runs of the tests are kept in build/tests/.
@@ -409,6 +426,7 @@ The block of the reference target is 349.13 by 164.82 µm, the SIZE of its abstr
 | benches/ | ngspice testbenches of the cells |
 | symbols/ | the xschem symbol of the stage |
 | lef/ | the LEF abstract of the reference target's stage, written by `make handover` |
+| model/ | the Verilog-A model of the stage |
 | signoff/ | lpngd.toml, the locked lpngd.limits.toml and the open items in pending |
 | tests/ | tcltest files, cases, fixtures and faults |
 | doc/ | design review and user documents |
