@@ -19,7 +19,7 @@ TABLES := build/gmid/tt.tsv build/gmid/slow_cold.tsv build/gmid/fast_hot.tsv bui
 VIEWS := $(BUILD)/sizing.md $(BUILD)/cells/lpngd_net.spice $(BUILD)/cells/lpngd_ota.spice \
 	$(BUILD)/cells/lpngd_gain.spice $(BUILD)/cells/lpngd.spice \
 	$(BUILD)/layout/lpngd_net.params $(BUILD)/layout/lpngd_gain.params $(BUILD)/layout/lpngd_ota.params \
-	$(BUILD)/layout/lpngd.params $(BUILD)/model/lpngd_model.spice
+	$(BUILD)/layout/lpngd.params $(BUILD)/model/lpngd_model.spice $(BUILD)/signoff/limits.toml
 
 .PHONY: all size layout lef model rules cells handover tables test audit signoff clean
 
@@ -52,7 +52,7 @@ $(TABLES) &: daysa/tables.tcl daysa/sim.tcl daysa/daysa
 	tclsh daysa/daysa tables -o build/gmid
 
 # Size the target
-$(VIEWS) &: $(TARGET) $(DAYSA) $(TABLES)
+$(VIEWS) &: $(TARGET) $(DAYSA) $(TABLES) signoff/lpngd.limits.toml
 	tclsh daysa/daysa size $(TARGET) -o $(BUILD) -g build/gmid
 
 # Draw a cell in a Magic folder of its own and add the layers Magic leaves out
@@ -96,8 +96,13 @@ test:
 audit: $(TABLES)
 	tclsh tests/audit.tcl
 
+# Sign off the reference against the locked limits, and any other target against the limits DAYSA wrote for it
 signoff: all
+ifeq ($(TARGET),targets/reference.tcl)
 	signoff run signoff/lpngd.toml
+else
+	signoff run signoff/target.toml -D target=$(NAME) -D target_file=$(TARGET)
+endif
 
 clean:
 	rm -rf build

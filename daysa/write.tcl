@@ -323,6 +323,19 @@ proc daysa::write::report {design source gain ota} {
     return $text
 }
 
+# Windows of the delay rows in the target's sign-off limits
+proc daysa::write::windows_report {windows} {
+    set text "\n## Sign-off windows\n\nsignoff/limits.toml in this folder holds the locked rows, with these three set from the target.\n\n"
+    append text "| Row | Window |\n|---|---|\n"
+    lassign [dict get $windows gd_target] low high
+    append text "| gd_target, at tt | $low to $high us, 0.85 to 1.15 times the target delay |\n"
+    lassign [dict get $windows f_cross] low
+    append text "| f_cross | at least $low kHz, 60/85 of the target crossing |\n"
+    lassign [dict get $windows gd_10k] low high
+    append text "| gd_10k | $low to $high us, the locked window scaled by the predicted GD(10 kHz) at tt against the reference's |\n"
+    return $text
+}
+
 # Predicted stage at every corner, trimmed at 27 C and at the typical code
 proc daysa::write::corner_report {design} {
     set text "\n## Predicted stage at each corner\n\nEach corner is trimmed at 27 C and measured at its own temperature with the amplifier delay of the sized OTA there. The untrimmed figures keep the typical code.\n\n"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the stage was reviewed before design work started. A second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, an audit of the test suite added twelve, a review of the start-up, the time advance and the hand-over plan added six, and a second audit of the test suite and the rule check added seven. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
+The plan of the stage was reviewed before design work started. A second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, an audit of the test suite added twelve, a review of the start-up, the time advance and the hand-over plan added six, a review of the sign-off of a user's target added four, and a second audit of the test suite and the rule check added seven. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
 
 First review
 ------------
@@ -287,6 +287,39 @@ Review of the start-up, the time advance and the hand-over plan
      - medium
      - A maximum step of 100 ns, output on a 10 ns grid, and two transients only.
      - The time a corner of the advance testbench on the extracted stage, which the README gives from a signoff sim run.
+
+Review of the sign-off of a user's target
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6.1
+     - −3 µs at 30 kHz predicts −1.946 µs at 10 kHz at fast_hot, outside a gd_10k window of 0.65 to 1.4 times the target, because a low-crossing stage has rolled off at 10 kHz.
+     - high
+     - The gd_10k window is the locked one scaled by the predicted GD(10 kHz) at tt of the target against the reference's.
+     - limits.test limits-low-crossing and limits-reference.
+   * - R6.2
+     - A configuration named lpngd-NAME with the reference's open rows keyed lpngd: ends in SIGNOFF FAIL.
+     - high
+     - The locked list of open items keys its rows on lpngd*, which covers lpngd-NAME.
+     - The sign-off of sensor7, deep35 and fast120 with signoff/target.toml, given in the README.
+   * - R6.3
+     - A target configuration that includes lpngd.toml sets vars.target twice and brings the locked rows in beside the target's.
+     - medium
+     - Cells, testbenches, faults and own rows are in signoff/stage.toml, with no include and no [vars], included by both configurations.
+     - signoff validate on signoff/lpngd.toml and signoff/target.toml, and limits.test limits-valid.
+   * - R6.4
+     - 60.0/85.0·85.0 is 60.00000000000001, so an exact test of the reference's windows fails.
+     - low
+     - Limits are written to four significant digits.
+     - limits.test limits-reference and limits-rounded.
 
 Second audit of the test suite and the rule check
 -------------------------------------------------
