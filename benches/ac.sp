@@ -41,6 +41,13 @@ if $stage_running = 1
     let f_cross_khz = f_cross / 1e3
     print f_cross_khz
   end
+
+  * Write the sweep for the datasheet, once every figure is printed
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=6
+  let group_delay_us = gd * 1e6
+  wrdata ac.txt group_delay_us gain_db
 end
 .endc
 .end

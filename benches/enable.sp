@@ -47,6 +47,7 @@ if $stage_running = 1
   set settle_run = 1
   set settle_start = en_time
   tran 10n $&stop_time 0 20n
+  set enable_plot = "$curplot"
 end
 .endc
 
@@ -78,6 +79,14 @@ if $stage_running = 1
     let settle_restart_us = $last_out_2
     print settle_us startup_us settle_restart_us
   end
+
+  * Write the first run for the datasheet, once every figure is printed
+  setplot $enable_plot
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=6
+  let supply_ua = -i(vdd) * 1e6
+  wrdata enable.txt v(en) v(out) supply_ua
 end
 .endc
 .end

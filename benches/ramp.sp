@@ -40,6 +40,7 @@ if $stage_running = 1
   set settle_run = 1
   set settle_start = ramp_time
   tran 10n $&ramp_stop_time 0 20n
+  set ramp_plot = "$curplot"
 end
 .endc
 
@@ -56,6 +57,14 @@ if $stage_running = 1
     let startup_ramp_us = $last_idd_1
     print settle_ramp_us startup_ramp_us
   end
+
+  * Write the ramp for the datasheet, once every figure is printed
+  setplot $ramp_plot
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=6
+  let supply_ua = -i(vdd) * 1e6
+  wrdata ramp.txt v(vdd) v(out) supply_ua
 end
 .endc
 .end

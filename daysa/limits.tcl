@@ -40,9 +40,11 @@ proc daysa::limits::locked_text {} {
         error "the locked limits file signoff/lpngd.limits.toml is missing"
     }
     set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
 }
 
 # Rows of a limits text as blocks of lines, each a [[spec]] or other table, with the lines before the first

@@ -280,8 +280,8 @@ Review of the start-up, the time advance and the hand-over plan
    * - R5.4
      - The datasheet cannot be built from a sign-off run, which keeps no commit, date or curves.
      - low
-     - make signoff writes the commit and date beside the sign-off report, and the ac, enable and advance testbenches write curves with wrdata.
-     - Open: daysa:handover:datasheet. The advance testbench writes its curves already.
+     - make signoff writes the commit and date into the run folder, the ac, enable, ramp and advance testbenches write curves with wrdata, and .ci/run installs matplotlib.
+     - datasheet.test on a fixture run folder, datasheet-missing-commit and datasheet-curve-off among them, and the committed doc/datasheet.md.
    * - R5.5
      - At a 20 ns maximum step the advance testbench takes about 2,170 s a corner on the extracted stage.
      - medium

@@ -81,6 +81,12 @@ test limits-no-crossing {a target with no crossing is refused and writes no limi
     list $code [string match "*has no cross_khz*" $output] [file exists [file join $folder signoff limits.toml]]
 } -result {1 1 0}
 
+# The enable rows keep their 10 us for every target, and a low crossing means a slow network
+test deep-target-settle {-2 us at 35 kHz, whose extracted stage settles 16.16 us after EN at slow_cold against the enable row's 10 us, is refused} -body {
+    lassign [size_case deep_35k "delay_us -2.0\ncross_khz 35.0\n"] code output folder
+    list $code [string match "*settle*" $output]
+} -result {1 1}
+
 test limits-rounded {limits are written to four significant digits} -body {
     list [daysa::limits::rounded [expr {60.0 / 85.0 * 85.0}]] [daysa::limits::rounded [expr {60.0 / 85.0 * 70.0}]] \
         [daysa::limits::rounded -1.23456]

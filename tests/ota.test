@@ -83,6 +83,7 @@ proc copy_without_kick {} {
     file mkdir $copy
     file copy [file join $root daysa] [file join $copy daysa]
     file copy [file join $root targets] [file join $copy targets]
+    file copy [file join $root signoff] [file join $copy signoff]
     exec patch -d $copy -p1 -s < [file join $root tests faults no_startup_kick.patch]
     size_cells [file join $copy daysa daysa] [file join $copy targets reference.tcl] [file join $copy out]
 }

@@ -37,6 +37,7 @@ test plate-tie-caught {without the ties the same measure fails} -body {
     file mkdir $copy
     file copy [file join $root daysa] [file join $copy daysa]
     file copy [file join $root targets] [file join $copy targets]
+    file copy [file join $root signoff] [file join $copy signoff]
     exec patch -d $copy -p1 -s < [file join $root tests faults no_plate_tie.patch]
     exec [info nameofexecutable] [file join $copy daysa daysa] size [file join $copy targets reference.tcl] \
         -o [file join $copy out]

@@ -75,18 +75,25 @@ Where the target fits at no R at 3.5 MHz, DAYSA raises the GBW, as described und
 
 ### Signing off your own target
 
-After `make TARGET=targets/sensor7.tcl`, `signoff run signoff/lpngd.toml -D target=sensor7` judges the views in build/sensor7/. The checks then judge these:
+`daysa size` writes build/NAME/signoff/limits.toml beside the other views, a specification of your target's own. It holds the locked corners and rows, and keeps the limits of every row that does not depend on the target (gain, supply, power-down, enable, ramp, loop gain, advance, model and the stretch rows). Three rows are set from the target, and the sizing report lists them:
 
-| Check | What it judges with -D target=NAME |
+| Row | Window |
 |---|---|
-| drc, pex | build/NAME/gds/, your target's layout |
-| lvs | your layout against build/NAME/cells/, your target's netlists |
-| spec | your target's extracted stage at every corner and over mismatch, against the specification's limits |
-| rebuilt | whether cells/ equals build/NAME/cells/; it fails for any target but the reference, because cells/ holds the reference's netlists |
-| faults | the deliberate-bug patches, which rebuild the reference (`make cells`, `make layout` or `make rules`); their verdict says nothing of your target |
-| lock | signoff/lpngd.limits.toml against the locked specification |
+| gd_target | 0.85 to 1.15 times your delay, at tt |
+| f_cross | at least 60/85 of your crossing |
+| gd_10k | the locked window of −1.4 to −0.65 µs scaled by P/Pref |
 
-The specification's limits are set for the reference target. The gd_target row is −1 µs, and the trim search of the testbenches aims at −1 µs (the parameter gd_target_us). The delay rows therefore judge your stage as if it were trimmed for −1 µs, and the f_cross and gd_10k rows hold the limits set around the reference. Read the delay and crossing of your target in the sizing report and in the testbenches' figures (build/signoff/lpngd/spec/values.csv), not in the verdict of those rows. The supply, power-down, enable, loop-gain and gain rows judge your stage as they judge the reference. In a run of `signoff run signoff/lpngd.toml -D target=sensor7 --only drc,lvs,pex,spec` (−1.5 µs, 60 kHz) at commit 0972ee2, drc, lvs and pex pass for its four cells, and the spec check on its extracted stage fails f_cross at slow_cold, where the stage crosses at 59.21 kHz against the specification's lower limit of 60 kHz, and the enable rows at slow_cold as it does for the reference (see doc/extraction.md).
+P is DAYSA's predicted GD(10 kHz) at tt for your target and Pref the same for the reference. A stage with a low crossing has already rolled off at 10 kHz (0.72 of its DC delay for −3 µs at 30 kHz, against 0.96 for the reference), so a window scaled by the delay alone would fail a good block. The limits are written to four significant digits, so the reference reproduces the locked windows exactly. Every corner also sets gd_target_us to your delay, so the trim search of every testbench aims at it and the figures printed are those of your block.
+
+`make signoff TARGET=targets/NAME.tcl` builds your target and runs `signoff run signoff/target.toml -D target=NAME -D target_file=targets/NAME.tcl`. That configuration is named lpngd-NAME and includes your limits and signoff/stage.toml, which holds the cells, testbenches, faults and the project's own rows. signoff/lpngd.toml includes the locked limits and the same stage.toml, and adds the [[rebuilt]] entries of the committed views, which hold only for the reference. Each fault entry rebuilds the target named by target_file in a copy of the project, so every deliberate-bug patch is planted in your block. The locked list of open items keys its rows on lpngd*, so they apply to lpngd-NAME as well.
+
+| Target | Delay, crossing | Verdict |
+|---|---|---|
+| targets/sensor7.tcl | −1.5 µs, 60 kHz | SIGNOFF PASS, every fault caught |
+| targets/fast120.tcl | −0.6 µs, 120 kHz | SIGNOFF PASS, every fault caught |
+| targets/deep35.tcl | −2.0 µs, 35 kHz | SIGNOFF FAIL: enable_settle (13.80, 16.16 and 10.89 µs at tt, slow_cold and fast_hot) and enable_ramp (12.22 µs at slow_cold) miss their 10 µs, so the fault no_startup can catch nothing |
+
+These verdicts are from `signoff run signoff/target.toml -D target=NAME -D target_file=targets/NAME.tcl` on the design of commit a1d3d1a, while the testbenches were given the datasheet's curve files, which change no figure. In every run drc, lvs, pex, lef and lock pass, and the stretch rows print as for the reference (fast120's stage is 48,507 µm², within the area row). The enable rows keep their 10 µs for every target, and after EN the network settles with τp, which grows as the crossing falls, so a target whose crossing lies well below 60 kHz misses them. DAYSA does not predict the settle time yet and sizes such a target without a warning (the listed miss deep-target-settle in signoff/pending).
 
 ## How the network is sized
 
