@@ -26,6 +26,7 @@ make test   # runs the tcltest suite and ends with a line "N passed, N failed"
 | xschem | the symbol test |
 | OpenVAF | the behavioural model |
 | KLayout with its Python module and NumPy (`$PYTHON_EXE`, or python3) | GDS layers that Magic leaves out, the project's rule check, the kit's DRC and LVS |
+| matplotlib for the same Python (.ci/run installs it with pip) | the datasheet's plots |
 | Netgen | LVS, run by signoff |
 | signoff | the project's sign-off; required |
 
@@ -380,6 +381,14 @@ R and R1 are one row of interleaved rhigh units between the return switch and th
 | TRIM0 to TRIM3 | input | delay trim code, static |
 | VDD | supply | n-wells of the plate ties |
 | VSS | supply | ground and substrate |
+
+## Datasheet
+
+doc/datasheet.md is the datasheet of the reference stage: what it does, its pins, every row of the specification with its value at each corner and its mismatch statistic, met or missed, the verdict of the run, and plots of the group delay and gain, the enable and ramp transients and the two advance runs. `daysa datasheet RUN [-o FILE]` writes it from a sign-off run folder (build/signoff/lpngd by default). A run of another target, build/signoff/lpngd-NAME, gives build/NAME/datasheet.md.
+
+A sign-off run empties its folder first and keeps no commit or date, so `make signoff` writes commit.txt into the folder after the run, with the commit, the date and whether the tree held uncommitted changes. `daysa datasheet` refuses a run folder without it. It also refuses a value that differs from the figure printed in its own run folder, so a value filed under the wrong corner is caught, and an ac curve whose group delay at 10 kHz lies more than 1% off the judged gd_10k of its corner. The ac, enable, ramp and advance testbenches write their curves with wrdata for the plots, which daysa/plots.py draws with matplotlib.
+
+The committed doc/datasheet.md is built from the run of `make signoff` at commit 8f675c2 with a clean tree, which ended in SIGNOFF PASS, and `tclsh daysa/daysa datasheet` on its folder.
 
 ## Placing the block
 
