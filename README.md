@@ -94,7 +94,7 @@ P is DAYSA's predicted GD(10 kHz) at tt for your target and Pref the same for th
 | targets/fast120.tcl | −0.6 µs, 120 kHz | SIGNOFF PASS, every fault caught |
 | targets/deep35.tcl | −2.0 µs, 35 kHz | SIGNOFF FAIL: enable_settle (13.80, 16.16 and 10.89 µs at tt, slow_cold and fast_hot) and enable_ramp (12.22 µs at slow_cold) miss their 10 µs, so the fault no_startup can catch nothing |
 
-These verdicts are from `signoff run signoff/target.toml -D target=NAME -D target_file=targets/NAME.tcl` on the design of commit a1d3d1a, while the testbenches were given the datasheet's curve files, which change no figure. In every run drc, lvs, pex, lef and lock pass, and the stretch rows print as for the reference (fast120's stage is 48,507 µm², within the area row). The enable rows keep their 10 µs for every target, and after EN the network settles with τp, which grows as the crossing falls, so a target whose crossing lies well below 60 kHz misses them. DAYSA does not predict the settle time yet and sizes such a target without a warning (the listed miss deep-target-settle in signoff/pending).
+sensor7's verdict is from `make signoff TARGET=targets/sensor7.tcl` at commit acffec4 with a clean tree. The other two are from `signoff run signoff/target.toml -D target=NAME -D target_file=targets/NAME.tcl` on the design of commit a1d3d1a, while the testbenches were given the datasheet's curve files, which change no figure (sensor7 gave SIGNOFF PASS there too). In every run drc, lvs, pex, lef and lock pass, and the stretch rows print as for the reference (fast120's stage is 48,507 µm², within the area row). The enable rows keep their 10 µs for every target, and after EN the network settles with τp, which grows as the crossing falls, so a target whose crossing lies well below 60 kHz misses them. DAYSA does not predict the settle time yet and sizes such a target without a warning (the listed miss deep-target-settle in signoff/pending).
 
 ## How the network is sized
 
