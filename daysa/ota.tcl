@@ -15,7 +15,8 @@ namespace eval daysa::ota {
         spread_target 0.035
         pole_factor 2.2
         nmos_floor 6e-6
-        rz_factor 1.5
+        rz_factor 3.0
+        wiring {x1 80e-15 out 200e-15 feedback 67e-15}
         finger_max 10.0
         rs_width 1.0
         rs_units 8
@@ -327,8 +328,11 @@ proc daysa::ota::predict {tables design gain} {
         set gbw [expr {$gm1 / (2.0 * $pi * $cc)}]
 
         # Output pole; the load's drain adds about 1 fF per um of its width
-        set load_cap [expr {[planned load_cap] + [dict get $drawing m7_w] * 1e-15}]
-        set first_cap [expr {[dict get $driver cgg] * [dict get $drawing m6_w]}]
+        # The wiring at X1, at OUT with SENSE, and at FB is that of the extracted reference stage, whose
+        # routes every target repeats; without it the margin was predicted 3 to 6 deg above the extraction.
+        set wiring [planned wiring]
+        set load_cap [expr {[planned load_cap] + [dict get $drawing m7_w] * 1e-15 + [dict get $wiring out]}]
+        set first_cap [expr {[dict get $driver cgg] * [dict get $drawing m6_w] + [dict get $wiring x1]}]
         set output_pole [expr {$gm6 * $cc / (2.0 * $pi * ($first_cap * $cc + $first_cap * $load_cap + $load_cap * $cc))}]
 
         # Loop crossing where beta times the two-pole gain falls to one
@@ -340,7 +344,7 @@ proc daysa::ota::predict {tables design gain} {
         set mirror_pole [expr {$gm3 / (2.0 * $pi * 2.0 * [dict get $mirror cgg] * [dict get $drawing m3_w])}]
         set input_cap [expr {[dict get $pair cgg] * 2.0 * [dict get $drawing pair_w]}]
         set feedback_pole [expr {1.0 / (2.0 * $pi * [daysa::gain::divider_ohm $gain typ 27.0] * \
-            [dict get $design beta] * (1.0 - [dict get $design beta]) * $input_cap)}]
+            [dict get $design beta] * (1.0 - [dict get $design beta]) * ($input_cap + [dict get $wiring feedback]))}]
         set rz_point [point $table nmos [dict get $drawing n_l] [expr {$bias / [dict get $drawing n_w]}]]
         set slope [slope_factor $table nmos [dict get $drawing n_l] $temp]
         set rz [expr {1.0 / ($slope * [dict get $rz_point gm_id] * $bias / [dict get $drawing n_w] * [dict get $drawing rz_w])}]

@@ -141,4 +141,47 @@ foreach corner {tt slow_cold fast_hot} {
     } -result {1 1 1}
 }
 
+# The reference stage with DAYSA's estimate of the wiring at X1, OUT and FB added to its netlists
+
+# Copy of the reference cells with the wiring added, once
+proc wired_cells {} {
+    global runs
+    set folder [file join $runs wired]
+    file mkdir $folder
+    set wiring [daysa::ota::planned wiring]
+    set added [dict create \
+        lpngd_ota [list "CWX1 X1 VSS [dict get $wiring x1]"] \
+        lpngd [list "CWOUT OUT VSS [dict get $wiring out]" "CWFB FB VSS [dict get $wiring feedback]"]]
+    set cells {}
+    foreach path [reference cells] {
+        set name [file rootname [file tail $path]]
+        set channel [open $path r]
+        set lines [split [string trimright [read $channel]] \n]
+        close $channel
+        if {[dict exists $added $name]} {
+            set end [lsearch -exact $lines .ends]
+            if {$end < 0} {
+                error "$path has no .ends"
+            }
+            set lines [linsert $lines $end {*}[dict get $added $name]]
+        }
+        set copy [file join $folder [file tail $path]]
+        set channel [open $copy w]
+        puts $channel [join $lines \n]
+        close $channel
+        lappend cells $copy
+    }
+    return $cells
+}
+
+foreach corner {tt slow_cold fast_hot} {
+    test loop-wired-[string map {_ -} $corner] "at $corner the stage with the estimated wiring has DAYSA's predicted phase margin within 3 deg" -body {
+        set cells [once wired [list wired_cells]]
+        set bench [daysa::bench::run [file join $runs wired_$corner] [file join $root benches loop.sp] $corner $cells {} {ugf pm}]
+        set margin [reference ota predicted $corner phase_margin]
+        puts [format "%s: with the wiring, phase margin %.1f deg against %.1f deg predicted" $corner [dict get $bench pm_deg] $margin]
+        expr {abs([dict get $bench pm_deg] - $margin) < 3.0}
+    } -result 1
+}
+
 cleanupTests
