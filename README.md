@@ -173,10 +173,10 @@ DAYSA sizes the OTA in these steps:
 2. The bias core runs at gm/ID = 8 with L = 2 µm and 2 µA a branch. The source resistor is the difference of VSG between the two densities, read from the table, over the bias current. The bias current is then solved at each corner from that corner's table and the resistor at its corner and temperature.
 3. The second-stage NMOS needs gm6 = 2.2·2π·β·GBW·CL with CL = 5 pF and β = Rg/(Rf+Rg), which puts the output pole 2.2 times above the loop crossing. It is sized at gm/ID = 12 at slow_cold, where the bias current is lowest, with at least 6 µA. The PMOS load carries that current plus VOUT/(Rf+Rg) at slow_cold, and is scaled to typical by the ratio of the bias currents.
 4. The mirror load and the NMOS bias cascodes run at the second stage's current density, so that the mirror's drain sits at the second stage's gate voltage. The NMOS bias mirror takes the shortest of L = 2, 4, 8 and 16 µm at which the predicted spread of the supply current over mismatch is at most 3.5% of its mean, with the width that gives it the cascodes' VGS, so that VBN still equals the second stage's gate voltage. DAYSA refuses a target that no length brings under 3.5%.
-5. Rz is 1.5/gm6. Its width takes the triode conductance as the slope factor n times gm at the same overdrive, with n read from the weak-inversion peak of gm/ID.
+5. Rz is 3/gm6, which puts the zero of Rz and CC in the left half-plane. Its width takes the triode conductance as the slope factor n times gm at the same overdrive, with n read from the weak-inversion peak of gm/ID.
 6. Rf and Rg are equal rppd units sized from the kit model, and Rf + Rg is 300 kOhm. Their counts are the pair with the gain nearest 1/α and at most 32 units, the fewer units on a tie, repeated while a unit would be longer than 80 µm and the repeat stays within 32 units. The reference target's gain of 1.96 is drawn as 15 units of Rf over 16 of Rg, a gain of 1.9375.
 
-The sizing report lists every device with its width, length, current and gm/ID, and predicts at each corner the bias, tail and load currents, the supply current (bias, tail and load only), the GBW, the DC gain, the loop crossing with the output pole counted, the output pole, a phase-margin estimate, the output slew and τamp = 1/(2π·β·GBW). For the reference target, the report that `make` writes predicts 3.50 MHz of GBW and a supply current of 28.5 µA at tt, 19.8 µA at slow_cold and 44.3 µA at fast_hot. DAYSA refuses a target whose OTA would draw more than the 60 µA of the active supply row at any corner.
+The sizing report lists every device with its width, length, current and gm/ID, and predicts at each corner the bias, tail and load currents, the supply current (bias, tail and load only), the GBW, the DC gain, the loop crossing with the output pole counted, the output pole, a phase-margin estimate with the extracted reference stage's wiring at X1 (80 fF), at OUT with SENSE (200 fF) and at FB (67 fF) counted, the output slew and τamp = 1/(2π·β·GBW). For the reference target, the report that `make` writes predicts 3.50 MHz of GBW and a supply current of 28.5 µA at tt, 19.8 µA at slow_cold and 44.3 µA at fast_hot. DAYSA refuses a target whose OTA would draw more than the 60 µA of the active supply row at any corner.
 
 The report also predicts the spread of the supply current over mismatch at tt. The threshold offsets of MP1, MP2, MN1, MN2, M5 and M7, each the measured Pelgrom coefficient over √(W·L), are carried one at a time through the linearised loop and the PMOS mirrors and added in power. The loop sets VSG(MP1) − VSG(MP2) = I·RS, so an offset moves the bias current by that offset over I·RS − 1/(gm/ID of MP1) + 1/(gm/ID of MP2), 83.2 mV for the reference. An offset of the NMOS mirror enters as its current error over gm/ID of MP1. For the reference, the report predicts σ = 0.895 µA, 3.14% of 28.5 µA, with the mirror at 16.86 µm / 16 µm. tests/startup.test holds that prediction to a 30-sample run at tt (2.81%), and ota_size.test shows the prediction falling from 11.1% at L = 2 µm to 3.1% at L = 16 µm.
 
@@ -388,7 +388,7 @@ doc/datasheet.md is the datasheet of the reference stage: what it does, its pins
 
 A sign-off run empties its folder first and keeps no commit or date, so `make signoff` writes commit.txt into the folder after the run, with the commit, the date and whether the tree held uncommitted changes. `daysa datasheet` refuses a run folder without it. It also refuses a value that differs from the figure printed in its own run folder, so a value filed under the wrong corner is caught, and an ac curve whose group delay at 10 kHz lies more than 1% off the judged gd_10k of its corner. The ac, enable, ramp and advance testbenches write their curves with wrdata for the plots, which daysa/plots.py draws with matplotlib.
 
-The committed doc/datasheet.md is built from the run of `make signoff` at commit 8f675c2 with a clean tree, which ended in SIGNOFF PASS, and `tclsh daysa/daysa datasheet` on its folder.
+The committed doc/datasheet.md is built from the run of `make signoff` at commit 02b36f6 with a clean tree, which ended in SIGNOFF PASS, and `tclsh daysa/daysa datasheet` on its folder.
 
 ## Placing the block
 

@@ -20,6 +20,22 @@ The extracted stage meets every binding row that it is measured on. At tt its tr
 
 The stretch rows move as well: the phase margin by the loop-gain probe falls from 62.7° to 56.6° at fast_hot, below the 60° of its row, and the stage's area is 57,544 µm² against 50,000 µm². The start-up row is met on the extraction, at 2.20 µs at slow_cold against 3 µs.
 
+## Phase margin
+
+The extraction adds wiring to the OTA's high-impedance nodes: 80 fF at X1, the second stage's gate, 131 fF at OUT and 69 fF at SENSE, which meet at the load, and 67 fF at FB, the divider's tap, against a few fF on the schematic. X1 and OUT set the output pole, and FB sets the pole of the divider's resistance with the input pair's gate capacitance. Together they cost 5 to 6° at the three corners, from 64.4°, 65.0° and 62.7° on the schematic to 58.8°, 59.9° and 56.6° on the extraction, with Rz = 1.5/gm6. In tests/loop.test the same wiring added to the schematic takes 4.7 to 5.5° off the margin. DAYSA's sizing now counts that wiring of the extracted reference stage in its prediction, and Rz is now 3/gm6, which moves the zero of Rz and CC into the left half-plane below the output pole and leaves the GBW, the supply current and τamp unchanged.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Predicted phase margin, Rz = 3/gm6, wiring counted | 66.6° | 68.4° | 63.6° |
+| Loop probe on the schematic with that wiring added | 66.1° | 67.2° | 64.0° |
+| Loop probe on the extracted stage | 65.2° | 66.4° | 62.9° |
+| startup_us on the extracted stage | 1.90 µs | 2.19 µs | 1.69 µs |
+
+The extracted figures are from `make signoff` at commit 02b36f6, which ended in SIGNOFF PASS with every binding row met, and the schematic ones from tests/loop.test loop-wired-\*, which holds the prediction to that probe within 3°. The wiring is the reference stage's, measured once on its extraction, and not worked out from each target's floorplan. The start-up row holds at every corner and at every crossing corner (at most 2.29 µs, doc/crossings.md), so it was not studied further.
+
+The area row still misses: the stage is 57,544 µm², while its three cells hold 38,622 µm². The cells sit in one row, with the network (126.7 by 153.9 µm) setting the height, and the divider (70.4 by 43.8 µm) beside the OTA. No other floorplan was tried in this release. Placing the divider under the OTA, with the OTA raised and the NGD route given a jog, comes to about 270 by 186 µm, near 50,000 µm², and would need the port channel rerouted under the divider.
+
+
 ## Start-up after a supply ramp
 
 The start-up node KICK carries 39.9 fF of extracted wiring, since it runs through two channels of the OTA and its trunk, while the schematic counts only the devices on it. With the leak drawn from VBP, that node charged at 13 pA on the extracted stage at slow_cold, and OUT settled about 105 µs after a supply ramp (design review, finding S5). With the leak drawn from VDD, the extracted stage settles within 6.1 µs of the end of every ramp in the table below.
