@@ -284,7 +284,7 @@ An .op of the supply testbench started from a .nodeset of the dead bias (VBP and
 
 The same test file holds the leak to hand calculations from the curves of its two devices. A run of two lone 0.3/10 µm PMOS devices sweeps the LK node, one as the diode from VDD and one under MSG's gate and drain voltages, and the test finds the LK voltage at which both carry one current. In its run, the dead-state leak at slow_cold (VBP held at VDD, VNC and KICK at 0 V) is 142.9 nA in the OTA and 142.9 nA by hand, and the running-state leak at fast_hot is 42.42 nA in the supply testbench and 42.42 nA by hand, with VNC at 1.625 V and KICK at 1.5 mV. The hand figure comes from the same device models, so it checks the reading of the OTA's operating point rather than the models.
 
-enable_ramp and idd_match are rows of the project's own in signoff/lpngd.toml. The ramp row is held on the extracted stage by the sign-off and on the schematic by tests/startup.test, and doc/extraction.md gives the extracted stage's start-up at the crossing corners as well.
+enable_ramp and idd_match are rows of the project's own in signoff/stage.toml. The ramp row is held on the extracted stage by the sign-off and on the schematic by tests/startup.test, and doc/extraction.md gives the extracted stage's start-up at the crossing corners as well. doc/crossings.md gives every row at the crossing corners that the specification's ranges allow beyond its three corners, run outside CI with `signoff sim signoff/crossings.toml`.
 
 ### Time advance
 
@@ -297,7 +297,7 @@ The advance testbench shows in the time domain what the ac testbench measures as
 
 The control script writes each stimulus as a PWL vector with a point every 1 µs and sets it with `alter`, so the spectrum stays below 10 kHz and no edge reaches the stage's gain of 1/α at high frequency. Each transient runs with a maximum step of 100 ns. IN and OUT are written with `wrdata` on a uniform 10 ns grid (`linearize`) into advance_tone.txt and advance_pulse.txt in the run folder, beside advance.txt, which holds GD(1 kHz) and the two record lengths.
 
-`daysa advance [FOLDER]` is the testbench's post script in signoff/lpngd.toml, and reads the folder that signoff gives in SIGNOFF_DIR when no folder is named. For each run it finds the lag that maximises the normalised cross-correlation of OUT against IN within ±5 µs. At each lag the two overlapping segments are taken less their own means, and the sum of their products is divided by the root of both energies. A plain sum of products would not do, because the five tones end in no whole cycle, so its peak follows the ends of the record. The lag is searched on a 100 ns grid and then on the 10 ns grid around the best point, and a parabola through the peak and its two neighbours gives the advance, which is positive where OUT leads IN. The error is 100·(advance − |GD(1 kHz)|)/|GD(1 kHz)|. The RMSE follows equation 29 of OTA-C Signal Delay Compensation Circuit for Transimpedance-Mode Audio Signal Processing Systems (Section 5). OUT is shifted later by the advance, with linear interpolation between samples, and over the overlap both segments are taken less their mean and scaled to unit peak, so that a pure shift reads 0. The script exits non-zero on a missing or short file, a line it cannot read, a time off the grid, a flat waveform or a peak on the edge of the lag window, so a run that cannot be measured voids its corner.
+`daysa advance [FOLDER]` is the testbench's post script in signoff/stage.toml, and reads the folder that signoff gives in SIGNOFF_DIR when no folder is named. For each run it finds the lag that maximises the normalised cross-correlation of OUT against IN within ±5 µs. At each lag the two overlapping segments are taken less their own means, and the sum of their products is divided by the root of both energies. A plain sum of products would not do, because the five tones end in no whole cycle, so its peak follows the ends of the record. The lag is searched on a 100 ns grid and then on the 10 ns grid around the best point, and a parabola through the peak and its two neighbours gives the advance, which is positive where OUT leads IN. The error is 100·(advance − |GD(1 kHz)|)/|GD(1 kHz)|. The RMSE follows equation 29 of OTA-C Signal Delay Compensation Circuit for Transimpedance-Mode Audio Signal Processing Systems (Section 5). OUT is shifted later by the advance, with linear interpolation between samples, and over the overlap both segments are taken less their mean and scaled to unit peak, so that a pure shift reads 0. The script exits non-zero on a missing or short file, a line it cannot read, a time off the grid, a flat waveform or a peak on the edge of the lag window, so a run that cannot be measured voids its corner.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -367,7 +367,7 @@ In the sign-off run drc, lvs and pex pass for the stage, and every testbench run
 | guard_ring | in lpngd_ota, every transistor gate lies inside one closed ring of substrate tie (p+ Activ with contacts and Metal1, outside every n-well) |
 | well_ring | in lpngd_ota, every gate in an n-well lies inside one closed ring of n+ tap (Activ without pSD, with contacts and Metal1) in that well |
 
-LU.b is measured from the farthest point of each N+ area, on points 0.02 µm apart over its edges and inside it, so it is stricter than the kit's deck, which flags an area only when no part of it lies within 20 µm. The kit's deck and the script therefore agree on an area that lies wholly within or wholly beyond 20 µm, and only the script flags one that straddles 20 µm. The wide-metal rules take a line as wide where it is left after shrinking and growing it by half the width, as the kit's deck does, and then measure every space of the metal over a long enough run where either of its two sides is an edge of a wide part. Two wide lines are therefore measured like a wide and a narrow one. A separation of the metal from its wide parts alone, which the kit's deck uses, misses two close wide lines, because each shields the other: the kit's deck passes two Metal1 or Metal5 lines 0.5 µm wide and 2 µm long, 0.21 µm apart, which the script flags (tests/rules.test rules-kit-wide-pair). The guard-ring and well-ring rules run where `make rules` passes `--guard-ring`, on lpngd_ota. The well-ring rule takes each n-well that holds a gate on its own and needs no ring in a well without one. A gate counts as enclosed where it lies in a hole of a ring polygon, so the tie rows that cross the OTA and join its ring do not open it. The fault guard_ring in signoff/lpngd.toml leaves the ring out of the OTA's layout script and must make `make rules` print a guard_ring line. The script also prints how far the farthest N+ point of each cell lies from a tie. In lpngd_net it is 9.10 µm, at the top of the widest trim switch, whose 8 µm of Activ runs from 2.4 to 10.4 µm above a substrate rail that ends at 1.3 µm. tests/rules.test holds the script to that figure worked by hand.
+LU.b is measured from the farthest point of each N+ area, on points 0.02 µm apart over its edges and inside it, so it is stricter than the kit's deck, which flags an area only when no part of it lies within 20 µm. The kit's deck and the script therefore agree on an area that lies wholly within or wholly beyond 20 µm, and only the script flags one that straddles 20 µm. The wide-metal rules take a line as wide where it is left after shrinking and growing it by half the width, as the kit's deck does, and then measure every space of the metal over a long enough run where either of its two sides is an edge of a wide part. Two wide lines are therefore measured like a wide and a narrow one. A separation of the metal from its wide parts alone, which the kit's deck uses, misses two close wide lines, because each shields the other: the kit's deck passes two Metal1 or Metal5 lines 0.5 µm wide and 2 µm long, 0.21 µm apart, which the script flags (tests/rules.test rules-kit-wide-pair). The guard-ring and well-ring rules run where `make rules` passes `--guard-ring`, on lpngd_ota. The well-ring rule takes each n-well that holds a gate on its own and needs no ring in a well without one. A gate counts as enclosed where it lies in a hole of a ring polygon, so the tie rows that cross the OTA and join its ring do not open it. The fault guard_ring in signoff/stage.toml leaves the ring out of the OTA's layout script and must make `make rules` print a guard_ring line. The script also prints how far the farthest N+ point of each cell lies from a tie. In lpngd_net it is 9.10 µm, at the top of the widest trim switch, whose 8 µm of Activ runs from 2.4 to 10.4 µm above a substrate rail that ends at 1.3 µm. tests/rules.test holds the script to that figure worked by hand.
 
 ### The network cell
 

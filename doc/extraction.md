@@ -31,7 +31,7 @@ The extraction adds wiring to the OTA's high-impedance nodes: 80 fF at X1, the s
 | Loop probe on the extracted stage | 65.2° | 66.4° | 62.9° |
 | startup_us on the extracted stage | 1.90 µs | 2.19 µs | 1.69 µs |
 
-The extracted figures are from `make signoff` at commit 02b36f6, which ended in SIGNOFF PASS with every binding row met, and the schematic ones from tests/loop.test loop-wired-\*, which holds the prediction to that probe within 3°. The wiring is the reference stage's, measured once on its extraction, and not worked out from each target's floorplan. The start-up row holds at every corner and at every crossing corner (at most 2.29 µs, doc/crossings.md), so it was not studied further.
+The extracted figures are from `make signoff` at commit 02b36f6, which ended in SIGNOFF PASS with every binding row met, and the schematic ones from tests/loop.test loop-wired-\*, which holds the prediction to that probe within 3°. The wiring is the reference stage's, measured once on its extraction, and not worked out from each target's floorplan. The start-up row holds at every corner and at every crossing corner (at most 2.69 µs, at fast_cold_low in doc/crossings.md), so it was not studied further.
 
 The area row still misses: the stage is 57,544 µm², while its three cells hold 38,622 µm². The cells sit in one row, with the network (126.7 by 153.9 µm) setting the height, and the divider (70.4 by 43.8 µm) beside the OTA. No other floorplan was tried in this release. Placing the divider under the OTA, with the OTA raised and the NGD route given a jog, comes to about 270 by 186 µm, near 50,000 µm², and would need the port channel rerouted under the divider.
 
