@@ -207,6 +207,9 @@ proc within_factor {label unit hand simulated factor} {
 # Dead-state leak at a corner: the OTA in its closed-loop gain, wired as in benches/ota_supply.sp, with EN
 # high, VBP held at VDD, VNC at 0 V and KICK at 0 V, so that the leak is its initial charging current
 # The holds are top-level sources on the OTA's own nodes; the run prints what shows that each reaches inside.
+# With VNC held at 0 V the nulling resistor is off and Z floats between it and CC, where the .op fails its
+# stepping and falls back on a transient op that leaves charging currents. A 1 TOhm shunt on every node gives
+# Z a DC path and draws pA against the leak's 143 nA.
 proc dead_leak {corner} {
     global runs
     set vdd [daysa::sim::corner $corner vdd]
@@ -220,7 +223,7 @@ proc dead_leak {corner} {
     lappend lines "VDD vdd 0 $vdd" "VEN en 0 $vdd" "VINP inp 0 [dict get $params vin]" \
         "XOTA inp fb out en vdd 0 lpngd_ota" "XGAIN out fb 0 lpngd_gain" "CL out 0 5p" \
         "VBPHOLD xota.vbp 0 $vdd" "VNCHOLD xota.vnc 0 0" "VKICK xota.kick 0 0" \
-        .control {save all @n.xota.xmsd.nsg13_hv_pmos[ids] @n.xota.xmsg.nsg13_hv_pmos[vgs]} op \
+        ".option rshunt=1e12" .control {save all @n.xota.xmsd.nsg13_hv_pmos[ids] @n.xota.xmsg.nsg13_hv_pmos[vgs]} op \
         {let leak_na = abs(@n.xota.xmsd.nsg13_hv_pmos[ids]) * 1e9} "let kick_na = i(vkick) * 1e9" \
         "let idd_na = -i(vdd) * 1e9" "let lk_v = v(xota.lk)" \
         {let gate_v = v(xota.lk) - abs(@n.xota.xmsg.nsg13_hv_pmos[vgs])} \
