@@ -23,6 +23,26 @@ proc write_file {path text} {
     close $channel
 }
 
+# Copy the fixture project and write the logs of its run from the lines they print
+proc copy_fixture {project} {
+    global fixture
+    file copy $fixture $project
+    file delete [file join $project printed.txt]
+    set number 0
+    foreach line [split [string trimright [read_file [file join $fixture printed.txt]] \n] \n] {
+        incr number
+        if {[string match "#*" $line]} {
+            continue
+        }
+        if {![regexp {^(\S+\.log) (.+)$} $line -> log text]} {
+            error "printed.txt line $number cannot be read: '$line'"
+        }
+        set channel [open [file join $project run lpngd $log] a]
+        puts $channel $text
+        close $channel
+    }
+}
+
 # Build the datasheet of a copy of the fixture project with some changes, and return 0 and the
 # markdown's path, or 1 and the message. Each change is a path in the project and a command on
 # its text, or delete.
@@ -30,7 +50,7 @@ proc build {name {changes {}}} {
     global runs fixture
     set project [file join $runs $name]
     file delete -force $project
-    file copy $fixture $project
+    copy_fixture $project
     foreach {path command} $changes {
         set file [file join $project $path]
         if {$command eq "delete"} {
@@ -139,10 +159,13 @@ proc files_under {folder pattern} {
     return $found
 }
 
-test datasheet-fixture-logs {the fixture holds the logs of its runs, which .gitignore leaves out unless added with git add -f} -body {
-    global fixture
-    set logs [files_under [file join $fixture run] *.log]
-    puts "datasheet-fixture-logs: [llength $logs] logs in the fixture"
+test datasheet-fixture-logs {a copy of the fixture holds the logs of its runs, written from printed.txt} -body {
+    global runs
+    set copy [file join $runs logs]
+    file delete -force $copy
+    copy_fixture $copy
+    set logs [files_under [file join $copy run] *.log]
+    puts "datasheet-fixture-logs: [llength $logs] logs in a copy of the fixture"
     llength $logs
 } -result 21
 
@@ -294,7 +317,7 @@ test datasheet-default-paths {the reference's datasheet goes to doc/, and target
     # Build the reference's at its default path
     set reference [file join $runs default_reference]
     file delete -force $reference
-    file copy $fixture $reference
+    copy_fixture $reference
     set written [daysa::datasheet::write [file join $reference run lpngd] {} $reference]
     set paths [lmap path $written {string range $path [string length $reference/] end}]
 
@@ -304,7 +327,7 @@ test datasheet-default-paths {the reference's datasheet goes to doc/, and target
     file mkdir [file join $target signoff] [file join $target build fx signoff] [file join $target build signoff]
     file copy [file join $root signoff target.toml] [file join $fixture signoff stage.toml] [file join $target signoff]
     file copy [file join $fixture signoff lpngd.limits.toml] [file join $target build fx signoff limits.toml]
-    file copy [file join $fixture run lpngd] [file join $target build signoff lpngd-fx]
+    file copy [file join $reference run lpngd] [file join $target build signoff lpngd-fx]
     set report [file join $target build signoff lpngd-fx report.json]
     write_file $report [string map {{"name": "lpngd"} {"name": "lpngd-fx"}} [read_file $report]]
     set written [daysa::datasheet::write [file join $target build signoff lpngd-fx] {} $target]
