@@ -1,5 +1,8 @@
 # Datasheet of a sign-off run
 
+package require json
+package require csv
+
 namespace eval daysa::datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -65,82 +68,12 @@ proc daysa::datasheet::read_commit {run} {
     return $fields
 }
 
-# Value of a JSON text: objects as dicts, arrays as lists, true, false and null as 1, 0 and {}
-proc daysa::datasheet::json {text path} {
-    set position 0
-    set value [json_value $text position $path]
-    regexp -start $position {\A\s*} $text space
-    if {$position + [string length $space] != [string length $text]} {
-        error "$path cannot be read as JSON: text follows the value at character $position"
-    }
-    return $value
-}
-
-# One JSON value from a position, which it moves past the value
-proc daysa::datasheet::json_value {text position_name path} {
-    upvar 1 $position_name position
-    regexp -start $position {\A\s*} $text space
-    incr position [string length $space]
-    set first [string index $text $position]
-
-    # Read an object or array
-    if {$first in [list "\{" "\["]} {
-        set closing [expr {$first eq "\{" ? "\}" : "\]"}]
-        set items {}
-        incr position
-        regexp -start $position {\A\s*} $text space
-        if {[string index $text [expr {$position + [string length $space]}]] eq $closing} {
-            incr position [expr {[string length $space] + 1}]
-            return $items
-        }
-        while 1 {
-            if {$first eq "\{"} {
-                if {![regexp -start $position {\A\s*"} $text]} {
-                    error "$path cannot be read as JSON: no key at character $position"
-                }
-                set key [json_value $text position $path]
-                if {![regexp -start $position {\A\s*:} $text colon]} {
-                    error "$path cannot be read as JSON: no ':' at character $position"
-                }
-                incr position [string length $colon]
-                lappend items $key
-            }
-            lappend items [json_value $text position $path]
-            if {![regexp -start $position {\A\s*([,\]\}])} $text mark sign]} {
-                error "$path cannot be read as JSON: no ',' or '$closing' at character $position"
-            }
-            incr position [string length $mark]
-            if {$sign eq $closing} {
-                return $items
-            }
-            if {$sign ne ","} {
-                error "$path cannot be read as JSON: '$sign' at character $position closes nothing open"
-            }
-        }
-    }
-
-    # Read a string, number or word
-    if {[regexp -start $position {\A"((?:[^"\\]|\\.)*)"} $text whole body]} {
-        incr position [string length $whole]
-        return [subst -nocommands -novariables $body]
-    }
-    if {[regexp -start $position {\A-?(?:0|[1-9]\d*)(?:\.\d+)?(?:[eE][-+]?\d+)?} $text number]} {
-        incr position [string length $number]
-        return $number
-    }
-    foreach {word value} {true 1 false 0 null {} NaN NaN Infinity Inf -Infinity -Inf} {
-        if {[string range $text $position [expr {$position + [string length $word] - 1}]] eq $word} {
-            incr position [string length $word]
-            return $value
-        }
-    }
-    error "$path cannot be read as JSON: no value at character $position"
-}
-
 # Verdict, name, checks and figures of report.json
 proc daysa::datasheet::read_report {run} {
     set path [file join $run report.json]
-    set report [json [read_text $path] $path]
+    if {[catch {json::json2dict [read_text $path]} report]} {
+        error "$path cannot be read as JSON: $report"
+    }
     if {[catch {dict size $report}]} {
         error "$path holds no JSON object"
     }
@@ -209,23 +142,10 @@ proc daysa::datasheet::verdict_line {report path} {
 
 # Fields of one CSV line, quoted or not
 proc daysa::datasheet::csv_fields {line path number} {
-    set fields {}
-    set rest $line
-    while 1 {
-        if {[regexp {\A"((?:[^"]|"")*)"(,?)(.*)\Z} $rest -> quoted comma rest]} {
-            lappend fields [string map {{""} {"}} $quoted]
-        } elseif {[regexp {\A([^,"]*)(,?)(.*)\Z} $rest -> plain comma rest]} {
-            lappend fields $plain
-        } else {
-            error "$path line $number cannot be read: '$line'"
-        }
-        if {$comma eq {}} {
-            if {$rest ne {}} {
-                error "$path line $number cannot be read: '$line'"
-            }
-            return $fields
-        }
+    if {![csv::iscomplete $line]} {
+        error "$path line $number cannot be read: '$line'"
     }
+    csv::split $line
 }
 
 # Records of spec/values.csv, each a dict of row, where, value, unit and line, read by the header's names

@@ -19,7 +19,7 @@ make test   # runs the tcltest suite and ends with a line "N passed, N failed"
 
 | Tool | Used for |
 |---|---|
-| Tcl 8.6 with tcltest | DAYSA and its tests |
+| Tcl 8.6 with tcltest, and tcllib's json and csv | DAYSA and its tests, the datasheet's reading of a sign-off run |
 | GNU Make 4.3 or later, patch | the build and the deliberate-bug tests |
 | ngspice 45 with the kit's OSDI models | tests and testbenches |
 | Magic 8.3 | layout from the kit's device generators, extraction, the LEF abstract |
