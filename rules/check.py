@@ -193,6 +193,18 @@ def best_ring(rings, gates):
     return best[1]
 
 
+def ring_violations(rule, dbu, rings, gates, outside_words, missing_words):
+    """Violations of the gates that the ring enclosing the most of them leaves out, and the count it holds"""
+    enclosed = best_ring(rings, gates)
+    violations = []
+    for gate in gates:
+        if enclosed is None or gate not in enclosed:
+            center = gate.bbox().center()
+            words = missing_words if enclosed is None else outside_words
+            violations.append((rule, center.x * dbu, center.y * dbu, words))
+    return violations, len(enclosed or [])
+
+
 def check_guard_ring(layout, cell):
     """Guard ring: one closed ring of substrate tie, p+ Activ with contacts and Metal1 outside every n-well,
     holds every transistor gate of the cell in its holes"""
@@ -202,16 +214,9 @@ def check_guard_ring(layout, cell):
     ties = ((activ & psd) - region(layout, cell, "NWell")) & region(layout, cell, "Metal1")
     rings = ties.interacting(region(layout, cell, "Cont"))
     gates = list((region(layout, cell, "GatPoly") & activ).each())
-    enclosed = best_ring(rings, gates)
-    violations = []
-    for gate in gates:
-        if enclosed is None or gate not in enclosed:
-            center = gate.bbox().center()
-            words = "gate outside the closed ring of substrate tie that encloses the most gates"
-            if enclosed is None:
-                words = "gate with no closed ring of substrate tie in the cell"
-            violations.append(("guard_ring", center.x * dbu, center.y * dbu, words))
-    count = len(enclosed or [])
+    violations, count = ring_violations("guard_ring", dbu, rings, gates,
+                                        "gate outside the closed ring of substrate tie that encloses the most gates",
+                                        "gate with no closed ring of substrate tie in the cell")
     return violations, f"{count} of {len(gates)} gates inside one closed ring of substrate tie"
 
 
@@ -235,15 +240,11 @@ def check_well_rings(layout, cell):
             continue
         wells += 1
         total += len(well_gates)
-        enclosed = best_ring(rings.inside(inside_well), well_gates)
-        held += len(enclosed or [])
-        for gate in well_gates:
-            if enclosed is None or gate not in enclosed:
-                center = gate.bbox().center()
-                words = "gate outside the closed ring of n+ tap of its n-well that encloses the most gates"
-                if enclosed is None:
-                    words = "gate in an n-well with no closed ring of n+ tap"
-                violations.append(("well_ring", center.x * dbu, center.y * dbu, words))
+        found, count = ring_violations("well_ring", dbu, rings.inside(inside_well), well_gates,
+                                       "gate outside the closed ring of n+ tap of its n-well that encloses the most gates",
+                                       "gate in an n-well with no closed ring of n+ tap")
+        violations += found
+        held += count
     return violations, f"{held} of {total} gates in {wells} n-wells inside the closed ring of n+ tap of their well"
 
 
