@@ -13,9 +13,7 @@ proc daysa::advance::read_summary {path} {
     if {![file isfile $path]} {
         error "the advance bench wrote no $path"
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [daysa::sim::read_lines $path]
 
     set figures [dict create]
     set number 0
@@ -40,9 +38,7 @@ proc daysa::advance::read_wave {path record_us} {
     if {![file isfile $path]} {
         error "the advance bench wrote no $path"
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [daysa::sim::read_lines $path]
     if {[string tolower [join [lindex $lines 0]]] ne "time v(in) v(out)"} {
         error "$path does not start with the header 'time v(in) v(out)'"
     }

@@ -11,9 +11,7 @@ proc daysa::bench::deck {bench corner cells params} {
     if {![file isfile $bench]} {
         error "the bench $bench is missing"
     }
-    set channel [open $bench r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
+    set lines [daysa::sim::read_lines $bench]
     if {[string tolower [string trim [lindex $lines end]]] eq ".end"} {
         set lines [lrange $lines 0 end-1]
     }

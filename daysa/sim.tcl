@@ -127,6 +127,16 @@ proc daysa::sim::printed {output} {
     return $pairs
 }
 
+# Lines of a text file, without the line ends at its end
+proc daysa::sim::read_lines {path} {
+    set channel [open $path r]
+    try {
+        return [split [string trimright [read $channel]] \n]
+    } finally {
+        close $channel
+    }
+}
+
 # Whether a value is a finite number
 # Tcl reads inf and nan as doubles, so both are refused apart.
 proc daysa::sim::finite {value} {
