@@ -97,20 +97,22 @@ audit: $(TABLES)
 	tclsh tests/audit.tcl
 
 # Sign off the reference against the locked limits, and any other target against the limits DAYSA wrote for it
+ifeq ($(TARGET),targets/reference.tcl)
+SIGNOFF_RUN := signoff/lpngd.toml
+SIGNOFF_FOLDER := build/signoff/lpngd
+else
+SIGNOFF_RUN := signoff/target.toml -D target=$(NAME) -D target_file=$(TARGET)
+SIGNOFF_FOLDER := build/signoff/lpngd-$(NAME)
+endif
+
 # Every sign-off empties its run folder first, so the commit and date taken before the run are written
 # into the folder after it, even where it fails, and the goal then exits with the sign-off's own status.
-signoff: STAMP = commit=$$(git rev-parse --short HEAD); date=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
-	tree=$$(if [ -z "$$(git status --porcelain)" ]; then echo clean; else echo modified; fi)
-signoff: WRITE_STAMP = mkdir -p $$run && printf 'commit %s\ndate %s\ntree %s\n' $$commit $$date $$tree > $$run/commit.txt \
-	&& echo "make: wrote $$run/commit.txt, commit $$commit, tree $$tree"; exit $$status
 signoff: all
-ifeq ($(TARGET),targets/reference.tcl)
-	@$(STAMP); run=build/signoff/lpngd; echo "signoff run signoff/lpngd.toml"; \
-	signoff run signoff/lpngd.toml; status=$$?; $(WRITE_STAMP)
-else
-	@$(STAMP); run=build/signoff/lpngd-$(NAME); echo "signoff run signoff/target.toml -D target=$(NAME) -D target_file=$(TARGET)"; \
-	signoff run signoff/target.toml -D target=$(NAME) -D target_file=$(TARGET); status=$$?; $(WRITE_STAMP)
-endif
+	@commit=$$(git rev-parse --short HEAD); date=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	tree=$$(if [ -z "$$(git status --porcelain)" ]; then echo clean; else echo modified; fi); \
+	echo "signoff run $(SIGNOFF_RUN)"; signoff run $(SIGNOFF_RUN); status=$$?; \
+	mkdir -p $(SIGNOFF_FOLDER) && printf 'commit %s\ndate %s\ntree %s\n' $$commit $$date $$tree > $(SIGNOFF_FOLDER)/commit.txt \
+	&& echo "make: wrote $(SIGNOFF_FOLDER)/commit.txt, commit $$commit, tree $$tree"; exit $$status
 
 clean:
 	rm -rf build
