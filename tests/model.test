@@ -112,7 +112,7 @@ test model-missing-parameter {a model card without tau_amp is refused by ngspice
     close $channel
     set failed [catch {delay_at missing_parameter [list $copy] lpngd_model 6 1000.0} message]
     puts "model-missing-parameter: $message"
-    list $failed [string match "*out of bounds*" [exec cat [file join $runs missing_parameter run.log]]]
+    list $failed [logged [file join $runs missing_parameter] {out of bounds}]
 } -result {1 1}
 
 cleanupTests
