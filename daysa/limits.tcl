@@ -14,6 +14,16 @@ proc daysa::limits::rounded {value} {
     format %.4g $value
 }
 
+# DAYSA's predicted GD(10 kHz) at tt of the reference target, which scales the gd_10k window
+proc daysa::limits::reference_gd_10k {path design tables} {
+    variable root
+    set reference [file join $root targets reference.tcl]
+    if {[file normalize $path] ne [file normalize $reference]} {
+        set design [lindex [daysa::ota::size_stage [daysa::target::load $reference] $tables] 0]
+    }
+    dict get $design predicted gd_10k
+}
+
 # Windows of the target's three delay rows, as a dict of row and {min max}, max empty where there is none
 # reference_gd_10k is DAYSA's predicted GD(10 kHz) at tt for the reference target, in seconds.
 proc daysa::limits::windows {target design reference_gd_10k} {
