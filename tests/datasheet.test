@@ -37,7 +37,10 @@ proc copy_fixture {project} {
         if {![regexp {^(\S+\.log) (.+)$} $line -> log text]} {
             error "printed.txt line $number cannot be read: '$line'"
         }
-        set channel [open [file join $project run lpngd $log] a]
+        # A sample's folder holds its log alone, so git keeps no folder for it
+        set path [file join $project run lpngd $log]
+        file mkdir [file dirname $path]
+        set channel [open $path a]
         puts $channel $text
         close $channel
     }
