@@ -7,6 +7,7 @@ array set size {
     cell_gap 8.0 channel_gap 3.0 exit 1.0 ring 0.5
 }
 set ports {IN OUT SENSE EN VDD VSS}
+set ota_ports {INP INN OUT EN VDD VSS}
 # Ports are numbered in the order of the stage's .subckt line, which the abstract follows
 set port_order {IN OUT SENSE EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS}
 
@@ -44,23 +45,58 @@ proc place_cell {cell instance x y} {
     return [bounds $instance]
 }
 
-# Place the network on the left, the OTA in the middle and the divider on the right
-# The OTA is raised so that the label of its INP port, at the foot of its trunk under every track of the OTA,
-# lies level with the network's NGD lane.
-proc place_cells {} {
-    global size placed
-    set placed(net) [place_cell lpngd_net XNET 0 0]
-    set ngd_y [lindex [port_at XNET NGD] 1]
-    set x [expr {[lindex $placed(net) 2] + $size(cell_gap)}]
-    set placed(ota) [place_cell lpngd_ota XOTA $x 0]
-    set inp_y [lindex [port_at XOTA INP] 1]
-    select cell XOTA
+# Take a cell out of the stage again
+proc remove_cell {instance} {
+    select cell $instance
     delete
-    set placed(ota) [place_cell lpngd_ota XOTA $x [expr {$ngd_y - $inp_y}]]
-    set placed(gain) [place_cell lpngd_gain XGAIN [expr {[lindex $placed(ota) 2] + $size(cell_gap)}] 0]
+    select clear
 }
 
-# Join NGD to INP of the OTA on Metal5 across the gap, so that it runs above no other wire of the stage
+# Place the network on the left and the OTA right of it, and the divider either right of the OTA or under it,
+# whichever floorplan has the smaller bounding box of the three cells
+# Beside: the OTA is raised so that the label of its INP port, at the foot of its trunk under every track of the OTA,
+# lies level with the network's NGD lane. Under: the divider sits under the OTA right of the OTA's ports, and
+# the OTA is raised above it. The channel under the stage and the trunks left of it add about the same to both.
+proc place_cells {} {
+    global size placed ota_ports floorplan
+    set placed(net) [place_cell lpngd_net XNET 0 0]
+    lassign $placed(net) left bottom net_right net_top
+    set ngd_y [lindex [port_at XNET NGD] 1]
+    set ota_x [expr {$net_right + $size(cell_gap)}]
+
+    # A first placement of the OTA and the divider at the OTA's place gives their sizes and the OTA's ports
+    lassign [place_cell lpngd_ota XOTA $ota_x 0] - ota_low ota_right ota_high
+    set rise [expr {$ngd_y - [lindex [port_at XOTA INP] 1]}]
+    set port_right [tcl::mathfunc::max {*}[lmap port $ota_ports {lindex [port_at XOTA $port] 0}]]
+    remove_cell XOTA
+    lassign [place_cell lpngd_gain XGAIN $ota_x 0] - gain_low gain_right gain_high
+    remove_cell XGAIN
+    set gain_width [expr {$gain_right - $ota_x}]
+
+    set beside_right [expr {$ota_right + $size(cell_gap) + $gain_width}]
+    set beside_top [tcl::mathfunc::max $net_top [expr {$rise + $ota_high}] $gain_high]
+    set under_x [expr {$port_right + 2.0 * $size(exit)}]
+    set under_rise [expr {max($rise, $gain_high + $size(channel_gap) - $ota_low)}]
+    set under_right [expr {max($ota_right, $under_x - $ota_x + $gain_right + $size(exit))}]
+    set under_top [expr {max($net_top, $under_rise + $ota_high)}]
+    set low [tcl::mathfunc::min $bottom $gain_low]
+    set beside [expr {($beside_right - $left) * ($beside_top - min($low, $rise + $ota_low))}]
+    set under [expr {($under_right - $left) * ($under_top - $low)}]
+    if {$under < $beside} {
+        set floorplan under
+        set placed(gain) [place_cell lpngd_gain XGAIN $under_x 0]
+        set placed(ota) [place_cell lpngd_ota XOTA $ota_x $under_rise]
+    } else {
+        set floorplan beside
+        set placed(ota) [place_cell lpngd_ota XOTA $ota_x $rise]
+        set placed(gain) [place_cell lpngd_gain XGAIN [expr {[lindex $placed(ota) 2] + $size(cell_gap)}] 0]
+    }
+    report [format "divider %s the OTA: %.0f um2 of cells beside, %.0f um2 under" $floorplan $beside $under]
+}
+
+# Join NGD to INP of the OTA on Metal5 across the gap, so that it runs above no other wire of the stage but the ports'
+# Metal4 risers that it crosses. Where the OTA is raised above NGD, the wire rises 1 um left of the OTA to the
+# foot of the INP trunk.
 proc wire_ngd {} {
     global placed size
     lassign [port_at XNET NGD] x y
@@ -68,11 +104,17 @@ proc wire_ngd {} {
     row metal4 $y [expr {$x - 0.15}] [expr {$via_x + 0.15}] $::rule(wire)
     square via4 $via_x $y $::rule(via)
     lassign [port_at XOTA INP] trunk_x trunk_y
-    if {abs($trunk_y - $y) > 0.001} {
-        error "the OTA's INP lies at y = $trunk_y, not level with NGD at y = $y"
+    if {$trunk_y < $y - 0.001} {
+        error "the OTA's INP lies at y = $trunk_y, below NGD at y = $y"
     }
-    row metal5 $y [expr {$via_x - 0.15}] [expr {$trunk_x + 0.15}] $::rule(wire)
-    square via4 $trunk_x $y $::rule(via)
+    if {$trunk_y > $y + 0.001} {
+        set rise_x [expr {[lindex $placed(ota) 0] - $size(exit)}]
+        row metal5 $y [expr {$via_x - 0.15}] [expr {$rise_x + 0.15}] $::rule(wire)
+        column metal5 $rise_x [expr {$y - 0.15}] [expr {$trunk_y + 0.15}] $::rule(wire)
+        set via_x $rise_x
+    }
+    row metal5 $trunk_y [expr {$via_x - 0.15}] [expr {$trunk_x + 0.15}] $::rule(wire)
+    square via4 $trunk_x $trunk_y $::rule(via)
 }
 
 # Bring every other port of the cells out to a pin of the channel under the stage
