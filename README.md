@@ -94,7 +94,7 @@ P is DAYSA's predicted GD(10 kHz) at tt for your target and Pref the same for th
 | targets/fast120.tcl | −0.6 µs, 120 kHz | SIGNOFF PASS, every fault caught |
 | targets/deep35.tcl | −2.0 µs, 35 kHz | SIGNOFF FAIL: enable_settle (13.80, 16.16 and 10.89 µs at tt, slow_cold and fast_hot) and enable_ramp (12.22 µs at slow_cold) miss their 10 µs, so the fault no_startup can catch nothing |
 
-sensor7's verdict is from `make signoff TARGET=targets/sensor7.tcl` at commit acffec4 with a clean tree. The other two are from `signoff run signoff/target.toml -D target=NAME -D target_file=targets/NAME.tcl` on the design of commit a1d3d1a, while the testbenches were given the datasheet's curve files, which change no figure (sensor7 gave SIGNOFF PASS there too). In every run drc, lvs, pex, lef and lock pass, and the stretch rows print as for the reference (fast120's stage is 48,507 µm², within the area row). The enable rows keep their 10 µs for every target, and after EN the network settles with τp, which grows as the crossing falls, so a target whose crossing lies well below 60 kHz misses them. DAYSA does not predict the settle time yet and sizes such a target without a warning (the listed miss deep-target-settle in signoff/pending).
+The verdicts are from `make signoff TARGET=targets/NAME.tcl` at commit 297fc5a with a clean tree. In every run drc, lvs, pex, lef and lock pass, and the stretch rows on phase margin and start-up are met. sensor7's stage is 54,036 µm² and deep35's 54,430 µm², above the stretch row on area, and fast120's 47,529 µm², within it (doc/extraction.md, section "Area"). sensor7 settles 9.56 µs after EN at slow_cold, within 5% of the enable row, and the same with the divider beside the OTA (`signoff sim` of the enable testbench on commit cb420d6). The enable rows keep their 10 µs for every target, and after EN the network settles with τp, which grows as the crossing falls, so a target whose crossing lies well below 60 kHz misses them. DAYSA does not predict the settle time yet and sizes such a target without a warning (the listed miss deep-target-settle in signoff/pending).
 
 ## How the network is sized
 
@@ -350,9 +350,16 @@ In the sign-off run the reference OTA is 16,045 µm² (129.65 × 122.70 µm in t
 
 ### The stage
 
-lpngd holds lpngd_net on the left, lpngd_ota in the middle and lpngd_gain on the right, each from its own drawing in build/NAME/magic/. The OTA is raised so that the label of its INP port, at the foot of its trunk below every track of the OTA, lies level with the network's NGD lane. NGD leaves the network on that lane in Metal4 and reaches the INP trunk on Metal5 across the gap between the cells, away from OUT and EN. Every other port of the cells is brought out to a pin of one channel under the stage, and the stage's ports IN, OUT, SENSE, EN, VDD and VSS are labelled on their trunks at the bottom edge, with TRIM0 to TRIM3 run down from the network on Metal2 to that edge. OUT comes from the OTA and SENSE from the divider's top, so the two meet only where the user joins them at the load.
+lpngd holds lpngd_net on the left and lpngd_ota right of it, each from its own drawing in build/NAME/magic/, and lpngd_gain in one of two floorplans, whichever gives the three cells the smaller bounding box:
 
-In the sign-off run drc, lvs and pex pass for the stage, and every testbench runs on its extraction (parasitics "rc") at the three corners and over the 30 samples. The stage is 349.13 × 164.82 µm, 57,544 µm², above the 50,000 µm² of the stretch row on area. The extracted capacitance of NGD is 132.9 fF, of which 47.4 fF lies in the OTA, against the 20 fF of routing that the sizing counts at NGD beside the resistor chains, the trim switches and the OTA's input. doc/extraction.md sets each binding row on the extracted stage beside the schematic.
+| Floorplan | Divider | OTA | NGD to INP |
+|---|---|---|---|
+| under | under the OTA, right of the OTA's ports | raised 3 µm above the divider | along the lane, up on Metal5 1 µm left of the OTA, and along the foot of the OTA's trunks |
+| beside | right of the OTA | raised so that the label of its INP port lies level with the network's NGD lane | straight along the lane |
+
+The label of INP lies at the foot of its trunk, below every track of the OTA. NGD leaves the network on its lane in Metal4 and reaches the INP trunk on Metal5, away from OUT and EN: it crosses only the Metal4 risers of the ports at right angles. Every other port of the cells is brought out to a pin of one channel under the stage, and the stage's ports IN, OUT, SENSE, EN, VDD and VSS are labelled on their trunks at the bottom edge, with TRIM0 to TRIM3 run down from the network on Metal2 to that edge. OUT comes from the OTA and SENSE from the divider's top, so the two meet only where the user joins them at the load. The script prints the floorplan it chose with both areas. The channel under the stage and the trunks left of it add about the same to either, so they are left out of the comparison. tests/stage_layout.test stage-floorplan-\* draws the reference's cells, where the divider goes under the OTA, and a tall divider of seven 80 µm units, which goes beside it.
+
+The reference and targets/sensor7.tcl take the divider under the OTA, and targets/fast120.tcl beside it, whose divider is taller (61.7 µm) and whose network is lower (131.7 µm). In the sign-off run drc, lvs and pex pass for the stage, and every testbench runs on its extraction (parasitics "rc") at the three corners and over the 30 samples. The reference stage is 48,712 µm², within the 50,000 µm² of the stretch row on area, against 57,544 µm² with the divider beside the OTA. The extracted capacitance of NGD is 134.0 fF, of which 47.4 fF lies in the OTA, against the 20 fF of routing that the sizing counts at NGD beside the resistor chains, the trim switches and the OTA's input. doc/extraction.md sets each binding row on the extracted stage beside the schematic.
 
 ### The project's own rule check
 
@@ -388,7 +395,7 @@ doc/datasheet.md is the datasheet of the reference stage: what it does, its pins
 
 A sign-off run empties its folder first and keeps no commit or date, so `make signoff` writes commit.txt into the folder after the run, with the commit, the date and whether the tree held uncommitted changes. `daysa datasheet` refuses a run folder without it. It also refuses a value that differs from the figure printed in its own run folder, so a value filed under the wrong corner is caught, and an ac curve whose group delay at 10 kHz lies more than 1% off the judged gd_10k of its corner. The ac, enable, ramp and advance testbenches write their curves with wrdata for the plots, which daysa/plots.py draws with matplotlib.
 
-The committed doc/datasheet.md is built from the run of `make signoff` at commit 02b36f6 with a clean tree, which ended in SIGNOFF PASS, and `tclsh daysa/daysa datasheet` on its folder.
+The committed doc/datasheet.md is built from the run of `make signoff` at commit 297fc5a with a clean tree, which ended in SIGNOFF PASS, and `tclsh daysa/daysa datasheet` on its folder.
 
 ## Placing the block
 

@@ -24,28 +24,28 @@ Each row holds at every corner after extraction, where n/a marks a corner that t
 
 | Row | Description | Limit | Unit | tt | slow_cold | fast_hot | Mismatch or layout | Status |
 |---|---|---|---|---|---|---|---|---|
-| gd_10k | Group delay at 10 kHz | -1.4 to -0.65 | us | -0.93765 | -1.155 | -0.76659 |  | met |
+| gd_10k | Group delay at 10 kHz | -1.4 to -0.65 | us | -0.93765 | -1.155 | -0.76663 |  | met |
 | gd_target | Group delay at 1 kHz against the -1 us reference target | -1.15 to -0.85 | us | -0.97169 | n/a | n/a |  | met |
-| f_cross | Group-delay zero crossing | at least 60 | kHz | 87.36 | 69.895 | 108.3 |  | met |
-| gain_1k | Gain at 1 kHz | -1 to 1 | dB | -0.093471 | -0.095168 | -0.088716 |  | met |
-| gain_1k_mc | Gain at 1 kHz, 30 mismatch samples | -1 to 1 | dB |  |  |  | worst -0.1393 of 30 samples at tt (from -0.1393 to -0.033997) | met |
-| idd_active | Active supply current | at most 60 | uA | 28.179 | 19.469 | 44.116 |  | met |
-| idd_powerdown | Power-down current, into VDD and into IN | at most 1 | uA | 5.5119e-06 | 1.6713e-07 | 0.0024956 |  | met |
-| enable_settle | Enable to output within 1% of its EN-high operating point, DC input | at most 10 | us | 5.2063 | 6.5205 | 4.2014 |  | met |
-| loop_gain | Loop gain at 1 kHz, which keeps the closed-loop gain error under 1% | at least 40 | dB | 64.767 | 63.069 | 66.517 |  | met |
-| advance_tone | Multi-tone advance against the AC group delay at 1 kHz | -20 to 20 | % | -0.71875 | -1.116 | -0.4675 |  | met |
-| advance_pulse | Pulse advance against the AC group delay at 1 kHz | -20 to 20 | % | -0.095909 | -0.1531 | -0.058158 |  | met |
-| model_delay | Behavioural model against the extracted block, group delay at 10 kHz | -10 to 10 | % | -1.1941 | n/a | n/a |  | met |
-| model_gain | Behavioural model against the extracted block, gain at 1 kHz | -10 to 10 | % | -0.016021 | n/a | n/a |  | met |
-| phase_margin | Phase margin by loop-gain probe | at least 60 | deg | 65.198 | 66.389 | 62.94 |  | met (stretch) |
-| area | Block area | at most 50000 | um2 |  |  |  | 57544, the bounding box of lpngd | missed (stretch) |
-| noise | Integrated output noise, 1 Hz to 100 kHz | none | uV | 93.743 | 83.528 | 106.77 |  | measured (stretch) |
-| startup | Enable to supply current within 1% of final | at most 3 | us | 1.9029 | 2.1856 | 1.6869 |  | met (stretch) |
-| rmse_tone | Multi-tone RMSE after the advance shift | none | % | 0.07612 | 0.11941 | 0.050432 |  | measured (stretch) |
-| rmse_pulse | Pulse RMSE after the advance shift | none | % | 0.016141 | 0.024796 | 0.010679 |  | measured (stretch) |
-| loop_ugf | Loop-gain unity frequency | none | MHz | 1.5724 | 1.296 | 1.9183 |  | measured (stretch) |
-| enable_ramp | VDD ramping from 0 in 10 us with EN tied to it, to OUT within 1% of its EN-high operating point, after the ramp | at most 10 | us | 2.7316 | 3.8149 | 2.0057 |  | met |
-| idd_match | Spread of the active supply current over 30 mismatch samples, sigma over mean | at most 0.05 |  |  |  |  | sigma/mean 0.030113 of 30 samples at tt | met |
+| f_cross | Group-delay zero crossing | at least 60 | kHz | 87.369 | 69.899 | 108.32 |  | met |
+| gain_1k | Gain at 1 kHz | -1 to 1 | dB | -0.093474 | -0.095142 | -0.088789 |  | met |
+| gain_1k_mc | Gain at 1 kHz, 30 mismatch samples | -1 to 1 | dB |  |  |  | worst -0.14642 of 30 samples at tt (from -0.14642 to -0.052919) | met |
+| idd_active | Active supply current | at most 60 | uA | 28.179 | 19.469 | 44.115 |  | met |
+| idd_powerdown | Power-down current, into VDD and into IN | at most 1 | uA | 5.475e-06 | 1.4579e-07 | 0.0024956 |  | met |
+| enable_settle | Enable to output within 1% of its EN-high operating point, DC input | at most 10 | us | 5.2069 | 6.5214 | 4.2019 |  | met |
+| loop_gain | Loop gain at 1 kHz, which keeps the closed-loop gain error under 1% | at least 40 | dB | 64.801 | 63.102 | 66.582 |  | met |
+| advance_tone | Multi-tone advance against the AC group delay at 1 kHz | -20 to 20 | % | -0.71873 | -1.116 | -0.46746 |  | met |
+| advance_pulse | Pulse advance against the AC group delay at 1 kHz | -20 to 20 | % | -0.095905 | -0.15311 | -0.058136 |  | met |
+| model_delay | Behavioural model against the extracted block, group delay at 10 kHz | -10 to 10 | % | -1.1947 | n/a | n/a |  | met |
+| model_gain | Behavioural model against the extracted block, gain at 1 kHz | -10 to 10 | % | -0.015991 | n/a | n/a |  | met |
+| phase_margin | Phase margin by loop-gain probe | at least 60 | deg | 65.137 | 66.339 | 62.866 |  | met (stretch) |
+| area | Block area | at most 50000 | um2 |  |  |  | 48712, the bounding box of lpngd | met (stretch) |
+| noise | Integrated output noise, 1 Hz to 100 kHz | none | uV | 93.743 | 83.527 | 106.77 |  | measured (stretch) |
+| startup | Enable to supply current within 1% of final | at most 3 | us | 1.9041 | 2.1869 | 1.688 |  | met (stretch) |
+| rmse_tone | Multi-tone RMSE after the advance shift | none | % | 0.076116 | 0.1194 | 0.050431 |  | measured (stretch) |
+| rmse_pulse | Pulse RMSE after the advance shift | none | % | 0.016142 | 0.024796 | 0.01068 |  | measured (stretch) |
+| loop_ugf | Loop-gain unity frequency | none | MHz | 1.573 | 1.2964 | 1.9194 |  | measured (stretch) |
+| enable_ramp | VDD ramping from 0 in 10 us with EN tied to it, to OUT within 1% of its EN-high operating point, after the ramp | at most 10 | us | 2.7318 | 3.8152 | 2.006 |  | met |
+| idd_match | Spread of the active supply current over 30 mismatch samples, sigma over mean | at most 0.05 |  |  |  |  | sigma/mean 0.02994 of 30 samples at tt | met |
 
 - gd_target: It holds only at tt: the reference target is set at the typical corner, and the gd_10k row holds the corners.
 - model_delay: It holds only at tt: the behavioural model is fitted to the typical corner.
@@ -57,8 +57,8 @@ Each row holds at every corner after extraction, where n/a marks a corner that t
 |---|---|
 | Run | build/signoff/lpngd |
 | Verdict | `SIGNOFF PASS lpngd: 8 passed; not applicable: goals` |
-| Commit | 02b36f6 |
-| Date | 2026-12-25T14:25:23Z |
+| Commit | 297fc5a |
+| Date | 2026-12-25T17:38:53Z |
 
 ## Plots
 

@@ -1,24 +1,24 @@
 # The extracted stage against its schematic
 
-The schematic figures come from the sign-off run at commit 8eb9b67, the last one before the stage was laid out, in which every testbench ran on the schematic. The extracted figures come from `signoff run signoff/lpngd.toml` on the commit that last changed this report, after the start-up leak was moved from VBP to VDD, in which every testbench ran on the stage extracted by Magic with parasitics "rc". Each row gives the corner or sample where the figure lies nearest its limit, in each run.
+The schematic figures come from the sign-off run at commit 8eb9b67, the last one before the stage was laid out, in which every testbench ran on the schematic. The extracted figures come from `make signoff` at commit 297fc5a, with the divider under the OTA, in which every testbench ran on the stage extracted by Magic with parasitics "rc". Each row gives the corner or sample where the figure lies nearest its limit, in each run.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| gd_10k | −1.4 to −0.65 µs | −0.7590 µs at fast_hot | −0.7665 µs at fast_hot |
-| gd_target | −1.15 to −0.85 µs | −1.0373 µs at tt | −0.9716 µs at tt |
-| f_cross | at least 60 kHz | 70.41 kHz at slow_cold | 69.88 kHz at slow_cold |
-| gain_1k | −1 to 1 dB | −0.0964 dB at slow_cold | −0.0952 dB at slow_cold |
-| gain_1k_mc | −1 to 1 dB | −0.1657 dB, tt sample 6 | −0.1393 dB, tt sample 17 |
+| gd_10k | −1.4 to −0.65 µs | −0.7590 µs at fast_hot | −0.7666 µs at fast_hot |
+| gd_target | −1.15 to −0.85 µs | −1.0373 µs at tt | −0.9717 µs at tt |
+| f_cross | at least 60 kHz | 70.41 kHz at slow_cold | 69.90 kHz at slow_cold |
+| gain_1k | −1 to 1 dB | −0.0964 dB at slow_cold | −0.0951 dB at slow_cold |
+| gain_1k_mc | −1 to 1 dB | −0.1657 dB, tt sample 6 | −0.1464 dB, tt sample 27 |
 | idd_active | at most 60 µA | 44.35 µA at fast_hot | 44.12 µA at fast_hot |
 | idd_powerdown | at most 1 µA | 0.0037 µA at fast_hot | 0.0025 µA at fast_hot |
 | enable_settle | at most 10 µs | 6.43 µs at slow_cold | 6.52 µs at slow_cold |
-| loop_gain | at least 40 dB | 62.34 dB at slow_cold | 63.06 dB at slow_cold |
-| enable_ramp (the project's own) | at most 10 µs | 3.68 µs at slow_cold | 3.81 µs at slow_cold |
-| idd_match (the project's own) | σ/mean at most 0.05 | 0.0281 | 0.0301 |
+| loop_gain | at least 40 dB | 62.34 dB at slow_cold | 63.10 dB at slow_cold |
+| enable_ramp (the project's own) | at most 10 µs | 3.68 µs at slow_cold | 3.82 µs at slow_cold |
+| idd_match (the project's own) | σ/mean at most 0.05 | 0.0281 | 0.0299 |
 
 The extracted stage meets every binding row that it is measured on. At tt its trim search takes code 5 where the schematic's takes code 6, because the wiring at NGD adds to C, and the delay at 1 kHz moves from −1.037 to −0.972 µs inside the window.
 
-The stretch rows move as well: the phase margin by the loop-gain probe falls from 62.7° to 56.6° at fast_hot, below the 60° of its row, and the stage's area is 57,544 µm² against 50,000 µm². The start-up row is met on the extraction, at 2.20 µs at slow_cold against 3 µs.
+The stretch rows on phase margin, area and start-up are met on the extracted stage in that run: 62.9° at fast_hot against 60°, 48,712 µm² against 50,000 µm², and 2.19 µs at slow_cold against 3 µs. The sections below give how the first two were reached. Before, the phase margin was 56.6° at fast_hot and the area 57,544 µm².
 
 ## Phase margin
 
@@ -28,13 +28,33 @@ The extraction adds wiring to the OTA's high-impedance nodes: 80 fF at X1, the s
 |---|---|---|---|
 | Predicted phase margin, Rz = 3/gm6, wiring counted | 66.6° | 68.4° | 63.6° |
 | Loop probe on the schematic with that wiring added | 66.1° | 67.2° | 64.0° |
-| Loop probe on the extracted stage | 65.2° | 66.4° | 62.9° |
-| startup_us on the extracted stage | 1.90 µs | 2.19 µs | 1.69 µs |
+| Loop probe on the extracted stage, divider beside the OTA | 65.2° | 66.4° | 62.9° |
+| Loop probe on the extracted stage, divider under the OTA | 65.1° | 66.3° | 62.9° |
+| startup_us on the extracted stage, divider under the OTA | 1.90 µs | 2.19 µs | 1.69 µs |
 
-The extracted figures are from `make signoff` at commit 02b36f6, which ended in SIGNOFF PASS with every binding row met, and the schematic ones from tests/loop.test loop-wired-\*, which holds the prediction to that probe within 3°. The wiring is the reference stage's, measured once on its extraction, and not worked out from each target's floorplan. The start-up row holds at every corner and at every crossing corner (at most 2.69 µs, at fast_cold_low in doc/crossings.md), so it was not studied further.
+The extracted figures with the divider beside the OTA are from `make signoff` at commit 02b36f6, and those with the divider under it from `make signoff` at commit 297fc5a. Both ended in SIGNOFF PASS with every binding row met. The schematic figures are from tests/loop.test loop-wired-\*, which holds the prediction to that probe within 3°. The wiring is the reference stage's, measured once on its extraction with the divider beside the OTA, and not worked out from each target's floorplan. With the divider under the OTA, the routes of SENSE and FB to the channel are shorter: the extraction at 297fc5a holds 80.2 fF at X1, 132.5 fF at OUT, 57.9 fF at SENSE and 60.6 fF at FB, each the sum of the parasitic capacitors between that net and the others. So the estimate of 200 fF at OUT with SENSE and 67 fF at FB lies 10 fF and 6 fF above the wiring of the smaller floorplan, and the prediction stays within 2.1° of the extracted margin in both. The same estimate holds on the two other targets that were signed off at 297fc5a, one with each floorplan:
 
-The area row still misses: the stage is 57,544 µm², while its three cells hold 38,622 µm². The cells sit in one row, with the network (126.7 by 153.9 µm) setting the height, and the divider (70.4 by 43.8 µm) beside the OTA. No other floorplan was tried in this release. Placing the divider under the OTA, with the OTA raised and the NGD route given a jog, comes to about 270 by 186 µm, near 50,000 µm², and would need the port channel rerouted under the divider.
+| Target, floorplan | Predicted, tt / slow_cold / fast_hot | Extracted, tt / slow_cold / fast_hot | Largest gap |
+|---|---|---|---|
+| reference, under | 66.6° / 68.4° / 63.6° | 65.1° / 66.3° / 62.9° | 2.1° |
+| targets/sensor7.tcl, under | 66.6° / 68.4° / 63.6° | 65.0° / 66.2° / 62.7° | 2.2° |
+| targets/fast120.tcl, beside | 66.5° / 68.3° / 63.4° | 65.0° / 66.2° / 62.7° | 2.1° |
 
+The predictions are those of each target's sizing report, and the extracted margins are from `make signoff` at 297fc5a for each target. The prediction lies above the extraction at every corner, by 0.7° to 2.2°, within the 3° that tests/loop.test holds it to against the schematic probe.
+
+The start-up row holds at every corner and at every crossing corner (at most 2.69 µs, at fast_cold_low in doc/crossings.md), so it was not studied further.
+
+## Area
+
+The three cells of the reference hold 38,622 µm²: the network 126.7 by 153.9 µm, the OTA 130.2 by 123.2 µm and the divider 70.4 by 43.8 µm. The stage draws them in one of two floorplans, whichever gives the cells the smaller bounding box (README, section "The stage"):
+
+| Target | Floorplan | Stage | Area | Other floorplan, cells alone |
+|---|---|---|---|---|
+| reference | divider under the OTA | 270.35 × 180.18 µm | 48,712 µm² | beside: 52,659 µm² (57,544 µm² drawn at 02b36f6) |
+| targets/sensor7.tcl | divider under the OTA | 291.05 × 185.66 µm | 54,036 µm², above the stretch row | beside: 62,709 µm² |
+| targets/fast120.tcl | divider beside the OTA | 307.63 × 154.50 µm | 47,529 µm² | under: 44,622 µm² |
+
+sensor7's network, 147.4 by 174.7 µm for its 1.5 µs at 60 kHz, sets the height of its stage, and the OTA and the divider fill the width beside it, so its stage misses the 50,000 µm² that the reference holds; only a network or an OTA of another aspect would bring it lower. With the divider beside the OTA, the reference stage was one row of cells, 349.1 µm wide and as high as the network. Under the OTA the divider takes the room below it that the OTA left empty when it was raised to the network's NGD lane. The OTA is raised 3 µm above the divider instead, and NGD rises on Metal5 1 µm left of the OTA to the foot of the INP trunk. That adds about 22 µm of Metal5 to NGD, whose extracted wiring is 134.0 fF by the same sum. Every row of the first table moves by less than 1% of its window, or of its limit where it has one bound, between the two floorplans' runs. The stage areas are the sign-off's lpngd.area_um2, the bounding box of the GDS, from `make signoff` at 297fc5a for each target, each of which ended in SIGNOFF PASS, and the cell areas of the other floorplan are those that the layout script prints.
 
 ## Start-up after a supply ramp
 
@@ -64,4 +84,4 @@ With 40 fF more on KICK, the 10 µs and 100 µs ramps settle within 0.16 µs of 
 
 ## Capacitance at NGD
 
-The sizing counts 20 fF of routing at NGD beside the resistor chains, the trim switches and the OTA's input. The extracted netlist holds 132.9 fF of wiring capacitance on NGD, the sum of every parasitic capacitor on its nodes. Of that, 47.4 fF lies in the OTA, mostly on its INP trunk, which runs the height of the OTA on Metal4 (tests/ota_layout.test extracts the OTA alone), and the rest on the network's lanes and plate straps and on the route between the two cells. Against the 11.17 pF of C the excess is about 1%, which the trim takes up at every corner in the run above.
+The sizing counts 20 fF of routing at NGD beside the resistor chains, the trim switches and the OTA's input. The extracted netlist of `make signoff` at commit 297fc5a holds 134.0 fF of wiring capacitance on NGD, the sum of every parasitic capacitor between its nodes and those of other nets. Of that, 47.4 fF lies in the OTA, mostly on its INP trunk, which runs the height of the OTA on Metal4 (tests/ota_layout.test extracts the OTA alone), and the rest on the network's lanes and plate straps and on the route between the two cells. Against the 11.17 pF of C the excess is about 1%, which the trim takes up at every corner in that run.
