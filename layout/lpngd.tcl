@@ -53,12 +53,12 @@ proc remove_cell {instance} {
 }
 
 # Place the network on the left and the OTA right of it, and the divider either right of the OTA or under it,
-# whichever floorplan has the smaller bounding box of the three cells
+# whichever floorplan gives the smaller stage
 # Beside: the OTA is raised so that the label of its INP port, at the foot of its trunk under every track of the OTA,
 # lies level with the network's NGD lane. Under: the divider sits under the OTA right of the OTA's ports, and
-# the OTA is raised above it. The channel under the stage and the trunks left of it add about the same to both.
+# the OTA is raised above it.
 proc place_cells {} {
-    global size placed ota_ports floorplan
+    global size placed ota_ports ports rule
     set placed(net) [place_cell lpngd_net XNET 0 0]
     lassign $placed(net) left bottom net_right net_top
     set ngd_y [lindex [port_at XNET NGD] 1]
@@ -73,16 +73,25 @@ proc place_cells {} {
     remove_cell XGAIN
     set gain_width [expr {$gain_right - $ota_x}]
 
-    set beside_right [expr {$ota_right + $size(cell_gap) + $gain_width}]
+    # Bounding box of the cells in each floorplan, with the divider's FB pin right of it
+    set pin_reach [expr {$size(exit) + $rule(via) / 2.0}]
+    set beside_right [expr {$ota_right + $size(cell_gap) + $gain_width + $pin_reach}]
     set beside_top [tcl::mathfunc::max $net_top [expr {$rise + $ota_high}] $gain_high]
+    set beside_low [tcl::mathfunc::min $bottom $gain_low [expr {$rise + $ota_low}]]
     set under_x [expr {$port_right + 2.0 * $size(exit)}]
     set under_rise [expr {max($rise, $gain_high + $size(channel_gap) - $ota_low)}]
-    set under_right [expr {max($ota_right, $under_x - $ota_x + $gain_right + $size(exit))}]
+    set under_right [expr {max($ota_right, $under_x - $ota_x + $gain_right + $pin_reach)}]
     set under_top [expr {max($net_top, $under_rise + $ota_high)}]
-    set low [tcl::mathfunc::min $bottom $gain_low]
-    set beside [expr {($beside_right - $left) * ($beside_top - min($low, $rise + $ota_low))}]
-    set under [expr {($under_right - $left) * ($under_top - $low)}]
-    if {$under < $beside} {
+    set under_low [expr {min($bottom, $gain_low)}]
+
+    # The trunks of the ports left of the network and the channel under the cells, which holds the ports and FB,
+    # add the same margins to both
+    set trunks [expr {2.0 * $size(exit) + [llength $ports] * $rule(trunk_pitch) + $rule(wire) / 2.0}]
+    set channel [expr {2.0 * $size(channel_gap) + [channel_height [expr {[llength $ports] + 1}]] + $rule(wire) / 2.0}]
+    foreach plan {beside under} {
+        set area($plan) [expr {([set ${plan}_right] - $left + $trunks) * ([set ${plan}_top] - [set ${plan}_low] + $channel)}]
+    }
+    if {$area(under) < $area(beside)} {
         set floorplan under
         set placed(gain) [place_cell lpngd_gain XGAIN $under_x 0]
         set placed(ota) [place_cell lpngd_ota XOTA $ota_x $under_rise]
@@ -91,7 +100,7 @@ proc place_cells {} {
         set placed(ota) [place_cell lpngd_ota XOTA $ota_x $rise]
         set placed(gain) [place_cell lpngd_gain XGAIN [expr {[lindex $placed(ota) 2] + $size(cell_gap)}] 0]
     }
-    report [format "divider %s the OTA: %.0f um2 of cells beside, %.0f um2 under" $floorplan $beside $under]
+    report [format "divider %s the OTA: a stage of %.0f um2 beside, %.0f um2 under" $floorplan $area(beside) $area(under)]
 }
 
 # Join NGD to INP of the OTA on Metal5 across the gap, so that it runs above no other wire of the stage but the ports'

@@ -61,7 +61,8 @@ test stage-layout-no-trim {a trim_bits of 0 is refused} -body {
 } -result {1 {lpngd: trim_bits must be at least 1} 0}
 
 # Draw the stage from the reference's network and OTA and a divider drawn from a parameter file, and return
-# the floorplan that the script chose, whether its area of cells is the smaller of the two, and the stage's size
+# the floorplan that the script chose, whether its stage is the smaller of the two, and whether the stage's drawn
+# area lies within 0.2% of the one that the script foresaw for it
 proc floorplan {name gain} {
     global root runs cells env
     set drawings [file join $runs $name cells]
@@ -81,14 +82,14 @@ proc floorplan {name gain} {
     if {$code} {
         error "the stage was not drawn: $output"
     }
-    if {![regexp {lpngd: divider (under|beside) the OTA: (\d+) um2 of cells beside, (\d+) um2 under} $output - chosen beside under]} {
+    if {![regexp {lpngd: divider (under|beside) the OTA: a stage of (\d+) um2 beside, (\d+) um2 under} $output - chosen beside under]} {
         error "the stage printed no floorplan"
     }
     if {![regexp {lpngd: cell is ([0-9.]+) x ([0-9.]+) um, (\d+) um2} $output - width height area]} {
         error "the stage printed no size"
     }
     puts "$name: divider $chosen the OTA, $beside um2 beside, $under um2 under; stage $width x $height um, $area um2"
-    list $chosen [expr {$chosen eq "under" ? $under < $beside : $beside <= $under}] $area
+    list $chosen [expr {$chosen eq "under" ? $under < $beside : $beside <= $under}] [expr {abs($area / double([set $chosen]) - 1.0) < 0.002}]
 }
 
 # The reference's divider, and a tall and narrow one of seven 80 um units, which fits beside the OTA under the network's height
@@ -97,14 +98,13 @@ set reference_gain [read $channel]
 close $channel
 set tall_gain "unit_w 1.00\nunit_l 80.00\nrf_units 3\nrg_units 4\ndummies 2\nunit_order {Rg Rf Rg Rf Rg Rf Rg}\n"
 
-test stage-floorplan-under {with the reference's cells the divider goes under the OTA, the smaller floorplan, and the stage holds less than 50,000 um2} -body {
-    lassign [floorplan under $reference_gain] chosen smaller area
-    list $chosen $smaller [expr {$area < 50000}]
+test stage-floorplan-under {with the reference's cells the divider goes under the OTA, the smaller stage, drawn as large as foreseen} -body {
+    floorplan under $reference_gain
 } -result {under 1 1}
 
-test stage-floorplan-beside {a tall divider goes beside the OTA, the smaller floorplan for it} -body {
-    lrange [floorplan beside $tall_gain] 0 1
-} -result {beside 1}
+test stage-floorplan-beside {a tall divider goes beside the OTA, the smaller stage for it, drawn as large as foreseen} -body {
+    floorplan beside $tall_gain
+} -result {beside 1 1}
 
 # The layers that the GDS step adds to Magic's resistors
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
