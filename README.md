@@ -357,7 +357,7 @@ lpngd holds lpngd_net on the left and lpngd_ota right of it, each from its own d
 | under | under the OTA, right of the OTA's ports | raised 3 µm above the divider | along the lane, up on Metal5 1 µm left of the OTA, and along the foot of the OTA's trunks |
 | beside | right of the OTA | raised so that the label of its INP port lies level with the network's NGD lane | straight along the lane |
 
-The label of INP lies at the foot of its trunk, below every track of the OTA. NGD leaves the network on its lane in Metal4 and reaches the INP trunk on Metal5, away from OUT and EN: it crosses only the Metal4 risers of the ports at right angles. Every other port of the cells is brought out to a pin of one channel under the stage, and the stage's ports IN, OUT, SENSE, EN, VDD and VSS are labelled on their trunks at the bottom edge, with TRIM0 to TRIM3 run down from the network on Metal2 to that edge. OUT comes from the OTA and SENSE from the divider's top, so the two meet only where the user joins them at the load. The script prints the floorplan it chose with both areas. The channel under the stage and the trunks left of it add about the same to either, so they are left out of the comparison. tests/stage_layout.test stage-floorplan-\* draws the reference's cells, where the divider goes under the OTA, and a tall divider of seven 80 µm units, which goes beside it.
+The label of INP lies at the foot of its trunk, below every track of the OTA. NGD leaves the network on its lane in Metal4 and reaches the INP trunk on Metal5, away from OUT and EN: it crosses only the Metal4 risers of the ports at right angles. Every other port of the cells is brought out to a pin of one channel under the stage, and the stage's ports IN, OUT, SENSE, EN, VDD and VSS are labelled on their trunks at the bottom edge, with TRIM0 to TRIM3 run down from the network on Metal2 to that edge. OUT comes from the OTA and SENSE from the divider's top, so the two meet only where the user joins them at the load. The script foresees the area of the stage in each floorplan from the cells' sizes, the trunks of the ports left of the network and the channel under the cells, and prints both with the one it chose. tests/stage_layout.test stage-floorplan-\* draws the reference's cells, where the divider goes under the OTA, and a tall divider of seven 80 µm units, which goes beside it, and holds each drawn stage within 0.2% of the area foreseen for it.
 
 The reference and targets/sensor7.tcl take the divider under the OTA, and targets/fast120.tcl beside it, whose divider is taller (61.7 µm) and whose network is lower (131.7 µm). In the sign-off run drc, lvs and pex pass for the stage, and every testbench runs on its extraction (parasitics "rc") at the three corners and over the 30 samples. The reference stage is 48,712 µm², within the 50,000 µm² of the stretch row on area, against 57,544 µm² with the divider beside the OTA. The extracted capacitance of NGD is 134.0 fF, of which 47.4 fF lies in the OTA, against the 20 fF of routing that the sizing counts at NGD beside the resistor chains, the trim switches and the OTA's input. doc/extraction.md sets each binding row on the extracted stage beside the schematic.
 

@@ -46,15 +46,15 @@ The start-up row holds at every corner and at every crossing corner (at most 2.6
 
 ## Area
 
-The three cells of the reference hold 38,622 µm²: the network 126.7 by 153.9 µm, the OTA 130.2 by 123.2 µm and the divider 70.4 by 43.8 µm. The stage draws them in one of two floorplans, whichever gives the cells the smaller bounding box (README, section "The stage"):
+The three cells of the reference hold 38,622 µm²: the network 126.7 by 153.9 µm, the OTA 130.2 by 123.2 µm and the divider 70.4 by 43.8 µm. The stage draws them in one of two floorplans, whichever gives the smaller stage (README, section "The stage"):
 
-| Target | Floorplan | Stage | Area | Other floorplan, cells alone |
+| Target | Floorplan | Stage | Area | Other floorplan, foreseen |
 |---|---|---|---|---|
-| reference | divider under the OTA | 270.35 × 180.18 µm | 48,712 µm² | beside: 52,659 µm² (57,544 µm² drawn at 02b36f6) |
-| targets/sensor7.tcl | divider under the OTA | 291.05 × 185.66 µm | 54,036 µm², above the stretch row | beside: 62,709 µm² |
-| targets/fast120.tcl | divider beside the OTA | 307.63 × 154.50 µm | 47,529 µm² | under: 44,622 µm² |
+| reference | divider under the OTA | 270.35 × 180.18 µm | 48,712 µm² | beside: 57,544 µm², as drawn at 02b36f6 |
+| targets/sensor7.tcl | divider under the OTA | 291.05 × 185.66 µm | 54,036 µm², above the stretch row | beside: 67,920 µm² |
+| targets/fast120.tcl | divider beside the OTA | 307.63 × 154.50 µm | 47,529 µm² | under: 48,401 µm² |
 
-sensor7's network, 147.4 by 174.7 µm for its 1.5 µs at 60 kHz, sets the height of its stage, and the OTA and the divider fill the width beside it, so its stage misses the 50,000 µm² that the reference holds; only a network or an OTA of another aspect would bring it lower. With the divider beside the OTA, the reference stage was one row of cells, 349.1 µm wide and as high as the network. Under the OTA the divider takes the room below it that the OTA left empty when it was raised to the network's NGD lane. The OTA is raised 3 µm above the divider instead, and NGD rises on Metal5 1 µm left of the OTA to the foot of the INP trunk. That adds about 22 µm of Metal5 to NGD, whose extracted wiring is 134.0 fF by the same sum. Every row of the first table moves by less than 1% of its window, or of its limit where it has one bound, between the two floorplans' runs. The stage areas are the sign-off's lpngd.area_um2, the bounding box of the GDS, from `make signoff` at 297fc5a for each target, each of which ended in SIGNOFF PASS, and the cell areas of the other floorplan are those that the layout script prints.
+sensor7's network, 147.4 by 174.7 µm for its 1.5 µs at 60 kHz, sets the height of its stage, and the OTA and the divider fill the width beside it, so its stage misses the 50,000 µm² that the reference holds; only a network or an OTA of another aspect would bring it lower. With the divider beside the OTA, the reference stage was one row of cells, 349.1 µm wide and as high as the network. Under the OTA the divider takes the room below it that the OTA left empty when it was raised to the network's NGD lane. The OTA is raised 3 µm above the divider instead, and NGD rises on Metal5 1 µm left of the OTA to the foot of the INP trunk. That adds about 22 µm of Metal5 to NGD, whose extracted wiring is 134.0 fF by the same sum. Every row of the first table moves by less than 1% of its window, or of its limit where it has one bound, between the two floorplans' runs. The stage areas are the sign-off's lpngd.area_um2, the bounding box of the GDS, from `make signoff` at 297fc5a for each target, each of which ended in SIGNOFF PASS, and the areas of the other floorplan are those that the layout script foresees and prints at commit a587ff6. That commit changed only the estimate, and its GDS of each of the four targets is the same as that of 297fc5a by KLayout's layout comparison.
 
 ## Start-up after a supply ramp
 
