@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 # Drawing rules in um
 array set size {
-    cell_gap 8.0 channel_gap 3.0 exit 1.0 ring 0.5
+    cell_gap 8.0 channel_gap 3.0 exit 1.0 ring 0.5 oxide 0.27
 }
 set ports {IN OUT SENSE EN VDD VSS}
 set ota_ports {INP INN OUT EN VDD VSS}
@@ -197,4 +197,20 @@ run_cell lpngd read_stage {
     set trunks [route_channels [dict create 0 $floor] $trunk_left $ports $bottom]
     label_trunks $ports $trunks [expr {$bottom + 0.1}] $port_order
     trim_ports $bottom
+
+    # Bound the stage past the thick gate oxide, which reaches 0.27 um beyond the Activ of the substrate rings
+    # around the OTA and the divider (TGO.a), so that the abstract holds every layer
+    select top cell
+    set bound [box values]
+    select clear
+    foreach cell {ota gain} {
+        lassign $placed($cell) x0 y0 x1 y1
+        set bound [list [expr {min([lindex $bound 0], $x0 - $size(oxide))}] [expr {min([lindex $bound 1], $y0 - $size(oxide))}] \
+            [expr {max([lindex $bound 2], $x1 + $size(oxide))}] [expr {max([lindex $bound 3], $y1 + $size(oxide))}]]
+    }
+    box {*}[lmap value $bound {snap $value}]
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
+    select clear
 }

@@ -39,10 +39,20 @@ def resistors(path, kind):
     layout.write(path)
 
 
+def bounds(path):
+    """Print the bounding box in um of the top cell of a GDS, every layer included"""
+    layout = db.Layout()
+    layout.read(path)
+    box = layout.top_cell().dbbox()
+    print(f"{box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "list":
         listing(sys.argv[2])
+    elif len(sys.argv) == 3 and sys.argv[1] == "bounds":
+        bounds(sys.argv[2])
     elif len(sys.argv) == 4 and sys.argv[1] == "resistors" and sys.argv[3] in ("plain", "no_psd"):
         resistors(sys.argv[2], sys.argv[3])
     else:
-        raise SystemExit("usage: gds_cells.py list FILE.gds | gds_cells.py resistors FILE.gds plain|no_psd")
+        raise SystemExit("usage: gds_cells.py list|bounds FILE.gds | gds_cells.py resistors FILE.gds plain|no_psd")

@@ -413,7 +413,7 @@ The abstract lef/lpngd.lef is written by Magic's `lef write -pinonly` from the d
 | VDD | supply | Metal4 | 3.3 V |
 | VSS | ground | Metal4 | ground and substrate |
 
-The block of the reference target is 349.13 by 164.82 µm, the SIZE of its abstract, and 57,544 µm² in the sign-off run of .ci/run at commit b30589d. The sign-off's lef check holds the abstract to the layout (size, each pin on its own net's metal, all metal covered), and a [[rebuilt]] entry holds the committed abstract to the one just built.
+The block of the reference target is 270.35 by 180.18 µm, the SIZE of its abstract, and 48,712 µm² in the sign-off run of `make signoff` at commit 297fc5a. The stage's boundary (prBoundary, from Magic's FIXED_BBOX) takes in the thick gate oxide, which reaches 0.27 µm past the substrate rings of the OTA and the divider (TGO.a), so no layer of the block lies outside its abstract. tests/lef.test lef-holds-\* holds the abstract to the GDS's bounding box. The sign-off's lef check holds the abstract to the layout (size, each pin on its own net's metal, all metal covered), and a [[rebuilt]] entry holds the committed abstract to the one just built.
 
 ### Behavioural model
 
