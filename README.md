@@ -350,7 +350,7 @@ In the sign-off run the reference OTA is 16,045 µm² (129.65 × 122.70 µm in t
 
 ### The stage
 
-lpngd holds lpngd_net on the left and lpngd_ota right of it, each from its own drawing in build/NAME/magic/, and lpngd_gain in one of two floorplans, whichever gives the three cells the smaller bounding box:
+lpngd holds lpngd_net on the left and lpngd_ota right of it, each from its own drawing in build/NAME/magic/, and lpngd_gain in one of two floorplans, whichever gives the smaller stage:
 
 | Floorplan | Divider | OTA | NGD to INP |
 |---|---|---|---|
@@ -359,7 +359,7 @@ lpngd holds lpngd_net on the left and lpngd_ota right of it, each from its own d
 
 The label of INP lies at the foot of its trunk, below every track of the OTA. NGD leaves the network on its lane in Metal4 and reaches the INP trunk on Metal5, away from OUT and EN: it crosses only the Metal4 risers of the ports at right angles. Every other port of the cells is brought out to a pin of one channel under the stage, and the stage's ports IN, OUT, SENSE, EN, VDD and VSS are labelled on their trunks at the bottom edge, with TRIM0 to TRIM3 run down from the network on Metal2 to that edge. OUT comes from the OTA and SENSE from the divider's top, so the two meet only where the user joins them at the load. The script foresees the area of the stage in each floorplan from the cells' sizes, the trunks of the ports left of the network and the channel under the cells, and prints both with the one it chose. tests/stage_layout.test stage-floorplan-\* draws the reference's cells, where the divider goes under the OTA, and a tall divider of seven 80 µm units, which goes beside it, and holds each drawn stage within 0.2% of the area foreseen for it.
 
-The reference and targets/sensor7.tcl take the divider under the OTA, and targets/fast120.tcl beside it, whose divider is taller (61.7 µm) and whose network is lower (131.7 µm). In the sign-off run drc, lvs and pex pass for the stage, and every testbench runs on its extraction (parasitics "rc") at the three corners and over the 30 samples. The reference stage is 48,712 µm², within the 50,000 µm² of the stretch row on area, against 57,544 µm² with the divider beside the OTA. The extracted capacitance of NGD is 134.0 fF, of which 47.4 fF lies in the OTA, against the 20 fF of routing that the sizing counts at NGD beside the resistor chains, the trim switches and the OTA's input. doc/extraction.md sets each binding row on the extracted stage beside the schematic.
+The reference and targets/sensor7.tcl take the divider under the OTA, and targets/fast120.tcl beside it, whose divider is taller (61.7 µm) and whose network is lower (131.7 µm). In the sign-off run of `make signoff` at commit 297fc5a, drc, lvs and pex pass for the stage, and every testbench runs on its extraction (parasitics "rc") at the three corners and over the 30 samples. The reference stage is 48,712 µm², within the 50,000 µm² of the stretch row on area, against 57,544 µm² with the divider beside the OTA. The extracted capacitance of NGD is 134.0 fF, of which 47.4 fF lies in the OTA, against the 20 fF of routing that the sizing counts at NGD beside the resistor chains, the trim switches and the OTA's input. doc/extraction.md sets each binding row on the extracted stage beside the schematic.
 
 ### The project's own rule check
 
