@@ -52,6 +52,18 @@ proc remove_cell {instance} {
     select clear
 }
 
+# Width of the port trunks left of the network
+proc trunk_room {} {
+    global size ports rule
+    expr {2.0 * $size(exit) + [llength $ports] * $rule(trunk_pitch)}
+}
+
+# Depth of the channel of a count of nets under the cells, down to the stage's bottom edge
+proc channel_depth {count} {
+    global size
+    expr {2.0 * $size(channel_gap) + [channel_height $count]}
+}
+
 # Place the network on the left and the OTA right of it, and the divider either right of the OTA or under it,
 # whichever floorplan gives the smaller stage
 # Beside: the OTA is raised so that the label of its INP port, at the foot of its trunk under every track of the OTA,
@@ -86,8 +98,8 @@ proc place_cells {} {
 
     # The trunks of the ports left of the network and the channel under the cells, which holds the ports and FB,
     # add the same margins to both
-    set trunks [expr {2.0 * $size(exit) + [llength $ports] * $rule(trunk_pitch) + $rule(wire) / 2.0}]
-    set channel [expr {2.0 * $size(channel_gap) + [channel_height [expr {[llength $ports] + 1}]] + $rule(wire) / 2.0}]
+    set trunks [expr {[trunk_room] + $rule(wire) / 2.0}]
+    set channel [expr {[channel_depth [expr {[llength $ports] + 1}]] + $rule(wire) / 2.0}]
     foreach plan {beside under} {
         set area($plan) [expr {([set ${plan}_right] - $left + $trunks) * ([set ${plan}_top] - [set ${plan}_low] + $channel)}]
     }
@@ -101,6 +113,27 @@ proc place_cells {} {
         set placed(gain) [place_cell lpngd_gain XGAIN [expr {[lindex $placed(ota) 2] + $size(cell_gap)}] 0]
     }
     report [format "divider %s the OTA: a stage of %.0f um2 beside, %.0f um2 under" $floorplan $area(beside) $area(under)]
+}
+
+# Bound the stage past the thick gate oxide, which reaches 0.27 um beyond the Activ of the substrate rings
+# around the OTA and the divider (TGO.a), so that the abstract holds every layer
+proc bound_past_oxide {} {
+    global placed size
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    foreach cell {ota gain} {
+        lassign $placed($cell) left low right high
+        set x0 [expr {min($x0, $left - $size(oxide))}]
+        set y0 [expr {min($y0, $low - $size(oxide))}]
+        set x1 [expr {max($x1, $right + $size(oxide))}]
+        set y1 [expr {max($y1, $high + $size(oxide))}]
+    }
+    box [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
+    select clear
 }
 
 # Join NGD to INP of the OTA on Metal5 across the gap, so that it runs above no other wire of the stage but the ports'
@@ -191,26 +224,13 @@ run_cell lpngd read_stage {
 
     # Route the ports in one channel under the stage, with their trunks on the left
     set low [tcl::mathfunc::min [lindex $placed(net) 1] [lindex $placed(ota) 1] [lindex $placed(gain) 1]]
-    set floor [expr {$low - $size(channel_gap) - [channel_height [llength [channel_nets 0]]]}]
-    set bottom [expr {$floor - $size(channel_gap)}]
-    set trunk_left [expr {[lindex $placed(net) 0] - 2.0 * $size(exit) - [llength $ports] * $rule(trunk_pitch)}]
+    set bottom [expr {$low - [channel_depth [llength [channel_nets 0]]]}]
+    set floor [expr {$bottom + $size(channel_gap)}]
+    set trunk_left [expr {[lindex $placed(net) 0] - [trunk_room]}]
     set trunks [route_channels [dict create 0 $floor] $trunk_left $ports $bottom]
     label_trunks $ports $trunks [expr {$bottom + 0.1}] $port_order
     trim_ports $bottom
 
-    # Bound the stage past the thick gate oxide, which reaches 0.27 um beyond the Activ of the substrate rings
-    # around the OTA and the divider (TGO.a), so that the abstract holds every layer
-    select top cell
-    set bound [box values]
-    select clear
-    foreach cell {ota gain} {
-        lassign $placed($cell) x0 y0 x1 y1
-        set bound [list [expr {min([lindex $bound 0], $x0 - $size(oxide))}] [expr {min([lindex $bound 1], $y0 - $size(oxide))}] \
-            [expr {max([lindex $bound 2], $x1 + $size(oxide))}] [expr {max([lindex $bound 3], $y1 + $size(oxide))}]]
-    }
-    box {*}[lmap value $bound {snap $value}]
-    units internal
-    property FIXED_BBOX [box values]
-    units microns
-    select clear
+    # Keep every layer inside the abstract
+    bound_past_oxide
 }
