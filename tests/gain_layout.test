@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set runs [file join $scratch gain_layout]
 file delete -force $runs
 file mkdir $runs
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
 # Build the reference target's views and layout
 puts "gain_layout: make layout"

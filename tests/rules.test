@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set runs [file join $scratch rules]
 file delete -force $runs
 file mkdir $runs
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set kit_drc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
 
 # Write one of the small layouts and return its path

@@ -11,6 +11,9 @@ foreach part {kit target network gain write sim tables ota bench} {
 set scratch [file join $root build tests]
 file mkdir $scratch
 
+# Python with the klayout module, as make runs it
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+
 # Write the gm/ID tables where daysa size reads them by default, once
 set tables [file join $root build gmid]
 foreach name {tt slow_cold fast_hot mismatch} {

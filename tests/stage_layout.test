@@ -10,20 +10,28 @@ puts "stage_layout: make layout"
 exec make --no-print-directory -C $root layout >@ stdout 2>@ stderr
 set cells [file join $root build reference magic]
 
-# Draw the stage into a folder over a stale GDS with the cells' drawings from a folder, and return the exit code,
-# the script's message and whether a GDS is left
-proc draw_stage {name params drawings} {
-    global root runs env
-    set folder [file join $runs $name]
-    file mkdir $folder
-    close [open [file join $folder lpngd.gds] w]
+# Run the stage's script into a folder with the cells' drawings from a folder, none where it is empty, and return
+# its exit code and output
+proc run_stage {folder params drawings} {
+    global root env
     if {$drawings eq {}} {
         unset -nocomplain env(LAYOUT_CELLS)
     } else {
         set env(LAYOUT_CELLS) $drawings
     }
-    lassign [draw_layout [file join $root layout lpngd.tcl] $params $folder] code output
+    set result [draw_layout [file join $root layout lpngd.tcl] $params $folder]
     unset -nocomplain env(LAYOUT_CELLS)
+    return $result
+}
+
+# Draw the stage into a folder over a stale GDS with the cells' drawings from a folder, and return the exit code,
+# the script's message and whether a GDS is left
+proc draw_stage {name params drawings} {
+    global runs
+    set folder [file join $runs $name]
+    file mkdir $folder
+    close [open [file join $folder lpngd.gds] w]
+    lassign [run_stage $folder $params $drawings] code output
     set message [lindex [lsearch -all -inline -regexp [split $output \n] {^lpngd: }] end]
     puts "$name: exit $code, $message"
     list $code [string map [list $drawings DRAWINGS $params PATH] $message] [file exists [file join $folder lpngd.gds]]
@@ -64,7 +72,7 @@ test stage-layout-no-trim {a trim_bits of 0 is refused} -body {
 # the floorplan that the script chose, whether its stage is the smaller of the two, and whether the stage's drawn
 # area lies within 0.2% of the one that the script foresaw for it
 proc floorplan {name gain} {
-    global root runs cells env
+    global root runs cells
     set drawings [file join $runs $name cells]
     file mkdir $drawings
     foreach cell {lpngd_net lpngd_ota} {
@@ -75,10 +83,7 @@ proc floorplan {name gain} {
     if {$code} {
         error "the divider was not drawn: $output"
     }
-    set folder [file join $runs $name]
-    set env(LAYOUT_CELLS) $drawings
-    lassign [draw_layout [file join $root layout lpngd.tcl] [stage_params four "trim_bits 4\n"] $folder] code output
-    unset env(LAYOUT_CELLS)
+    lassign [run_stage [file join $runs $name] [stage_params four "trim_bits 4\n"] $drawings] code output
     if {$code} {
         error "the stage was not drawn: $output"
     }
@@ -107,7 +112,6 @@ test stage-floorplan-beside {a tall divider goes beside the OTA, the smaller sta
 } -result {beside 1 1}
 
 # The layers that the GDS step adds to Magic's resistors
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
 # Areas in um2 of the layers that each cell of a GDS holds itself, as a dict of cell and layer
 proc gds_areas {path} {
