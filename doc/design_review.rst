@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the stage was reviewed before design work started. A second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, an audit of the test suite added twelve, a review of the start-up, the time advance and the hand-over plan added six, a review of the sign-off of a user's target added four, and a second audit of the test suite and the rule check added seven. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
+The plan of the stage was reviewed before design work started. A second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, an audit of the test suite added twelve, a review of the start-up, the time advance and the hand-over plan added six, a review of the sign-off of a user's target added four, and a second audit of the test suite and the rule check added seven. The plan of the single-slope converter was reviewed before its design work started and gave six cases. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
 
 First review
 ------------
@@ -370,3 +370,48 @@ The second audit planted eighteen wrong changes in the layout library, the rule 
      - low
      - None needed in the check, but a run of exactly 1.0 µm passes on every metal and one of 1.01 µm is flagged.
      - rules.test rules-wide-pair-run-1-m1 to rules-wide-pair-run-1-m5 and rules-wide-pair-run-1-01, with rules-kit-agrees, and the patch wide_run_inclusive.
+
+Review of the single-slope converter plan
+-----------------------------------------
+
+The plan of the ramp integrator and the comparator was reviewed before their design work started, against the converter's locked specification. Neither block is built yet, so each finding is covered by the open items of signoff/pending that name its rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7.1
+     - Off trim groups of CI tied to VB let VB climb during the conversion and fall at reset, so the ramp bows by many LSB and starts far below its level after a reset.
+     - high
+     - The switched plate of an off group is tied to RAMP through a transmission gate, so VB carries only the OTA's gate.
+     - Open items ssc:spec:ramp_inl and ssc:spec:ramp_repeat, until the integrator testbench prints vb_mv beside inl_lsb and repeat_lsb at codes 0, 7 and 15.
+   * - R7.2
+     - The kit's rppd puts about 185 fF on each 1 MΩ RS, so X lags RAMP/2 by about 130 ns and leaves the comparator almost none of the 150 ns delay row.
+     - high
+     - A cap_cmim CF of about 270 fF across the RAMP-side RS compensates the divider.
+     - Open item ssc:spec:comp_delay, until a test holds the .ac lag to the hand formula and delay_ns is met at slow_cold.
+   * - R7.3
+     - The channels' loads on RAMP flow through the second stage's PMOS load, so a bias sized at slow_cold exceeds the supply row at fast_hot, and one held to it stalls RAMP at the end of the span. Loads returned to VDD/2 hide both.
+     - high
+     - The PMOS load is biased alone from 0.2·VDD across an rppd replica of RI, and the integrator testbench returns every load to 0.25·VDD.
+     - Open items ssc:spec:ramp_span and ssc:spec:idd_ramp, until the testbench with eight loads meets both.
+   * - R7.4
+     - At slow_cold the OTA slews too slowly for the 1 µs reset row, and VB's decoupling settles too slowly for the 10 µs enable row.
+     - high
+     - The OTA slews at 3.6 V/µs or more at slow_cold, and VB is decoupled by 0.5 pF.
+     - Open items ssc:spec:ramp_reset and ssc:spec:ramp_enable.
+   * - R7.5
+     - With the pair's gates exchanged, OUT falls once at the trip, so the transitions row reads 1 and passes, and the sense_swapped entry named a row that cannot catch it.
+     - medium
+     - delay_ns and edge_ns are measured on OUT's rising crossing only, and sense_swapped is caught by LVS and comp_delay.
+     - Open item ssc:faults:\*, until the sense_swapped entry catches its fault.
+   * - R7.6
+     - With EN low at fast_hot, the VB divider in rhigh stays across the supply and exceeds the 1 µA power-down row of the ramp integrator.
+     - medium
+     - Switches open the divider, the replica and the bias while EN is low, and an NMOS pulls RAMP to VSS.
+     - Open item ssc:spec:idd_ramp_off.

@@ -450,6 +450,6 @@ benches/model.sp runs the extracted stage and the model side by side on one sour
 | symbols/ | the xschem symbol of the stage |
 | lef/ | the LEF abstract of the reference target's stage, written by `make handover` |
 | model/ | the Verilog-A model of the stage |
-| signoff/ | lpngd.toml, the locked lpngd.limits.toml and the open items in pending |
+| signoff/ | lpngd.toml, the locked lpngd.limits.toml and ssc.limits.toml, and the open items in pending |
 | tests/ | tcltest files, cases, fixtures and faults |
 | doc/ | design review and user documents |
