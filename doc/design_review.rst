@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the stage was reviewed before design work started. A second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, an audit of the test suite added twelve, a review of the start-up, the time advance and the hand-over plan added six, a review of the sign-off of a user's target added four, and a second audit of the test suite and the rule check added seven. The plan of the single-slope converter was reviewed before its design work started and gave six cases. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
+The plan of the stage was reviewed before design work started. A second reading of the plan and the specification added two cases, a review of the network solve added four more when DAYSA came to choose R, a review of the layout plan, the own rule check and the GBW choice added eight, an audit of the test suite added twelve, a review of the start-up, the time advance and the hand-over plan added six, a review of the sign-off of a user's target added four, and a second audit of the test suite and the rule check added seven. The plan of the single-slope converter was reviewed before its design work started and gave six cases, and a check of the pin tables against the extracted stage added one. Each finding is listed with the test or run that covers it. Where the part is not built yet, the entry names the open item in signoff/pending that stands until it is.
 
 First review
 ------------
@@ -415,3 +415,21 @@ The plan of the ramp integrator and the comparator was reviewed before their des
      - medium
      - Switches open the divider, the replica and the bias while EN is low, and an NMOS pulls RAMP to VSS.
      - Open item ssc:spec:idd_ramp_off.
+
+Pin tables
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A slow EN edge keeps the bias off past the enable row, and a 1.2 V TRIM high connects no group.
+     - medium
+     - Pin tables ask for a fast 3.3 V EN edge and TRIM at VSS or VDD.
+     - Documents only.

@@ -228,8 +228,8 @@ The stage `lpngd` joins the three cells. IN drives the network, NGD drives INP o
 | IN | input | signal input, common mode VDD/2, from a source below 1 kOhm |
 | OUT | output | advanced output, common mode VDD/2, load 5 pF |
 | SENSE | input | feedback tap, tied to OUT at the load |
-| EN | input | high powers the stage; low powers it down |
-| TRIM0 to TRIM3 | input | delay trim code, static, set once at 27 °C |
+| EN | input | high (VDD) powers the stage and low (VSS) powers it down. Drive it from 3.3 V logic with a fast edge, such as the 10 ns of the enable testbench. An EN that rises over microseconds, from an RC filter or a weak driver, fails the enable row (enable_settle), because at the slow and cold corners the bias can stay off for far longer than 10 µs |
+| TRIM0 to TRIM3 | input | delay trim code, static, set once at 27 °C. Drive each bit to VSS or VDD, because a 1.2 V core-logic high leaves its group unconnected |
 | VDD, VSS | supply | 3.3 V ±10%, ground and substrate |
 
 Seven testbenches measure it, with IN at VDD/2 and 5 pF on OUT. signoff runs them on the extracted stage at every corner, and runs the ac and supply testbenches again on 30 mismatch samples.
@@ -238,7 +238,7 @@ Seven testbenches measure it, with IN at VDD/2 and 5 pF on OUT. signoff runs the
 |---|---|---|
 | ac.sp | the trim search, then .ac from 100 Hz to 10 MHz at the corner's temperature tj | trim_code, gd_1k_trim_us, gd_1k_us, gd_10k_us, gain_1k_db, f_cross_khz |
 | supply.sp | .op with EN high, then with EN low | idd_on_ua into VDD, idd_off_ua into VDD plus into IN |
-| enable.sp | the trim search and an .op with EN high for the reference, then EN rising at 1 µs from the EN-low operating point (40 µs after the edge), and EN low for 1 µs from the running stage (35 µs after EN returns) | settle_us, startup_us, settle_restart_us |
+| enable.sp | the trim search and an .op with EN high for the reference, then EN rising in 10 ns at 1 µs from the EN-low operating point (40 µs after the edge), and EN low for 1 µs from the running stage (35 µs after EN returns) | settle_us, startup_us, settle_restart_us |
 | ramp.sp | the trim search and an .op with EN high for the reference, then VDD ramping from 0 in t_ramp (10 µs) with EN tied to VDD and IN at half of it, from all nodes at 0 V (30 µs after the ramp) | settle_ramp_us, startup_ramp_us |
 | loop.sp | .ac twice from 10 Hz to 100 MHz, with a voltage and then a current injected between OUT and SENSE | lg_1k_db, ugf_mhz, pm_deg |
 | noise.sp | the trim search, then .noise from 1 Hz to 100 kHz | vn_out_uv |
@@ -395,7 +395,7 @@ doc/datasheet.md is the datasheet of the reference stage: what it does, its pins
 
 A sign-off run empties its folder first and keeps no commit or date, so `make signoff` writes commit.txt into the folder after the run, with the commit, the date and whether the tree held uncommitted changes. `daysa datasheet` refuses a run folder without it. It also refuses a value that differs from the figure printed in its own run folder, so a value filed under the wrong corner is caught, and an ac curve whose group delay at 10 kHz lies more than 1% off the judged gd_10k of its corner. The ac, enable, ramp and advance testbenches write their curves with wrdata for the plots, which daysa/plots.py draws with matplotlib.
 
-The committed doc/datasheet.md is built from the run of `make signoff` at commit 297fc5a with a clean tree, which ended in SIGNOFF PASS, and `tclsh daysa/daysa datasheet` on its folder.
+The committed doc/datasheet.md is built from the run of `make signoff` at commit 297fc5a with a clean tree, which ended in SIGNOFF PASS, and `tclsh daysa/daysa datasheet` on its folder. Its pin table does not depend on the run and carries the generator's present text.
 
 ## Placing the block
 
@@ -408,8 +408,8 @@ The abstract lef/lpngd.lef is written by Magic's `lef write -pinonly` from the d
 | IN | input | Metal4 | signal input, common mode VDD/2 |
 | OUT | output | Metal4 | advanced output, load 5 pF |
 | SENSE | input | Metal4 | feedback tap, tied to OUT at the load |
-| EN | input | Metal4 | high powers the stage |
-| TRIM0 to TRIM3 | input | Metal2 | delay trim code, TRIM3 the largest group, a high bit connects its group |
+| EN | input | Metal4 | high (VDD) powers the stage and low (VSS) powers it down. Drive it from 3.3 V logic with a fast edge, such as the 10 ns of the enable testbench. An EN that rises over microseconds, from an RC filter or a weak driver, fails the enable row (enable_settle), because at the slow and cold corners the bias can stay off for far longer than 10 µs |
+| TRIM0 to TRIM3 | input | Metal2 | delay trim code, TRIM3 the largest group, a high bit connects its group. Drive each bit to VSS or VDD, because a 1.2 V core-logic high leaves its group unconnected |
 | VDD | supply | Metal4 | 3.3 V |
 | VSS | ground | Metal4 | ground and substrate |
 

@@ -13,8 +13,8 @@ Its figures are those of the sign-off run named below, judged against the rows o
 | IN | input | Signal input, at a common mode of VDD/2 |
 | OUT | output | Advanced output, for a load of 5 pF |
 | SENSE | input | Feedback tap; tie it to OUT at the load |
-| EN | input | Enable; high powers the stage |
-| TRIM0 to TRIM3 | input | Delay trim code; TRIM3 switches the largest group, and a high bit connects its group |
+| EN | input | Enable; high (VDD) powers the stage and low (VSS) powers it down. Drive it from 3.3 V logic with a fast edge, such as the 10 ns of the enable testbench. An EN that rises over microseconds, from an RC filter or a weak driver, fails the row enable_settle, because at the slow and cold corners the bias can stay off for far longer than 10 µs |
+| TRIM0 to TRIM3 | input | Delay trim code; TRIM3 switches the largest group, and a high bit connects its group. Drive each bit to VSS or VDD, because a 1.2 V core-logic high leaves its group unconnected |
 | VDD | supply | Supply, 3.3 V ±10% |
 | VSS | supply | Ground and substrate |
 
